@@ -1,0 +1,38 @@
+# Build and check the dithered SAR ADC.
+PYTHON ?= python3
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all sizing generated convert test unit signoff clean
+
+all: sizing generated cosim
+
+include rtl/rtl.mk
+
+# gm/ID, switch and delay tables
+sizing: build/sizing/done
+build/sizing/done: sizing/spice.py sizing/gmid.py sizing/switch.py
+	mkdir -p build/sizing
+	$(PYTHON) sizing/gmid.py --out build/sizing
+	$(PYTHON) sizing/switch.py --out build/sizing
+	touch $@
+
+# The array netlist and the controller's nominal weights come from the plate sizes.
+generated:
+	$(PYTHON) sizing/array_check.py --svh rtl/sar_weights.svh --netlist design/cdac.sp
+	git diff --exit-code -- rtl/sar_weights.svh design/cdac.sp || { echo "generated files were stale; commit them"; exit 1; }
+
+# Whole converter at typical on the eight DC inputs
+convert: cosim
+	signoff sim signoff/adc.toml conv_dc --corner $(CORNER)
+
+test: all unit rtl-test signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build spec

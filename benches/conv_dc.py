@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""conv_dc: the whole converter on transistors, with the controller in the loop, at one corner."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import waveform  # noqa: E402
+from measure.endpoint import endpoint_error  # noqa: E402
+
+PERIOD = 312.5e-9
+FRAME = 32
+RESET_RELEASE = 2.75 * PERIOD
+INPUTS = [-0.9, -0.6, -0.35, -0.1, 0.15, 0.4, 0.65, 0.88]
+SETTLING_INPUT = 0.0
+COMMON_MODE = 0.5
+COSIM = ROOT / "build" / "cosim" / "sar_ctrl_cosim.so"
+PARENTS = [ROOT / "design" / "comparator.sp", ROOT / "design" / "sar_afe.sp"]
+SAVED = ["valid"] + [f"code{k}" for k in range(9, -1, -1)] + ["samp_top", "isup", "iref"]
+
+# Timing of the controller after reset: rising edge n of frame k comes at (2 + n + 32 k) periods,
+# the charge is held on rising edge 5 and the code of frame k is valid from rising edge 15 of frame k + 1.
+
+
+def edge(frame, number):
+    return (2 + number + FRAME * frame) * PERIOD
+
+
+def sample_time(frame):
+    return edge(frame, 5)
+
+
+def step_time(frame):
+    return edge(frame, 0.25)
+
+
+def code_time(frame):
+    return edge(frame + 1, 15)
+
+
+def input_pwl(levels, sign):
+    points = [(0.0, COMMON_MODE + sign * levels[0] / 2)]
+    for frame, level in enumerate(levels[1:], start=1):
+        start = step_time(frame)
+        points += [(start, points[-1][1]), (start + 10e-9, COMMON_MODE + sign * level / 2)]
+    return " ".join(f"{time:.4e} {volts:.6f}" for time, volts in points)
+
+
+def parent_text(path):
+    """A parent subcircuit without its .include lines: the leaves come from the sign-off netlist."""
+    return "\n".join(line for line in path.read_text().splitlines() if not re.match(r"(?i)\s*\.inc", line))
+
+
+def deck(header, cells, levels, stop):
+    controls = ["samp", "samp_top", "comp_clk", "drv_en"] + [f"dac{k}" for k in range(13, -1, -1)]
+    observed = ["valid"] + [f"code{k}" for k in range(9, -1, -1)]
+    lines = [
+        "* conv_dc: whole converter with the controller in the loop",
+        f'.include "{header}"',
+        f'.include "{cells}"',
+        *map(parent_text, PARENTS),
+        f".param period={PERIOD}",
+        "* supplies and reference from the bench",
+        "vsup vdd_source 0 {vdd}",
+        "rsup vdd_source vdd 1",
+        "vref vref_source 0 {vref}",
+        "rref vref_source vref 10",
+        "* clock, reset and calibration enable through 50 ohm with 1 ns edges",
+        "vclk clk_source 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})",
+        "rclk clk_source clk 50",
+        "cclk clk 0 5f",
+        f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})",
+        "rrst rst_source rst_n 50",
+        "crst rst_n 0 5f",
+        "vcal cal_source 0 0",
+        "rcal cal_source cal_en 50",
+        "ccal cal_en 0 5f",
+        "* differential input through 1 kohm a side",
+        f"vinp inp_source 0 pwl({input_pwl(levels, +1)})",
+        f"vinn inn_source 0 pwl({input_pwl(levels, -1)})",
+        "rinp inp_source vinp 1k",
+        "rinn inn_source vinn 1k",
+        "* controller",
+        ".model to_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=0.1n fall_delay=0.1n)",
+        ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n)",
+        '.model controller d_cosim(simulation="./controller.so")',
+        "aclk [clk rst_n cal_en comp] [clk_d rst_d cal_d comp_d] to_logic",
+        "actrl [clk_d rst_d cal_d comp_d] [" + " ".join(f"{name}_d" for name in controls + observed) + "] controller",
+        "aout [" + " ".join(f"{name}_d" for name in controls) + "] [" + " ".join(f"{name}_o" for name in controls) + "] to_analog",
+        "* output resistance of the controller's cells (estimate)",
+        *[f"r{name} {name}_o {name} 500" for name in controls],
+        "aobs [" + " ".join(f"{name}_d" for name in observed) + "] [" + " ".join(observed) + "] to_analog",
+        "* analog blocks",
+        "xafe vinp vinn samp samp_top drv_en " + " ".join(f"dac{k}" for k in range(14)) + " comp_clk comp compb vref vdd 0 sar_afe",
+        ".control",
+        "save " + " ".join(f"v({name})" for name in observed + ["samp_top"]) + " vsup#branch vref#branch",
+        f"tran 1n {stop:.4e}",
+        "wrdata conv_dc.txt " + " ".join(f"v({name})" for name in observed + ["samp_top"]) + " vsup#branch vref#branch",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
+    if not COSIM.is_file():
+        raise SystemExit(f"the controller's library {COSIM} is missing: run make cosim")
+    link = folder / "controller.so"
+    link.unlink(missing_ok=True)
+    link.symlink_to(COSIM)
+
+    frames = len(INPUTS) + 1
+    levels = [SETTLING_INPUT] + INPUTS
+    stop = code_time(frames - 1) + 2 * PERIOD
+    (folder / "conv_dc.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], levels, stop))
+    done = subprocess.run(["ngspice", "-b", "conv_dc.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "conv_dc.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not (folder / "conv_dc.txt").is_file():
+        raise SystemExit(f"ngspice failed with exit code {done.returncode}; see {folder}/conv_dc.log")
+
+    data = waveform.read_columns(folder / "conv_dc.txt", SAVED)
+    time = data["time"]
+
+    # The controller's frames must sit where the input steps expect them.
+    held = waveform.crossings(time, data["samp_top"], vdd / 2, rising=False)
+    expected = [sample_time(frame) for frame in range(frames)]
+    if len(held) < frames or any(abs(a - b) > PERIOD / 4 for a, b in zip(held, expected)):
+        raise SystemExit(f"samp_top fell at {held[:frames]} s, expected near {expected} s")
+
+    ready = waveform.crossings(time, data["valid"], vdd / 2)
+    wanted = [code_time(frame) for frame in range(frames)]
+    found = [next((t for t in ready if abs(t - w) < PERIOD / 2), None) for w in wanted]
+    if None in found:
+        raise SystemExit(f"valid rose at {ready} s, expected near {wanted} s")
+    codes = waveform.decode(time, [data[f"code{k}"] for k in range(9, -1, -1)], [t + PERIOD / 2 for t in found], vdd)
+
+    for vin, code in zip(levels, codes):
+        ideal = vin / (2 * vref) * 1024 + 512
+        print(f"input {vin:+.3f} V  code {code:4d}  ideal {ideal:7.1f}")
+    error = endpoint_error(INPUTS, codes[1:])
+    start, stop_window = sample_time(1) - 5.5 * PERIOD, sample_time(frames) - 5.5 * PERIOD
+    power = waveform.average_power(time, [(vdd, data["isup"]), (vref, data["iref"])], start, min(stop_window, time[-1]))
+    print(f"code_error_lsb = {error:.3f}")
+    print(f"power_uw = {power * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()

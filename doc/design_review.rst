@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification and the plan. Each finding
+below came with a failing case worked through by hand or with a short behavioural model of the
+plan's own equations. No circuit was simulated in the review. The plan was fixed before design
+started, and the table shows where each fix is checked now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 14 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1, B1, L2
+     - Eleven searched capacitors give a finest step of 0.97 LSB. With exact weights DNL reaches
+       0.49 LSB and INL 0.46 LSB, and after calibration a behavioural rerun gave 0.58 and 0.66 LSB.
+     - Misses the INL and DNL rows
+     - Fourteen capacitors a bank and thirteen searched a pass (26 decisions, 5.5 clocks of
+       tracking, still 32 clocks a sample). No limit moves.
+     - ``sizing/array_check.py`` (exact-weight DNL -0.23/+0.20 LSB, INL 0.16 LSB in step 1).
+       Model rows pending.
+   * - O2
+     - Eight single conversions with an endpoint fit show up to 1.07 LSB from quantization alone
+       on this array.
+     - dc_code_error at risk
+     - Budget 1.0 LSB for quantization, hold array and wiring to 1.0 LSB.
+     - conv_dc at every corner (tt met, other corners listed in signoff/pending until run)
+   * - O3, L5
+     - In step 2 only c0 is searched below c2, and an array sized for step 1 alone leaves gaps
+       at c2 to c4, so the learnt w0 settles about 64% high.
+     - Step 2 fails to learn w0
+     - Plates sized so that both searches are redundant: c_k at most 2 c_s plus the sum of c2 to
+       c(k-1), for s = 0 and s = 1.
+     - ``sizing/array_check.py`` prints both margins (smallest 7.6%); its tests fail on a gap.
+       The model's learnt w0 is pending.
+   * - O4, L1, B2
+     - Eight fractional bits with a truncated step and rescale drift the upper weights by up to
+       36 LSB, with up to 227 missing codes.
+     - Blocks calibration
+     - Weights in 10.16 fixed point, round to nearest in the step and the rescale.
+     - ``tests/rtl`` (weights move towards the true ones). The comparison with a floating-point
+       loop in ctrl_bench is pending.
+   * - O5
+     - A 1.14 um square c0 has 1.2996 um2, under the kit's 1.30 um2 minimum MIM area.
+     - Fails DRC
+     - c0 is drawn 1.14 x 1.15 um and its nominal weight uses the drawn size.
+     - ``sizing/array_check.py`` (weights from drawn sizes). cdac DRC pending with the layout.
+   * - L3
+     - Quantization in the error term correlates with the bit differences when 2 w0 is about half
+       a step, and leaves 0.44 mV of calibration residue.
+     - Misses the INL row
+     - The finer array of O1, step size stepped down from 2^-4 to 2^-8, 0.3 mV residue budgeted.
+     - Model rows, pending
+   * - L4
+     - A 48.9 kHz calibration tone repeats every 1000 samples, so c10 and c11 are never updated.
+     - Misses the SNDR row with that stimulus
+     - Calibrate on a tone with an odd number of cycles in 8192 samples and print update counts.
+     - Model, pending
+   * - B3
+     - Ten whole-converter runs give 17 to 53 minutes of CI.
+     - Misses the CI time aim
+     - Three mismatch samples, one settling frame and eight measured frames, only code bits and
+       supply currents saved, the model on conv_dc's own inputs.
+     - CI wall time printed by ``.ci/run``
+   * - B4
+     - Integrating input-referred noise density to 10 GHz gives about 1.6 mV for a preamplifier
+       that passes about 92 uV.
+     - Misses comp_noise by method
+     - Integrate the output noise and divide by the midband gain, and refer the latch's estimate
+       through the same gain.
+     - comp_noise bench and the RC test of the integration (``tests/test_noise.py``)
+   * - M1
+     - Weights scaled by the top-plate attenuation with the input left alone differ from the
+       transistors by 4 to 11 LSB at +0.88 V.
+     - Misses model_agreement
+     - The model takes input-referred weights and refers only the comparator's offset and noise
+       through the attenuation.
+     - conv_dc model_diff_lsb, pending with the model
+
+Left open by the review and settled by the first benches: the bootstrapped switch's overdrive at
+ss_cold, the preamplifier pair at a 0.45 V input common mode, and the top-plate switch's
+junction when top_p dips below ground at full scale. An LFSR offset before rounding was not
+taken, because it costs 0.8 dB of SNDR and the finer array already brings exact-weight DNL to
+0.23 LSB.

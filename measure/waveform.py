@@ -1,0 +1,61 @@
+"""Edges, decoded codes and supply power from the saved waveforms of a converter run."""
+
+import numpy as np
+
+
+def read_columns(path, names):
+    """{name: column} of an ngspice wrdata file that holds time and each named vector as (time, value) pairs."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise ValueError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, expected {2 * len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds a value that is not a number")
+    columns = {"time": data[:, 0]}
+    columns.update({name: data[:, 2 * k + 1] for k, name in enumerate(names)})
+    return columns
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level in the given direction, linearly interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise ValueError("time and value must be equal one-dimensional arrays")
+    above = value > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample_at(time, value, instants):
+    return np.interp(instants, time, value)
+
+
+def decode(time, bits, instants, high):
+    """Integer words at each instant from bit waveforms listed most significant first."""
+    words = np.zeros(len(instants), dtype=int)
+    for bit in bits:
+        levels = sample_at(time, bit, instants)
+        if np.any((levels > 0.2 * high) & (levels < 0.8 * high)):
+            raise ValueError("a code bit is between levels when it is read")
+        words = 2 * words + (levels > high / 2)
+    return words
+
+
+def average_power(time, pairs, start, stop):
+    """Mean power in watts delivered by supplies over [start, stop].
+
+    pairs holds (volts, current) per source, with the current as ngspice gives a source's branch:
+    positive into its positive terminal, so a source that delivers power shows a negative current.
+    """
+    time = np.asarray(time, float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"the window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    total = 0.0
+    for volts, current in pairs:
+        drawn = -np.interp(grid, time, np.asarray(current, float))
+        total += volts * np.trapezoid(drawn, grid) / (stop - start)
+    return total
