@@ -1,0 +1,52 @@
+* StrongARM latch with clock buffer and NAND SR latch
+* clk high evaluates. outp goes high when inp > inn at the strobe and holds through reset.
+
+.subckt latch inp inn clk outp outn vdd vss
+
+* clock buffer
+xmbuf1n clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmbuf1p clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmbuf2n clki clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmbuf2p clki clkb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+
+* tail switch
+xmtail tail clki vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+
+* input pair
+* sn falls when inp > inn.
+xminp xn inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xminn xp inn tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* cross-coupled pair
+xmcrossn sn sp xn vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmcrossp sp sn xp vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmloadn sn sp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmloadp sp sn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* reset to vdd while clk is low
+xmrstsn sn clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmrstsp sp clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmrstxn xn clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmrstxp xp clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* SR latch, NAND pair
+* Both inputs sit high in reset, so the last decision is held.
+xmnandpa outp sn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmnandpb outp outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmnandpn1 outp sn nandp vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xmnandpn2 nandp outn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xmnandna outn sp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmnandnb outn outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmnandnn1 outn sp nandn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xmnandnn2 nandn outp vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+
+* estimated wiring
+cwiresn sn vss 1.5f
+cwiresp sp vss 1.5f
+cwirexn xn vss 1f
+cwirexp xp vss 1f
+cwireclk clki vss 3f
+cwireoutp outp vss 2f
+cwireoutn outn vss 2f
+
+.ends latch
