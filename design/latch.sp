@@ -1,4 +1,4 @@
-* StrongARM latch with clock buffer and NAND SR latch
+* StrongARM latch with clock buffer and NOR SR latch
 * clk high evaluates. outp goes high when inp > inn at the strobe and holds through reset.
 
 .subckt latch inp inn clk outp outn vdd vss
@@ -29,20 +29,29 @@ xmrstsp sp clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmrstxn xn clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmrstxp xp clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* SR latch, NAND pair
-* Both inputs sit high in reset, so the last decision is held.
-xmnandpa outp sn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmnandpb outp outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmnandpn1 outp sn nandp vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-xmnandpn2 nandp outn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-xmnandna outn sp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmnandnb outn outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmnandnn1 outn sp nandn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-xmnandnn2 nandn outp vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+* output inverters
+* They give sn and sp the same load whatever the SR state, to avoid hysteresis.
+xminvnn snb sn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xminvnp snb sn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xminvpn spb sp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xminvpp spb sp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* SR latch, NOR pair
+* Both inputs sit low in reset, so the last decision is held.
+xmnorpn1 outp spb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmnorpn2 outp outn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmnorpp1 norp spb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmnorpp2 outp outn norp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmnornn1 outn snb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmnornn2 outn outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmnornp1 norn snb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmnornp2 outn outp norn vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 
 * estimated wiring
 cwiresn sn vss 1.5f
 cwiresp sp vss 1.5f
+cwiresnb snb vss 1f
+cwirespb spb vss 1f
 cwirexn xn vss 1f
 cwirexp xp vss 1f
 cwireclk clki vss 3f
