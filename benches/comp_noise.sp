@@ -1,0 +1,69 @@
+* comp_noise: comparator input-referred noise, estimated from .noise
+
+* ngspice has no periodic noise analysis, so this is an estimate. The preamplifier's
+* output noise comes from .noise with the latch in reset as its load, integrated from
+* 10 Hz to 10 GHz by measure.noise and divided by the midband gain. The latch adds
+* its own input-referred estimate, referred through the same gain and added in power.
+
+.include ../design/comparator.sp
+
+* supplies
+vsupply vddsrc 0 {vdd}
+rsupply vddsrc vdd 1
+vrefsrc vrefin 0 {vref}
+rref vrefin vref 10
+
+* clock held low, so the latch loads the preamp as it does while the preamp settles
+vclk clk 0 0
+
+* differential input around 0.5 V, noiseless drive
+vcm cm 0 0.5
+vdiff diff 0 dc 0 ac 1
+einp inp cm diff 0 0.5
+einn inn cm diff 0 -0.5
+
+xcomp inp inn clk outp outn vref vdd 0 comparator
+cloadp outp 0 5f
+cloadn outn 0 5f
+
+* latch input device at the start of evaluation, for the latch estimate
+* Same size as the latch's input pair, gate at the preamp output, drain at vdd.
+vlatchgate latchgate 0 0.7
+vlatchdrain vdd latchdrain 0
+xmlatch latchdrain latchgate 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* latch estimate
+* Each input device's thermal noise (4kT gamma gm) is integrated for the time the tail
+* current takes to pull the x node by Vthn and then sn/sp by |Vthp|, about
+* T = (6 fF x 0.4 V + 6 fF x 0.4 V) / Id. That gives sigma^2 = 4kT gamma / (gm/Id x 4.8 fC).
+* gm/Id comes from a 1 mV step of the replica at the preamp's output common mode.
+op
+let gate = (v(xcomp.midp) + v(xcomp.midn)) / 2
+set gatevalue = $&gate
+alter vlatchgate dc = $gatevalue
+op
+let current = i(vlatchdrain)
+set current0 = $&current
+let gate = $gatevalue + 1e-3
+set gatevalue1 = $&gate
+alter vlatchgate dc = $gatevalue1
+op
+let gm_id = ln(i(vlatchdrain) / $current0) / 1e-3
+echo "latch_gm_id = $&gm_id" > latch.txt
+echo "latch_charge_c = 4.8e-15" >> latch.txt
+echo "latch_gamma = 1.0" >> latch.txt
+echo "latch_input_cm_v = $gatevalue" >> latch.txt
+
+* preamp gain and output noise
+ac dec 20 10 10g
+let gain = mag(v(xcomp.midp) - v(xcomp.midn))
+wrdata gain.txt gain
+noise v(xcomp.midp, xcomp.midn) vdiff dec 20 10 10g
+setplot previous
+wrdata noise.txt onoise_spectrum
+.endc
+.end

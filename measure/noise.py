@@ -1,0 +1,111 @@
+"""Comparator input-referred noise from the comp_noise bench's .noise and .ac results."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+F_LOW = 10.0
+F_HIGH = 10e9
+F_MIDBAND = 100e3
+
+
+def read_columns(path, names):
+    """Named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path}: empty")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ValueError(f"{path}: no column {missing}")
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise ValueError(f"{path}: {data.shape} does not fit columns {header}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: values not finite")
+    columns = [data[:, header.index(name)] for name in names]
+    if np.any(np.diff(columns[0]) <= 0):
+        raise ValueError(f"{path}: frequency does not increase")
+    return columns
+
+
+def read_values(path):
+    """'name = number' lines as a dict."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if "=" not in line:
+            continue
+        name, text = (part.strip() for part in line.split("=", 1))
+        values[name] = float(text)
+    return values
+
+
+def integrate_rms(frequency, density, low=F_LOW, high=F_HIGH):
+    """RMS of a noise density (V/sqrt(Hz)) from low to high.
+
+    Trapezoids in log frequency, which suits the log sweeps of .noise. The sweep must cover the band.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise ValueError(f"sweep {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not cover {low:.3g} to {high:.3g} Hz")
+    if np.any(density < 0):
+        raise ValueError("negative noise density")
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    f = frequency[inside]
+    power = density[inside] ** 2 * f
+    return math.sqrt(np.trapezoid(power, np.log(f)))
+
+
+def gain_at(frequency, gain, at=F_MIDBAND):
+    """Gain magnitude interpolated in log frequency."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"gain sweep does not reach {at:.3g} Hz")
+    return float(np.interp(math.log(at), np.log(frequency), gain))
+
+
+def latch_noise(gm_id, charge, temperature_c, gamma=1.0):
+    """Input-referred rms of a StrongARM latch from its input pair's thermal noise.
+
+    The pair's current noise (4kT gamma gm a device) integrates for T = charge / Id,
+    where charge is the sum of C x V over the nodes the tail current must discharge
+    before regeneration. Against the signal gm Vin T this gives 4kT gamma / (gm/Id x charge).
+    """
+    if gm_id <= 0 or charge <= 0:
+        raise ValueError(f"latch estimate needs positive gm/Id and charge, got {gm_id}, {charge}")
+    kt = BOLTZMANN * (temperature_c + 273.15)
+    return math.sqrt(4 * kt * gamma / (gm_id * charge))
+
+
+def total_noise(preamp_output_rms, gain, latch_rms):
+    """Preamp and latch noise referred to the comparator input, added in power."""
+    if gain <= 0:
+        raise ValueError(f"gain {gain} not positive")
+    return math.hypot(preamp_output_rms / gain, latch_rms / gain)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    frequency, density = read_columns(folder / "noise.txt", ["frequency", "onoise_spectrum"])
+    gain_frequency, gain = read_columns(folder / "gain.txt", ["frequency", "gain"])
+    latch = read_values(folder / "latch.txt")
+
+    midband = gain_at(gain_frequency, gain)
+    output_rms = integrate_rms(frequency, density)
+    latch_rms = latch_noise(latch["latch_gm_id"], latch["latch_charge_c"], temperature, latch["latch_gamma"])
+    total = total_noise(output_rms, midband, latch_rms)
+
+    print("* estimate from .noise and a latch model, not a periodic noise analysis")
+    print(f"* preamp midband gain {midband:.3f}, output noise {output_rms * 1e6:.1f} uV rms, input-referred {output_rms / midband * 1e6:.1f} uV rms")
+    print(f"* latch gm/Id {latch['latch_gm_id']:.2f} /V, input-referred {latch_rms * 1e6:.1f} uV rms, {latch_rms / midband * 1e6:.1f} uV rms at the comparator input")
+    print(f"noise_uv_rms = {total * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,118 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import noise
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sizing"))
+import spice  # noqa: E402
+
+KT = noise.BOLTZMANN * 300.15
+
+
+def rc_spectrum(resistance, capacitance, points_per_decade=20):
+    frequency = np.logspace(1, 10, 9 * points_per_decade + 1)
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    density = np.sqrt(4 * KT * resistance / (1 + (frequency / corner) ** 2))
+    return frequency, density
+
+
+def test_rc_gives_kt_over_c():
+    capacitance = 1e-12
+    frequency, density = rc_spectrum(10e3, capacitance)
+    assert noise.integrate_rms(frequency, density) == pytest.approx(math.sqrt(KT / capacitance), rel=0.01)
+
+
+def test_band_edges():
+    frequency = np.logspace(1, 10, 181)
+    density = np.full_like(frequency, 1e-8)
+    assert noise.integrate_rms(frequency, density, 1e3, 1e5) == pytest.approx(1e-8 * math.sqrt(1e5 - 1e3), rel=0.02)
+
+
+def test_sweep_must_cover_band():
+    frequency, density = rc_spectrum(10e3, 1e-12)
+    with pytest.raises(ValueError, match="does not cover"):
+        noise.integrate_rms(frequency[5:], density[5:])
+    with pytest.raises(ValueError, match="does not cover"):
+        noise.integrate_rms(frequency[:-5], density[:-5])
+
+
+def test_negative_density_fails():
+    frequency, density = rc_spectrum(10e3, 1e-12)
+    density[3] = -1e-9
+    with pytest.raises(ValueError, match="negative"):
+        noise.integrate_rms(frequency, density)
+
+
+def test_rhigh_and_capacitor_in_ngspice_give_kt_over_c(tmp_path):
+    # The kit's rhigh must make thermal noise in .noise, or this reads near zero.
+    capacitance = 1e-12
+    body = "\n".join([
+        "vin in 0 dc 0 ac 1",
+        "xr1 in out 0 rhigh w=0.5u l=6u b=4",
+        f"c1 out 0 {capacitance}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "noise v(out) vin dec 20 10 10g",
+        "setplot previous",
+        "wrdata noise.txt onoise_spectrum",
+        ".endc",
+    ])
+    spice.run(body, "tt", folder=tmp_path)
+    frequency, density = noise.read_columns(tmp_path / "noise.txt", ["frequency", "onoise_spectrum"])
+    kt = noise.BOLTZMANN * (25 + 273.15)
+    assert noise.integrate_rms(frequency, density) == pytest.approx(math.sqrt(kt / capacitance), rel=0.03)
+
+
+def test_gain_at_interpolates_in_log_frequency():
+    frequency = np.array([1e4, 1e6])
+    gain = np.array([10.0, 6.0])
+    assert noise.gain_at(frequency, gain, 1e5) == pytest.approx(8.0)
+    with pytest.raises(ValueError):
+        noise.gain_at(frequency, gain, 1e7)
+
+
+def test_latch_noise_known_answer():
+    kt = noise.BOLTZMANN * 298.15
+    expected = math.sqrt(4 * kt / (5.0 * 4.8e-15))
+    assert noise.latch_noise(5.0, 4.8e-15, 25.0) == pytest.approx(expected, rel=1e-9)
+    assert noise.latch_noise(10.0, 4.8e-15, 25.0) == pytest.approx(expected / math.sqrt(2), rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.latch_noise(0.0, 4.8e-15, 25.0)
+
+
+def test_total_noise_refers_both_through_gain():
+    assert noise.total_noise(3e-4, 5.0, 4e-4) == pytest.approx(1e-4)
+    with pytest.raises(ValueError):
+        noise.total_noise(3e-4, 0.0, 4e-4)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        noise.read_columns(tmp_path / "noise.txt", ["frequency", "onoise_spectrum"])
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("frequency onoise_spectrum\n10 1e-6\n20 nan\n")
+    with pytest.raises(ValueError):
+        noise.read_columns(path, ["frequency", "onoise_spectrum"])
+    path.write_text("frequency gain\n10 1\n20 1\n")
+    with pytest.raises(ValueError, match="no column"):
+        noise.read_columns(path, ["frequency", "onoise_spectrum"])
+    path.write_text("")
+    with pytest.raises(ValueError, match="empty"):
+        noise.read_columns(path, ["frequency", "onoise_spectrum"])
+
+
+def test_latch_values_file(tmp_path):
+    path = tmp_path / "latch.txt"
+    path.write_text("latch_gm_id = 6.6\nlatch_charge_c = 4.8e-15\n")
+    assert noise.read_values(path) == {"latch_gm_id": 6.6, "latch_charge_c": 4.8e-15}
+    path.write_text("latch_gm_id = \n")
+    with pytest.raises(ValueError):
+        noise.read_values(path)
