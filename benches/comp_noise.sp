@@ -26,10 +26,15 @@ xcomp inp inn clk outp outn vref vdd 0 comparator
 cloadp outp 0 5f
 cloadn outn 0 5f
 
+* Pull the SR latch into a decided state. Its symmetric operating point is metastable and
+* draws crowbar current, which no strobe resolves here (.nodeset did not hold it).
+rdecided outn vdd 1k
+
 * latch input device at the start of evaluation, for the latch estimate
-* Same size as the latch's input pair, gate at the preamp output, drain at vdd.
+* Same size as the latch's input pair, gate at the preamp output, drain at the supply
+* source so that its current does not load vdd.
 vlatchgate latchgate 0 0.7
-vlatchdrain vdd latchdrain 0
+vlatchdrain vddsrc latchdrain 0
 xmlatch latchdrain latchgate 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 
 .control
@@ -37,9 +42,10 @@ set wr_singlescale
 set wr_vecnames
 
 * latch estimate
-* Each input device's thermal noise (4kT gamma gm) is integrated for the time the tail
-* current takes to pull the x node by Vthn and then sn/sp by |Vthp|, about
-* T = (6 fF x 0.4 V + 6 fF x 0.4 V) / Id. That gives sigma^2 = 4kT gamma / (gm/Id x 4.8 fC).
+* Each input device's thermal noise (4kT gamma gm) integrates for the time the tail current
+* takes to pull the x node by Vthn and then sn or sp by |Vthp|. Small-signal at tt these nodes
+* hold about 5 fF and 8 fF, and with both thresholds taken as 0.37 V the charge is 4.8 fC,
+* so T = 4.8 fC / Id and sigma^2 = 4kT gamma / (gm/Id x 4.8 fC).
 * gm/Id comes from a 1 mV step of the replica at the preamp's output common mode.
 op
 let gate = (v(xcomp.midp) + v(xcomp.midn)) / 2
