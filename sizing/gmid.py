@@ -17,9 +17,9 @@ VDS = 0.6
 PARAMS = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol"]
 
 
-def deck(device, corner):
+def deck(device):
     sign = 1 if device == "nmos" else -1
-    lines = [f"vg g 0 0"]
+    lines = ["vg g 0 0"]
     saves = []
     for index, length in enumerate(LENGTHS):
         lines.append(f"vd{index} d{index} 0 {sign * VDS}")
@@ -37,7 +37,7 @@ def deck(device, corner):
 
 
 def tables(device, corner, folder):
-    spice.run(deck(device, corner), corner, folder=folder)
+    spice.run(deck(device), corner, folder=folder)
     data = np.loadtxt(Path(folder) / "table.txt", ndmin=2)
     # wrdata writes a sweep column before every vector
     columns = data[:, 1::2]
