@@ -1,0 +1,280 @@
+// Conversion and calibration controller of the dithered sub-binary SAR ADC.
+// Every 32-clock frame samples once and converts the held charge twice, pass A with the dither
+// capacitor forward and pass B with it reversed, searching thirteen capacitors in each pass.
+// During the next frame we weigh both decision vectors one capacitor a clock, output their mean
+// as the code, and with cal_en high take an LMS step on the weights and rescale them to 512 LSB.
+`timescale 1ns / 1ps
+
+module sar_ctrl #(
+  parameter int unsigned MU4_FRAMES = 100_000,
+  parameter int unsigned MU6_FRAMES = 100_000
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        cal_en,
+  input  logic        comp,
+  output logic        samp,
+  output logic        samp_top,
+  output logic        comp_clk,
+  output logic        drv_en,
+  output logic [13:0] dac,
+  output logic [9:0]  code,
+  output logic        valid
+);
+
+  `include "sar_weights.svh"
+
+  localparam int unsigned MU_FRAMES = MU4_FRAMES + MU6_FRAMES;
+  localparam int COUNT_BITS = $clog2(MU_FRAMES + 1);
+  localparam logic [13:0] TOP_TRIAL = 14'b10_0000_0000_0000;
+  localparam logic [13:0] STEP1_SEARCH = 14'b11_1111_1111_1110;
+  localparam logic [13:0] STEP2_SEARCH = 14'b11_1111_1111_1101;
+  localparam logic signed [29:0] FULL_SCALE = 30'sd33554432;
+  localparam logic signed [29:0] CORRECTION_LIMIT = 30'sd524287;
+
+  // Frame counter
+  // cycle holds the number of the last rising edge, so "rising edge n" is cycle == n - 1 below
+  // and "falling edge of n" is cycle == n.
+  logic [4:0] cycle;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) cycle <= '0;
+    else        cycle <= cycle + 5'd1;
+
+  // Top-plate switch
+  logic top_track;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)              top_track <= 1'b1;
+    else if (cycle == 5'd4)  top_track <= 1'b0;
+    else if (cycle == 5'd30) top_track <= 1'b1;
+
+  // samp_top rises with samp on the falling edge of 31 and falls on rising edge 5. The two
+  // flops never change on the same edge, so the gate cannot glitch.
+  assign samp_top = samp & top_track;
+
+  // Comparator strobe
+  // drv_en comes from a falling-edge flop and covers exactly the 26 decision cycles, so it
+  // doubles as the clock gate enable.
+  assign comp_clk = clk & drv_en;
+
+  // Successive approximation
+  logic [13:0] trial, next_trial, decided, search_mask;
+  logic [13:0] bits_a, bits_b;
+  logic [1:0]  frame_count;
+  logic        frame_step2, frame_cal, start_step2;
+
+  assign start_step2 = cal_en && frame_count == 2'd3;
+  assign search_mask = frame_step2 ? STEP2_SEARCH : STEP1_SEARCH;
+  assign decided     = (dac & ~trial) | (comp ? 14'd0 : trial);
+
+  // In step 2 the search skips c1, which carries the dither, and ends on c0.
+  assign next_trial = (frame_step2 && trial[2]) ? 14'd1 : trial >> 1;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      samp        <= 1'b1;
+      drv_en      <= 1'b0;
+      dac         <= '0;
+      trial       <= '0;
+      bits_a      <= '0;
+      bits_b      <= '0;
+      frame_count <= '0;
+      frame_step2 <= 1'b0;
+      frame_cal   <= 1'b0;
+    end else if (cycle == 5'd5) begin
+      samp        <= 1'b0;
+      drv_en      <= 1'b1;
+      frame_count <= frame_count + 2'd1;
+      frame_step2 <= start_step2;
+      frame_cal   <= cal_en;
+      trial       <= TOP_TRIAL;
+      dac         <= TOP_TRIAL | (start_step2 ? 14'd2 : 14'd1);
+    end else if (cycle == 5'd18) begin
+      bits_a <= decided & search_mask;
+      trial  <= TOP_TRIAL;
+      dac    <= TOP_TRIAL;
+    end else if (cycle == 5'd31) begin
+      bits_b <= decided & search_mask;
+      trial  <= '0;
+      dac    <= '0;
+      samp   <= 1'b1;
+      drv_en <= 1'b0;
+    end else if (cycle > 5'd5) begin
+      trial <= next_trial;
+      dac   <= decided | next_trial;
+    end
+
+  // Result of the last frame
+  // Both decision vectors are copied on rising edge 0, because pass A of the new frame starts
+  // overwriting bits_a long before the weights are updated.
+  logic [13:0] result_a, result_b, update_mask;
+  logic        result_step2, result_cal, result_ready;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      result_a     <= '0;
+      result_b     <= '0;
+      result_step2 <= 1'b0;
+      result_cal   <= 1'b0;
+      result_ready <= 1'b0;
+    end else if (cycle == 5'd31) begin
+      result_a     <= bits_a;
+      result_b     <= bits_b;
+      result_step2 <= frame_step2;
+      result_cal   <= frame_cal;
+      result_ready <= 1'b1;
+    end
+
+  assign update_mask = result_step2 ? 14'd1 : STEP1_SEARCH;
+
+  // Weights
+  logic [25:0] weight [14];
+  logic [25:0] weight_now;
+  logic [3:0]  index;
+  logic        bit_a, bit_b, searched;
+
+  assign index      = cycle[3:0];
+  assign searched   = result_step2 ? STEP2_SEARCH[index] : STEP1_SEARCH[index];
+  assign weight_now = weight[index];
+  assign bit_a      = result_a[index];
+  assign bit_b      = result_b[index];
+
+  // Net count of raised update bits
+  logic signed [4:0] raised_count;
+
+  always_comb begin
+    raised_count = '0;
+    for (int i = 0; i < 14; i++)
+      if (update_mask[i] && result_b[i] != result_a[i])
+        raised_count = result_b[i] ? raised_count + 5'sd1 : raised_count - 5'sd1;
+  end
+
+  // Sums over the pair of passes
+  // half_sum is (D_A + D_B) / 2 and difference is (D_B - D_A) / 2.
+  logic signed [27:0] half_sum, difference, weight_signed;
+  logic [29:0]        weight_sum;
+  logic [25:0]        dither_weight;
+
+  assign weight_signed = signed'({2'b00, weight_now});
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      half_sum      <= '0;
+      difference    <= '0;
+      weight_sum    <= '0;
+      dither_weight <= '0;
+    end else if (cycle == 5'd31) begin
+      half_sum      <= '0;
+      difference    <= '0;
+      weight_sum    <= '0;
+      dither_weight <= '0;
+    end else if (cycle < 5'd14) begin
+      weight_sum <= weight_sum + {4'd0, weight_now};
+      if (index == (result_step2 ? 4'd1 : 4'd0))
+        dither_weight <= weight_now;
+      if (bit_a && bit_b)
+        half_sum <= half_sum + weight_signed;
+      else if (!bit_a && !bit_b && searched)
+        half_sum <= half_sum - weight_signed;
+      if (bit_b && !bit_a)
+        difference <= difference + weight_signed;
+      else if (bit_a && !bit_b)
+        difference <= difference - weight_signed;
+    end
+
+  // Step size
+  logic [COUNT_BITS-1:0] cal_frames;
+  logic signed [29:0]    error, mu_step, rounded_code, shifted_4, shifted_6, shifted_8;
+
+  assign error        = (30'(difference) - signed'({4'd0, dither_weight})) <<< 1;
+  assign shifted_4    = (error + 30'sd8) >>> 4;
+  assign shifted_6    = (error + 30'sd32) >>> 6;
+  assign shifted_8    = (error + 30'sd128) >>> 8;
+  assign rounded_code = ((30'(half_sum) + 30'sd32768) >>> 16) + 30'sd512;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cal_frames <= '0;
+      mu_step    <= '0;
+      code       <= '0;
+      valid      <= 1'b0;
+    end else if (cycle == 5'd14) begin
+      valid <= result_ready;
+      if (rounded_code < 30'sd0)
+        code <= 10'd0;
+      else if (rounded_code > 30'sd1023)
+        code <= 10'd1023;
+      else
+        code <= rounded_code[9:0];
+      if (32'(cal_frames) < MU4_FRAMES)
+        mu_step <= shifted_4;
+      else if (32'(cal_frames) < MU_FRAMES)
+        mu_step <= shifted_6;
+      else
+        mu_step <= shifted_8;
+      if (result_ready && result_cal && 32'(cal_frames) < MU_FRAMES)
+        cal_frames <= cal_frames + 1'b1;
+    end else begin
+      valid <= 1'b0;
+    end
+
+  // Rescaling factor
+  // After the update the sum is weight_sum - mu_step * raised_count. We clamp the correction to
+  // +-8 LSB to keep the multiplier small. A larger error, seen only early in calibration, is
+  // then removed over several frames.
+  logic signed [29:0] updated_sum, sum_error;
+  logic signed [19:0] correction;
+
+  assign updated_sum = 30'(signed'(weight_sum) - mu_step * 30'(raised_count));
+  assign sum_error   = FULL_SCALE - updated_sum;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      correction <= '0;
+    else if (cycle == 5'd15) begin
+      if (sum_error > CORRECTION_LIMIT)
+        correction <= 20'(CORRECTION_LIMIT);
+      else if (sum_error < -CORRECTION_LIMIT)
+        correction <= 20'(-CORRECTION_LIMIT);
+      else
+        correction <= 20'(sum_error);
+    end
+
+  // Update and rescale
+  logic signed [29:0] moved, scaled;
+  logic signed [26:0] moved_clamped;
+  logic signed [46:0] product;
+  logic [25:0]        new_weight;
+
+  always_comb begin
+    moved = signed'({4'd0, weight_now});
+    if (update_mask[index] && bit_b && !bit_a)
+      moved = moved - mu_step;
+    else if (update_mask[index] && bit_a && !bit_b)
+      moved = moved + mu_step;
+    if (moved < 30'sd0)
+      moved_clamped = '0;
+    else if (moved > 30'sd67108863)
+      moved_clamped = 27'sd67108863;
+    else
+      moved_clamped = 27'(moved);
+    product = moved_clamped * correction;
+    scaled  = 30'(moved_clamped) + 30'((product + 47'sd16777216) >>> 25);
+    if (scaled < 30'sd0)
+      new_weight = '0;
+    else if (scaled > 30'sd67108863)
+      new_weight = '1;
+    else
+      new_weight = 26'(scaled);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int i = 0; i < 14; i++)
+        weight[i] <= nominal_weight(i);
+    end else if (cycle >= 5'd16 && cycle < 5'd30 && result_ready && result_cal) begin
+      weight[index] <= new_weight;
+    end
+
+endmodule
