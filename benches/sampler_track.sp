@@ -1,0 +1,161 @@
+Sampler tracking, bootstrap drive and terminal voltages over one full-scale frame
+
+* supplies
+vsup_samp vdd_src_s 0 {vdd}
+rsup_samp vdd_src_s vdd_s 1
+vref_samp vref_src_s 0 {vref}
+rref_samp vref_src_s vref_s 10
+vsup_drv vdd_src_d 0 {vdd}
+rsup_drv vdd_src_d vdd_d 1
+vref_drv vref_src_d 0 {vref}
+rref_drv vref_src_d vref_d 10
+
+* input, 100 mV differential step to full scale during tracking
+vin_p vinp_src 0 pwl(0 0.95 1300n 0.95 1301n 1.0)
+vin_n vinn_src 0 pwl(0 0.05 1300n 0.05 1301n 0.0)
+rin_p vinp_src vinp 1k
+rin_n vinn_src vinn 1k
+
+* frame controls
+* A 500 ns lead-in with samp low and the plates held at 0 charges the bootstrap capacitors. Tracking starts at 500 ns
+* with the input near full scale, the largest kick the input sees.
+* Every trial keeps its bit, as for a full-scale positive input. c0 is the dither, reversed in pass B.
+vsamp samp_src 0 pwl(0 0 500n 0 501n {vdd} 2375n {vdd} 2376n 0 10500n 0 10501n {vdd})
+vsamp_top samp_top_src 0 pwl(0 {vdd} 2218.75n {vdd} 2219.75n 0 10500n 0 10501n {vdd})
+ven en_src 0 pwl(0 {vdd} 500n {vdd} 501n 0 2375n 0 2376n {vdd} 10500n {vdd} 10501n 0)
+rsamp samp_src samp 50
+rsamp_top samp_top_src samp_top 50
+ren en_src en 50
+
+* DAC bits
+vdac13 dac_src13 0 pwl(0 0 2375n 0 2376n {vdd} 10500n {vdd} 10501n 0)
+vdac12 dac_src12 0 pwl(0 0 2687.5n 0 2688.5n {vdd} 6437.5n {vdd} 6438.5n 0 6750n 0 6751n {vdd} 10500n {vdd} 10501n 0)
+vdac11 dac_src11 0 pwl(0 0 3000n 0 3001n {vdd} 6437.5n {vdd} 6438.5n 0 7062.5n 0 7063.5n {vdd} 10500n {vdd} 10501n 0)
+vdac10 dac_src10 0 pwl(0 0 3312.5n 0 3313.5n {vdd} 6437.5n {vdd} 6438.5n 0 7375n 0 7376n {vdd} 10500n {vdd} 10501n 0)
+vdac9 dac_src9 0 pwl(0 0 3625n 0 3626n {vdd} 6437.5n {vdd} 6438.5n 0 7687.5n 0 7688.5n {vdd} 10500n {vdd} 10501n 0)
+vdac8 dac_src8 0 pwl(0 0 3937.5n 0 3938.5n {vdd} 6437.5n {vdd} 6438.5n 0 8000n 0 8001n {vdd} 10500n {vdd} 10501n 0)
+vdac7 dac_src7 0 pwl(0 0 4250n 0 4251n {vdd} 6437.5n {vdd} 6438.5n 0 8312.5n 0 8313.5n {vdd} 10500n {vdd} 10501n 0)
+vdac6 dac_src6 0 pwl(0 0 4562.5n 0 4563.5n {vdd} 6437.5n {vdd} 6438.5n 0 8625n 0 8626n {vdd} 10500n {vdd} 10501n 0)
+vdac5 dac_src5 0 pwl(0 0 4875n 0 4876n {vdd} 6437.5n {vdd} 6438.5n 0 8937.5n 0 8938.5n {vdd} 10500n {vdd} 10501n 0)
+vdac4 dac_src4 0 pwl(0 0 5187.5n 0 5188.5n {vdd} 6437.5n {vdd} 6438.5n 0 9250n 0 9251n {vdd} 10500n {vdd} 10501n 0)
+vdac3 dac_src3 0 pwl(0 0 5500n 0 5501n {vdd} 6437.5n {vdd} 6438.5n 0 9562.5n 0 9563.5n {vdd} 10500n {vdd} 10501n 0)
+vdac2 dac_src2 0 pwl(0 0 5812.5n 0 5813.5n {vdd} 6437.5n {vdd} 6438.5n 0 9875n 0 9876n {vdd} 10500n {vdd} 10501n 0)
+vdac1 dac_src1 0 pwl(0 0 6125n 0 6126n {vdd} 6437.5n {vdd} 6438.5n 0 10187.5n 0 10188.5n {vdd} 10500n {vdd} 10501n 0)
+vdac0 dac_src0 0 pwl(0 0 6437.5n 0 6438.5n {vdd} 10500n {vdd} 10501n 0)
+rdac13 dac_src13 dac13 50
+rdac12 dac_src12 dac12 50
+rdac11 dac_src11 dac11 50
+rdac10 dac_src10 dac10 50
+rdac9 dac_src9 dac9 50
+rdac8 dac_src8 dac8 50
+rdac7 dac_src7 dac7 50
+rdac6 dac_src6 dac6 50
+rdac5 dac_src5 dac5 50
+rdac4 dac_src4 dac4 50
+rdac3 dac_src3 dac3 50
+rdac2 dac_src2 dac2 50
+rdac1 dac_src1 dac1 50
+rdac0 dac_src0 dac0 50
+
+* device under test
+xsamp vinp vinn top_p top_n bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p8 bp_p9 bp_p10 bp_p11 bp_p12 bp_p13
++ bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_n7 bp_n8 bp_n9 bp_n10 bp_n11 bp_n12 bp_n13 samp samp_top vref_s vdd_s 0 sampler
+
+* drivers
+xd13 dac13 en bp_p13 bp_n13 vref_d vdd_d 0 dacdrv fingers=8
+xd12 dac12 en bp_p12 bp_n12 vref_d vdd_d 0 dacdrv fingers=4
+xd11 dac11 en bp_p11 bp_n11 vref_d vdd_d 0 dacdrv fingers=2
+xd10 dac10 en bp_p10 bp_n10 vref_d vdd_d 0 dacdrv fingers=1
+xd9 dac9 en bp_p9 bp_n9 vref_d vdd_d 0 dacdrv fingers=1
+xd8 dac8 en bp_p8 bp_n8 vref_d vdd_d 0 dacdrv fingers=1
+xd7 dac7 en bp_p7 bp_n7 vref_d vdd_d 0 dacdrv fingers=1
+xd6 dac6 en bp_p6 bp_n6 vref_d vdd_d 0 dacdrv fingers=1
+xd5 dac5 en bp_p5 bp_n5 vref_d vdd_d 0 dacdrv fingers=1
+xd4 dac4 en bp_p4 bp_n4 vref_d vdd_d 0 dacdrv fingers=1
+xd3 dac3 en bp_p3 bp_n3 vref_d vdd_d 0 dacdrv fingers=1
+xd2 dac2 en bp_p2 bp_n2 vref_d vdd_d 0 dacdrv fingers=1
+xd1 dac1 en bp_p1 bp_n1 vref_d vdd_d 0 dacdrv fingers=1
+xd0 dac0 en bp_p0 bp_n0 vref_d vdd_d 0 dacdrv fingers=1
+
+* array
+.subckt array_bank top bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 vss
+* single plates at 1.5 fF/um2 plus edge, sized to the nominal plate values
+xc0 top bp0 cap_cmim w=1.15u l=1.15u mm_ok=1
+xc1 top bp1 cap_cmim w=1.34u l=1.34u mm_ok=1
+xc2 top bp2 cap_cmim w=1.58u l=1.58u mm_ok=1
+xc3 top bp3 cap_cmim w=2.16u l=2.16u mm_ok=1
+xc4 top bp4 cap_cmim w=2.97u l=2.97u mm_ok=1
+xc5 top bp5 cap_cmim w=4.09u l=4.09u mm_ok=1
+xc6 top bp6 cap_cmim w=5.58u l=5.58u mm_ok=1
+xc7 top bp7 cap_cmim w=7.22u l=7.22u mm_ok=1
+xc8 top bp8 cap_cmim w=10.23u l=10.23u mm_ok=1
+xc9 top bp9 cap_cmim w=14.13u l=14.13u mm_ok=1
+xc10 top bp10 cap_cmim w=19.19u l=19.19u mm_ok=1
+xc11 top bp11 cap_cmim w=26.17u l=26.17u mm_ok=1
+xc12 top bp12 cap_cmim w=35.88u l=35.88u mm_ok=1
+xc13 top bp13 cap_cmim w=49.06u l=49.06u mm_ok=1
+* estimated bottom-plate parasitic, 3% of each plate
+cpar0 bp0 vss 0.0645f
+cpar1 bp1 vss 0.0873f
+cpar2 bp2 vss 0.12f
+cpar3 bp3 vss 0.22f
+cpar4 bp4 vss 0.411f
+cpar5 bp5 vss 0.771f
+cpar6 bp6 vss 1.43f
+cpar7 bp7 vss 2.38f
+cpar8 bp8 vss 4.76f
+cpar9 bp9 vss 9.05f
+cpar10 bp10 vss 16.7f
+cpar11 bp11 vss 31f
+cpar12 bp12 vss 58.1f
+cpar13 bp13 vss 109f
+* estimated top-plate wiring and comparator input
+ctop top vss 150f
+.ends array_bank
+xbank_p top_p bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p8 bp_p9 bp_p10 bp_p11 bp_p12 bp_p13 0 array_bank
+xbank_n top_n bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_n7 bp_n8 bp_n9 bp_n10 bp_n11 bp_n12 bp_n13 0 array_bank
+
+* worst terminal pairs
+* Gate, drain and source pairs only. The pairs with the bulk at vss are reported apart as max_bulk_v.
+bpair_switch w_switch 0 v=max(max(abs(v(xsamp.gate_p)-v(vinp)), abs(v(xsamp.gate_p)-v(bp_p13))),
++ max(max(abs(v(bp_p13)-v(vinp)), abs(v(bp_n13)-v(vinn))), abs(v(xsamp.gate_n)-v(bp_n13))))
+bpair_boot w_boot 0 v=max(max(max(abs(v(xsamp.xside_p.boot_top)-v(xsamp.xside_p.boot_bot)), abs(v(xsamp.xside_p.boot_top)-v(vdd_s))),
++ max(abs(v(xsamp.gate_p)-v(vdd_s)), abs(v(xsamp.xside_p.boot_top)-v(xsamp.gate_p)))),
++ max(max(abs(v(xsamp.xside_p.boot_top)-v(xsamp.xside_p.pgate)), abs(v(xsamp.gate_p)-v(xsamp.xside_p.pgate))),
++ max(abs(v(xsamp.gate_p)-v(xsamp.xside_p.boot_bot)), abs(v(xsamp.xside_p.boot_bot)-v(vinp)))))
+bpair_guard w_guard 0 v=max(max(abs(v(xsamp.gate_p)-v(xsamp.xside_p.guard)), abs(v(vdd_s)-v(xsamp.xside_p.guard))),
++ max(abs(v(xsamp.xside_p.pgate)-v(xsamp.xside_p.boot_bot)), abs(v(xsamp.xside_p.pgate)-v(vdd_s))))
+bpair_top w_top 0 v=max(max(abs(v(top_p)-v(top_n)), abs(v(xsamp.top_on)-v(top_p))),
++ max(max(abs(v(xsamp.top_on)-v(top_n)), abs(v(top_p)-v(xsamp.vcm))), abs(v(top_n)-v(xsamp.vcm))))
+
+.save v(vinp) v(vinp_src) v(bp_p13) v(xsamp.gate_p) v(vdd_s) v(w_switch) v(w_boot) v(w_guard) v(w_top) v(top_p) v(top_n) v(xsamp.vcm)
++ i(vsup_samp) i(vref_samp)
+.tran 1n 11000n
+
+* tracking time constant of c13
+.meas tran tau_s trig v(vinp_src) val=0.975 rise=1 targ v(bp_p13) val=0.98161 rise=1 td=1200n
+.meas tran track_tau_ns param='tau_s*1e9'
+.meas tran bp13_end find v(bp_p13) at=2200n
+.meas tran track_error_mv param='abs(bp13_end-1.0)*1e3'
+
+* bootstrap drive at the end of tracking, as a shortfall from vdd
+.meas tran gate_end find v(xsamp.gate_p) at=2200n
+.meas tran vin_end find v(vinp) at=2200n
+.meas tran vdd_end find v(vdd_s) at=2200n
+.meas tran droop_mv param='(vdd_end-gate_end+vin_end)*1e3'
+
+* terminal voltages over the frame
+.meas tran max_switch max v(w_switch) from=400n to=11000n
+.meas tran max_boot max v(w_boot) from=400n to=11000n
+.meas tran max_guard max v(w_guard) from=400n to=11000n
+.meas tran max_top max v(w_top) from=400n to=11000n
+.meas tran max_terminal_v param='max(max(max_switch,max_boot),max(max_guard,max_top))'
+.meas tran max_bulk_v max v(xsamp.gate_p) from=400n to=11000n
+.meas tran top_p_min min v(top_p) from=2300n to=10500n
+
+* static current while tracking
+.meas tran i_vdd avg i(vsup_samp) from=1700n to=2200n
+.meas tran i_vref avg i(vref_samp) from=1700n to=2200n
+.meas tran sampler_vdd_ua param='-i_vdd*1e6'
+.meas tran sampler_vref_ua param='-i_vref*1e6'
+.end

@@ -1,0 +1,96 @@
+* Bottom-plate sampler: bootstrapped input switches and top-plate switches to VCM
+
+* One side: a bootstrap circuit driving one NMOS switch per bottom plate.
+* While samp is low the capacitor is charged to vdd and the switch gate is held at vss.
+* While samp is high the capacitor sits between vin and the gate, so Vgs stays near vdd.
+.subckt sampler_side vin gate samp sampb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 vdd vss
+
+* bootstrap capacitor
+* 0.8 pF against about 60 fF on the gate node (switch gates, junctions, wiring), so the gate reaches about 0.93 vdd above vin.
+xcb boot_top boot_bot cap_cmim w=23.1u l=23.1u mm_ok=1
+
+* charging path, off phase
+xmcharge_n boot_bot sampb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* bulk on the boosted node keeps its junctions reverse biased up to vin+vdd
+xmcharge_p vdd gate boot_top boot_top sg13_lv_pmos w=2u l=0.13u ng=1
+
+* capacitor onto the gate, on phase
+xmtop gate pgate boot_top boot_top sg13_lv_pmos w=2u l=0.13u ng=1
+xmbottom boot_bot gate vin vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Ties the bottom plate to vin as soon as samp rises. Without it the plate floats until the gate is up,
+* and the charge drawn by the gate pulls it about 0.2 V below vss.
+xmbottom_start boot_bot samp vin vss sg13_lv_nmos w=1u l=0.13u ng=1
+* pgate follows the capacitor's bottom plate while on and rests at vdd while off.
+* xmpg_hold only covers inputs above vdd minus a threshold and is kept weak, so xmpg_off wins at turn-off.
+xmpg_hold pgate gate boot_bot vss sg13_lv_nmos w=0.15u l=0.3u ng=1
+xmpg_start pgate samp boot_bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmpg_off pgate samp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* gate discharge, off phase
+* The gate discharges into the capacitor's bottom plate, not vss, so the guard never sees more than vdd
+* while the gate is still boosted at turn-off. The guard node rests at vdd while on.
+xmg_guard gate vdd guard vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmg_pull guard sampb boot_bot vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmg_hold guard sampb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* plate switches
+* c13 gets 4u (about 190 ohm at tt, tau 0.7 ns with 3.62 pF); c12 to c8 scale their width with the plate.
+* Below about 0.15u the width stops at the minimum and the length grows instead, up to 0.5u.
+xs13 bp13 gate vin vss sg13_lv_nmos w=4u l=0.13u ng=2
+xs12 bp12 gate vin vss sg13_lv_nmos w=2.14u l=0.13u ng=1
+xs11 bp11 gate vin vss sg13_lv_nmos w=1.14u l=0.13u ng=1
+xs10 bp10 gate vin vss sg13_lv_nmos w=0.61u l=0.13u ng=1
+xs9 bp9 gate vin vss sg13_lv_nmos w=0.33u l=0.13u ng=1
+xs8 bp8 gate vin vss sg13_lv_nmos w=0.18u l=0.13u ng=1
+xs7 bp7 gate vin vss sg13_lv_nmos w=0.15u l=0.22u ng=1
+xs6 bp6 gate vin vss sg13_lv_nmos w=0.15u l=0.37u ng=1
+xs5 bp5 gate vin vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+xs4 bp4 gate vin vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+xs3 bp3 gate vin vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+xs2 bp2 gate vin vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+xs1 bp1 gate vin vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+xs0 bp0 gate vin vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+
+* estimated wiring
+cw_gate gate vss 10f
+cw_vin vin vss 20f
+cw_boot boot_top vss 3f
+.ends sampler_side
+
+
+.subckt sampler vinp vinn top_p top_n bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p8 bp_p9 bp_p10 bp_p11 bp_p12 bp_p13
++ bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_n7 bp_n8 bp_n9 bp_n10 bp_n11 bp_n12 bp_n13 samp samp_top vref vdd vss
+
+* control buffers
+xsb_n sampb samp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsb_p sampb samp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xs_n samp_buf sampb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xs_p samp_buf sampb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xtb_n topb samp_top vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtb_p topb samp_top vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xt_n top_on topb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xt_p top_on topb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+
+* bootstrapped sides
+xside_p vinp gate_p samp_buf sampb bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p8 bp_p9 bp_p10 bp_p11 bp_p12 bp_p13 vdd vss sampler_side
+xside_n vinn gate_n samp_buf sampb bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_n7 bp_n8 bp_n9 bp_n10 bp_n11 bp_n12 bp_n13 vdd vss sampler_side
+
+* top-plate switches
+* The shorting switch carries the differential tracking current, so it counts half its resistance in the time constant.
+* 10u is about 1.7 kohm at ss_cold (gate only 0.58 V above VCM). Off at ff_hot it leaks about 2 nA/um, so it is not made wider.
+xtop_short top_p top_on top_n vss sg13_lv_nmos w=10u l=0.13u ng=5
+* the VCM switches only set the common mode, so they stay small to limit leakage when a top plate dips below vss
+xtop_p top_p top_on vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtop_n top_n top_on vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* VCM divider
+* 2.6 Mohm a half at tt (0.19 uA from vref); the decoupler gives a time constant of about 2.6 us, near one frame.
+xrcm_hi vref vcm vss rhigh w=0.5u l=40u b=19
+xrcm_lo vcm vss vss rhigh w=0.5u l=40u b=19
+xccm vcm vss cap_cmim w=36.5u l=36.5u mm_ok=1
+
+* estimated wiring
+cw_top_on top_on vss 10f
+cw_sampb sampb vss 5f
+cw_samp samp_buf vss 5f
+.ends sampler
