@@ -17,11 +17,12 @@ rin_p vinp_src vinp 1k
 rin_n vinn_src vinn 1k
 
 * frame controls
-* A 500 ns lead-in with samp low and the plates held at 0 charges the bootstrap capacitors. Tracking starts at 500 ns
-* with the input near full scale, the largest kick the input sees.
+* A 500 ns lead-in with samp and samp_top low charges the bootstrap capacitors, with the bottom plates held at 0
+* and the top plates started at VCM as after a conversion. Tracking starts at 500 ns with the input near
+* full scale, the largest kick the input sees.
 * Every trial keeps its bit, as for a full-scale positive input. c0 is the dither, reversed in pass B.
 vsamp samp_src 0 pwl(0 0 500n 0 501n {vdd} 2375n {vdd} 2376n 0 10500n 0 10501n {vdd})
-vsamp_top samp_top_src 0 pwl(0 {vdd} 2218.75n {vdd} 2219.75n 0 10500n 0 10501n {vdd})
+vsamp_top samp_top_src 0 pwl(0 0 500n 0 501n {vdd} 2218.75n {vdd} 2219.75n 0 10500n 0 10501n {vdd})
 ven en_src 0 pwl(0 {vdd} 500n {vdd} 501n 0 2375n 0 2376n {vdd} 10500n {vdd} 10501n 0)
 rsamp samp_src samp 50
 rsamp_top samp_top_src samp_top 50
@@ -115,28 +116,35 @@ ctop top vss 150f
 xbank_p top_p bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p8 bp_p9 bp_p10 bp_p11 bp_p12 bp_p13 0 array_bank
 xbank_n top_n bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_n7 bp_n8 bp_n9 bp_n10 bp_n11 bp_n12 bp_n13 0 array_bank
 
+* sampled voltage on c13
+bacross13 across13 0 v=v(bp_p13)-v(top_p)
+
 * worst terminal pairs
 * Gate, drain and source pairs only. The pairs with the bulk at vss are reported apart as max_bulk_v.
 bpair_switch w_switch 0 v=max(max(abs(v(xsamp.gate_p)-v(vinp)), abs(v(xsamp.gate_p)-v(bp_p13))),
 + max(max(abs(v(bp_p13)-v(vinp)), abs(v(bp_n13)-v(vinn))), abs(v(xsamp.gate_n)-v(bp_n13))))
-bpair_boot w_boot 0 v=max(max(max(abs(v(xsamp.xside_p.boot_top)-v(xsamp.xside_p.boot_bot)), abs(v(xsamp.xside_p.boot_top)-v(vdd_s))),
-+ max(abs(v(xsamp.gate_p)-v(vdd_s)), abs(v(xsamp.xside_p.boot_top)-v(xsamp.gate_p)))),
-+ max(max(abs(v(xsamp.xside_p.boot_top)-v(xsamp.xside_p.pgate)), abs(v(xsamp.gate_p)-v(xsamp.xside_p.pgate))),
-+ max(abs(v(xsamp.gate_p)-v(xsamp.xside_p.boot_bot)), abs(v(xsamp.xside_p.boot_bot)-v(vinp)))))
-bpair_guard w_guard 0 v=max(max(abs(v(xsamp.gate_p)-v(xsamp.xside_p.guard)), abs(v(vdd_s)-v(xsamp.xside_p.guard))),
-+ max(abs(v(xsamp.xside_p.pgate)-v(xsamp.xside_p.boot_bot)), abs(v(xsamp.xside_p.pgate)-v(vdd_s))))
-bpair_top w_top 0 v=max(max(abs(v(top_p)-v(top_n)), abs(v(xsamp.top_on)-v(top_p))),
-+ max(max(abs(v(xsamp.top_on)-v(top_n)), abs(v(top_p)-v(xsamp.vcm))), abs(v(top_n)-v(xsamp.vcm))))
+bpair_boot w_boot 0 v=max(max(max(abs(v(xsamp.xside_p.xboot.boot_top)-v(xsamp.xside_p.xboot.boot_bot)), abs(v(xsamp.xside_p.xboot.boot_top)-v(vdd_s))),
++ max(abs(v(xsamp.gate_p)-v(vdd_s)), abs(v(xsamp.xside_p.xboot.boot_top)-v(xsamp.gate_p)))),
++ max(max(abs(v(xsamp.xside_p.xboot.boot_top)-v(xsamp.xside_p.xboot.pgate)), abs(v(xsamp.gate_p)-v(xsamp.xside_p.xboot.pgate))),
++ max(abs(v(xsamp.gate_p)-v(xsamp.xside_p.xboot.boot_bot)), abs(v(xsamp.xside_p.xboot.boot_bot)-v(vinp)))))
+bpair_guard w_guard 0 v=max(max(abs(v(xsamp.gate_p)-v(xsamp.xside_p.xboot.guard)), abs(v(vdd_s)-v(xsamp.xside_p.xboot.guard))),
++ max(abs(v(xsamp.xside_p.xboot.pgate)-v(xsamp.xside_p.xboot.boot_bot)), abs(v(xsamp.xside_p.xboot.pgate)-v(vdd_s))))
+bpair_top w_top 0 v=max(max(abs(v(top_p)-v(top_n)), abs(v(xsamp.top_gate)-v(top_p))),
++ max(max(abs(v(xsamp.top_gate)-v(top_n)), abs(v(top_p)-v(xsamp.vcm))), abs(v(top_n)-v(xsamp.vcm))))
 
-.save v(vinp) v(vinp_src) v(bp_p13) v(xsamp.gate_p) v(vdd_s) v(w_switch) v(w_boot) v(w_guard) v(w_top) v(top_p) v(top_n) v(xsamp.vcm)
+.save v(vinp) v(vinp_src) v(bp_p13) v(across13) v(xsamp.gate_p) v(vdd_s) v(w_switch) v(w_boot) v(w_guard) v(w_top) v(top_p) v(top_n) v(xsamp.vcm)
 + i(vsup_samp) i(vref_samp)
+.ic v(top_p)=0.5 v(top_n)=0.5
 .tran 1n 11000n
 
 * tracking time constant of c13
-.meas tran tau_s trig v(vinp_src) val=0.975 rise=1 targ v(bp_p13) val=0.98161 rise=1 td=1200n
+* Timed on the voltage across the plate, which is what is sampled. The bottom plate alone jumps with the
+* input through the capacitive divider while the top plate is still moving, and reads far too fast.
+.meas tran tau_s trig v(vinp_src) val=0.975 rise=1 targ v(across13) val=0.48161 rise=1 td=1200n
 .meas tran track_tau_ns param='tau_s*1e9'
-.meas tran bp13_end find v(bp_p13) at=2200n
-.meas tran track_error_mv param='abs(bp13_end-1.0)*1e3'
+.meas tran across13_end find v(across13) at=2200n
+.meas tran vcm_end find v(xsamp.vcm) at=2200n
+.meas tran track_error_mv param='abs(across13_end+vcm_end-1.0)*1e3'
 
 * bootstrap drive at the end of tracking, as a shortfall from vdd
 .meas tran gate_end find v(xsamp.gate_p) at=2200n

@@ -1,13 +1,11 @@
 * Bottom-plate sampler: bootstrapped input switches and top-plate switches to VCM
 
-* One side: a bootstrap circuit driving one NMOS switch per bottom plate.
-* While samp is low the capacitor is charged to vdd and the switch gate is held at vss.
+* Bootstrap: while samp is low the capacitor is charged to vdd and the gate is held at vss.
 * While samp is high the capacitor sits between vin and the gate, so Vgs stays near vdd.
-.subckt sampler_side vin gate samp sampb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 vdd vss
+.subckt bootstrap vin gate samp sampb vdd vss side=23.1u
 
-* bootstrap capacitor
-* 0.8 pF against about 60 fF on the gate node (switch gates, junctions, wiring), so the gate reaches about 0.93 vdd above vin.
-xcb boot_top boot_bot cap_cmim w=23.1u l=23.1u mm_ok=1
+* bootstrap capacitor, side is its edge length
+xcb boot_top boot_bot cap_cmim w={side} l={side} mm_ok=1
 
 * charging path, off phase
 xmcharge_n boot_bot sampb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -32,6 +30,15 @@ xmpg_off pgate samp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmg_guard gate vdd guard vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmg_pull guard sampb boot_bot vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmg_hold guard sampb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+cw_boot boot_top vss 3f
+.ends bootstrap
+
+
+* One side: a bootstrap and one NMOS switch per bottom plate
+.subckt sampler_side vin gate samp sampb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 vdd vss
+
+* 0.8 pF against about 60 fF on the gate node (switch gates, junctions, wiring), so the gate reaches about 0.93 vdd above vin
+xboot vin gate samp sampb vdd vss bootstrap side=23.1u
 
 * plate switches
 * c13 gets 4u (about 190 ohm at tt, tau 0.7 ns with 3.62 pF); c12 to c8 scale their width with the plate.
@@ -54,7 +61,6 @@ xs0 bp0 gate vin vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 * estimated wiring
 cw_gate gate vss 10f
 cw_vin vin vss 20f
-cw_boot boot_top vss 3f
 .ends sampler_side
 
 
@@ -76,12 +82,15 @@ xside_p vinp gate_p samp_buf sampb bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_
 xside_n vinn gate_n samp_buf sampb bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_n7 bp_n8 bp_n9 bp_n10 bp_n11 bp_n12 bp_n13 vdd vss sampler_side
 
 * top-plate switches
+* Their gate is boosted to vdd above VCM. With the gate at vdd alone, ss_cold leaves 0.58 V of drive and the
+* tracking time constant reached 29 ns; widening instead would multiply the ff_hot leakage (about 2 nA/um).
+* 0.3 pF against about 35 fF of gate load.
+xboot_top vcm top_gate top_on topb vdd vss bootstrap side=14u
 * The shorting switch carries the differential tracking current, so it counts half its resistance in the time constant.
-* 10u is about 1.7 kohm at ss_cold (gate only 0.58 V above VCM). Off at ff_hot it leaks about 2 nA/um, so it is not made wider.
-xtop_short top_p top_on top_n vss sg13_lv_nmos w=10u l=0.13u ng=5
+xtop_short top_p top_gate top_n vss sg13_lv_nmos w=4u l=0.13u ng=2
 * the VCM switches only set the common mode, so they stay small to limit leakage when a top plate dips below vss
-xtop_p top_p top_on vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
-xtop_n top_n top_on vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtop_p top_p top_gate vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtop_n top_n top_gate vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * VCM divider
 * 2.6 Mohm a half at tt (0.19 uA from vref); the decoupler gives a time constant of about 2.6 us, near one frame.
@@ -90,7 +99,7 @@ xrcm_lo vcm vss vss rhigh w=0.5u l=40u b=19
 xccm vcm vss cap_cmim w=36.5u l=36.5u mm_ok=1
 
 * estimated wiring
-cw_top_on top_on vss 10f
+cw_top_gate top_gate vss 10f
 cw_sampb sampb vss 5f
 cw_samp samp_buf vss 5f
 .ends sampler
