@@ -1,8 +1,8 @@
 * DAC driver for one capacitor pair: tri-state final inverters on vref
 
 * fingers sets the final stage, each finger a 0.5u NMOS and a 1u PMOS (l=0.13u).
-* At tt one finger settles 2 pF to 0.5 mV in about 24 ns rising (sizing/switch.py, driver table).
-* Use 16 for c13, 8 for c12, 4 for c11, 2 for c10 and 1 below.
+* At tt two fingers (1u/2u) settle 2 pF to 0.5 mV in about 24 ns rising (sizing/switch.py, driver table).
+* Use 8 for c13, 4 for c12, 2 for c11 and 1 for c10 and below.
 .subckt dacdrv in en outp outn vref vdd vss fingers=1
 
 * input and enable inverters
