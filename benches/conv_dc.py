@@ -88,7 +88,7 @@ def deck(header, cells, levels, stop):
         "* controller",
         ".model to_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=0.1n fall_delay=0.1n)",
         ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n)",
-        '.model controller d_cosim(simulation="./controller.so")',
+        '.model controller d_cosim(simulation="./controller.so" delay=0.2n)',
         "aclk [clk rst_n cal_en comp] [clk_d rst_d cal_d comp_d] to_logic",
         "actrl [clk_d rst_d cal_d comp_d] [" + " ".join(f"{name}_d" for name in controls + observed) + "] controller",
         "aout [" + " ".join(f"{name}_d" for name in controls) + "] [" + " ".join(f"{name}_o" for name in controls) + "] to_analog",
@@ -98,8 +98,10 @@ def deck(header, cells, levels, stop):
         "* analog blocks",
         "xafe vinp vinn samp samp_top drv_en " + " ".join(f"dac{k}" for k in range(14)) + " comp_clk comp compb vref vdd 0 sar_afe",
         ".control",
+        "* XSPICE drops trtol to 1 in a mixed deck, which doubles the run time for no change in the codes.",
+        "set xtrtol=7",
         "save " + " ".join(f"v({name})" for name in observed + ["samp_top"]) + " vsup#branch vref#branch",
-        f"tran 1n {stop:.4e}",
+        f"tran 10n {stop:.4e}",
         "wrdata conv_dc.txt " + " ".join(f"v({name})" for name in observed + ["samp_top"]) + " vsup#branch vref#branch",
         ".endc",
         ".end",
@@ -120,8 +122,8 @@ def main():
     levels = [SETTLING_INPUT] + INPUTS
     stop = code_time(frames - 1) + 2 * PERIOD
     (folder / "conv_dc.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], levels, stop))
-    done = subprocess.run(["ngspice", "-b", "conv_dc.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "conv_dc.log").write_text(done.stdout + done.stderr)
+    with open(folder / "conv_dc.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "conv_dc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0 or not (folder / "conv_dc.txt").is_file():
         raise SystemExit(f"ngspice failed with exit code {done.returncode}; see {folder}/conv_dc.log")
 

@@ -14,17 +14,9 @@ rin in_src in 50
 
 xdut in en bp_p bp_n vref_d vdd 0 dacdrv fingers=8
 
-* load on each side
-* c13 (49.06 um square, 3.62 pF) in series with the rest of the bank (4.17 pF), whose plates sit on their own drivers
-.subckt plate_load bp vss
-xc13 top bp cap_cmim w=49.06u l=49.06u mm_ok=1
-xrest top vss cap_cmim w=52.68u l=52.68u mm_ok=1
-* estimated bottom-plate parasitic (3%), top-plate wiring and comparator input
-cpar bp vss 109f
-ctop top vss 150f
-.ends plate_load
-xload_p bp_p 0 plate_load
-xload_n bp_n 0 plate_load
+* the array as load, the other bottom plates held low by their drivers
+xarray top_p top_n 0 0 0 0 0 0 0 0 0 0 0 0 0 bp_p 0 0 0 0 0 0 0 0 0 0 0 0 0 bp_n 0 cdac
+.ic v(top_p)=0.5 v(top_n)=0.5
 
 * distance from the final value: vref when high, vss when low
 berr_p_high err_p_high 0 v=abs(v(bp_p)-v(vref_d))

@@ -78,43 +78,11 @@ xd2 dac2 en bp_p2 bp_n2 vref_d vdd_d 0 dacdrv fingers=1
 xd1 dac1 en bp_p1 bp_n1 vref_d vdd_d 0 dacdrv fingers=1
 xd0 dac0 en bp_p0 bp_n0 vref_d vdd_d 0 dacdrv fingers=1
 
-* array
-.subckt array_bank top bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 vss
-* single plates at 1.5 fF/um2 plus edge, sized to the nominal plate values
-xc0 top bp0 cap_cmim w=1.15u l=1.15u mm_ok=1
-xc1 top bp1 cap_cmim w=1.34u l=1.34u mm_ok=1
-xc2 top bp2 cap_cmim w=1.58u l=1.58u mm_ok=1
-xc3 top bp3 cap_cmim w=2.16u l=2.16u mm_ok=1
-xc4 top bp4 cap_cmim w=2.97u l=2.97u mm_ok=1
-xc5 top bp5 cap_cmim w=4.09u l=4.09u mm_ok=1
-xc6 top bp6 cap_cmim w=5.58u l=5.58u mm_ok=1
-xc7 top bp7 cap_cmim w=7.22u l=7.22u mm_ok=1
-xc8 top bp8 cap_cmim w=10.23u l=10.23u mm_ok=1
-xc9 top bp9 cap_cmim w=14.13u l=14.13u mm_ok=1
-xc10 top bp10 cap_cmim w=19.19u l=19.19u mm_ok=1
-xc11 top bp11 cap_cmim w=26.17u l=26.17u mm_ok=1
-xc12 top bp12 cap_cmim w=35.88u l=35.88u mm_ok=1
-xc13 top bp13 cap_cmim w=49.06u l=49.06u mm_ok=1
-* estimated bottom-plate parasitic, 3% of each plate
-cpar0 bp0 vss 0.0645f
-cpar1 bp1 vss 0.0873f
-cpar2 bp2 vss 0.12f
-cpar3 bp3 vss 0.22f
-cpar4 bp4 vss 0.411f
-cpar5 bp5 vss 0.771f
-cpar6 bp6 vss 1.43f
-cpar7 bp7 vss 2.38f
-cpar8 bp8 vss 4.76f
-cpar9 bp9 vss 9.05f
-cpar10 bp10 vss 16.7f
-cpar11 bp11 vss 31f
-cpar12 bp12 vss 58.1f
-cpar13 bp13 vss 109f
-* estimated top-plate wiring and comparator input
-ctop top vss 150f
-.ends array_bank
-xbank_p top_p bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p8 bp_p9 bp_p10 bp_p11 bp_p12 bp_p13 0 array_bank
-xbank_n top_n bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_n7 bp_n8 bp_n9 bp_n10 bp_n11 bp_n12 bp_n13 0 array_bank
+* array and comparator, the sampler's load
+.include ../design/comparator.sp
+xarray top_p top_n bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p8 bp_p9 bp_p10 bp_p11 bp_p12 bp_p13 bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_n7 bp_n8 bp_n9 bp_n10 bp_n11 bp_n12 bp_n13 0 cdac
+vsup_comp vdd_comp 0 {vdd}
+xcomp top_p top_n 0 comp_p comp_n vref_s vdd_comp 0 comparator
 
 * sampled voltage on c13
 bacross13 across13 0 v=v(bp_p13)-v(top_p)

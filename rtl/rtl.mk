@@ -5,7 +5,7 @@ COSIM_DIR   := build/cosim
 RTL_BUILD   := build/rtl
 RTL_SOURCES := $(RTL_DIR)/sar_ctrl.sv $(RTL_DIR)/sar_weights.svh
 
-.PHONY: cosim rtl-lint rtl-test rtl-synth
+.PHONY: cosim rtl-lint rtl-test rtl-synth ctrl-reset
 
 cosim: $(COSIM_DIR)/sar_ctrl_cosim.so
 
@@ -32,6 +32,13 @@ rtl-test: rtl-lint cosim
 		tests/rtl/sar_ctrl_tb.sv $(RTL_DIR)/sar_ctrl.sv
 	vvp -n $(RTL_BUILD)/sar_ctrl_tb.vvp > $(RTL_BUILD)/sar_ctrl_tb.log; cat $(RTL_BUILD)/sar_ctrl_tb.log
 	grep -q '^[1-9][0-9]* passed, 0 failed$$' $(RTL_BUILD)/sar_ctrl_tb.log
+
+# Reset test in Icarus, the ctrl_reset bench of signoff/adc.toml
+ctrl-reset:
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -Wall -I$(RTL_DIR) -o $(RTL_BUILD)/sar_ctrl_reset_tb.vvp \
+		tests/rtl/sar_ctrl_reset_tb.sv $(RTL_DIR)/sar_ctrl.sv
+	vvp -n $(RTL_BUILD)/sar_ctrl_reset_tb.vvp
 
 # abc can hang with a long TMPDIR
 rtl-synth:

@@ -86,23 +86,6 @@ module sar_ctrl_tb;
     value = code;
   endtask
 
-  // Unknown outputs
-  task automatic check_reset_outputs();
-    int unknown = 0;
-    rst_n = 1'b0;
-    #1;
-    if ($isunknown({samp, samp_top, comp_clk, drv_en, dac, code, valid})) unknown++;
-    repeat (2) @(negedge clk);
-    #20 rst_n = 1'b1;
-    repeat (4 * 64) begin
-      @(clk);
-      #1;
-      if ($isunknown({samp, samp_top, comp_clk, drv_en, dac, code, valid})) unknown++;
-    end
-    $display("reset: %0d samples with an unknown output", unknown);
-    report("no unknown output after reset", unknown == 0);
-  endtask
-
   // Frame timing
   int strobes = 0;
 
@@ -210,7 +193,6 @@ module sar_ctrl_tb;
   endtask
 
   initial begin
-    check_reset_outputs();
     check_frame_timing();
     check_dc_codes();
     check_calibration();

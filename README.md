@@ -1,0 +1,68 @@
+# rasdithersar
+
+rasdithersar is a 10-bit, 100 kS/s fully differential SAR ADC for the sensor channel of a
+wearable patch, on IHP SG13G2. It runs from 1.08 V to 1.32 V and from -40 C to 105 C, with a
+1.0 V reference and a 3.2 MHz clock from the bench. The array is sub-binary (radix 1.87), so
+mismatch turns into overlaps of the transfer curve instead of gaps. Each sample is converted
+twice against the same held charge, with the array's lowest capacitor switched forward and
+then reverse as a dither, and the controller learns the digital weights of every capacitor in
+the background from the difference of the two results (Rahbar and Farshidi, "A New Calibration
+Method for SAR Analog-to-Digital Converters Based on All Digital Dithering", section 3).
+
+## Block diagram
+
+```
+ vinp, vinn ──► sampler ──────────────► bottom plates bp_p[13:0], bp_n[13:0]
+               (bootstrapped NMOS,        ▲                 │
+                top plates to VCM)        │ dacdrv x14      │ cdac: 2 x 14 cap_cmim banks
+                                          │ (tri-state,     │
+                                          │  vref final)    ▼ top_p, top_n
+                                          │            preamp ─► latch (StrongARM + SR)
+                                          │                             │ comp
+ clk, rst_n, cal_en ──► sar_ctrl (SAR, dither, LMS, rescale) ◄──────────┘
+                          │
+                          └──► code[9:0], valid
+```
+
+| Block | File | Function |
+|---|---|---|
+| sampler | design/sampler.sp | Bootstrapped bottom-plate switches, top plates to VCM = vref/2 |
+| cdac | design/cdac.sp | Two banks of c0 to c13, 7.79 pF each, every unit its own cap_cmim (generated) |
+| dacdrv | design/dacdrv.sp | Pre-drivers on vdd, tri-state final inverters between vref and vss |
+| preamp | design/preamp.sp | NMOS pair with rhigh loads, tail mirrored from vref |
+| latch | design/latch.sp | StrongARM latch with clock buffer and NOR SR latch |
+| comparator, sar_afe | design/comparator.sp, design/sar_afe.sp | Parent subcircuits that benches include |
+| sar_ctrl | rtl/sar_ctrl.sv | 32-clock frame, two passes of 13 decisions, LMS in 10.16 fixed point |
+
+## Results
+
+RESULTS
+
+## Using it
+
+The project needs the sign-off command `signoff`, which is installed on the build machines.
+It runs the benches at the corners and holds each figure to the specification. Only a run
+whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on
+the list of open items in signoff/pending, which CI prints.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the sizing tables, checks the generated array netlist and weights, and builds the controller's d_cosim library |
+| `make convert` | Runs the whole converter on transistors at typical on the eight DC inputs and prints their codes |
+| `make test` | Runs the project's own tests and `signoff run` on every configuration in signoff/ |
+
+`make convert CORNER=ss_cold` runs another corner. `.ci/run` installs what the tests need
+and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| design/ | One SPICE subcircuit a block, and the two parent subcircuits |
+| rtl/ | The controller, its d_cosim wrapper and the generated nominal weights |
+| benches/ | ngspice decks and the whole-converter bench |
+| measure/ | Figure extraction used by the benches |
+| sizing/ | gm/ID, switch and delay tables, and the array check |
+| signoff/ | Sign-off configuration, the locked limits and the list of open items |
+| tests/ | Unit tests, the controller testbench and test inputs |
+| doc/ | Design notes, the review table and notes on design failures |
