@@ -82,7 +82,8 @@ xd0 dac0 en bp_p0 bp_n0 vref_d vdd_d 0 dacdrv fingers=1
 .include ../design/comparator.sp
 xarray top_p top_n bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p8 bp_p9 bp_p10 bp_p11 bp_p12 bp_p13 bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_n7 bp_n8 bp_n9 bp_n10 bp_n11 bp_n12 bp_n13 0 cdac
 vsup_comp vdd_comp 0 {vdd}
-xcomp top_p top_n 0 comp_p comp_n vref_s vdd_comp 0 comparator
+vref_comp vref_c 0 {vref}
+xcomp top_p top_n 0 comp_p comp_n vref_c vdd_comp 0 comparator
 
 * sampled voltage on c13
 bacross13 across13 0 v=v(bp_p13)-v(top_p)
