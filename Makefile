@@ -14,7 +14,7 @@ sizing: build/sizing/done
 build/sizing/done: sizing/spice.py sizing/gmid.py sizing/switch.py
 	mkdir -p build/sizing
 	$(PYTHON) sizing/gmid.py --out build/sizing
-	$(PYTHON) sizing/switch.py --out build/sizing
+	for corner in tt ss_cold ff_hot; do $(PYTHON) sizing/switch.py $$corner || exit 1; done
 	touch $@
 
 # The array netlist and the controller's nominal weights come from the plate sizes.

@@ -36,7 +36,34 @@ Method for SAR Analog-to-Digital Converters Based on All Digital Dithering", sec
 
 ## Results
 
-RESULTS
+All figures below come from one `signoff run signoff/adc.toml` on the schematic with estimated
+wire loads (no block is drawn yet), at tt (1.2 V, 25 C), ss_cold (1.08 V, -40 C, slow passives)
+and ff_hot (1.32 V, 105 C, fast passives). The model rows are not measured yet, because the
+model is not built. signoff/pending lists every open item with its reason.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| dc_code_error (eight DC inputs, endpoint fit) | 3 LSB | 0.713 | 0.713 | 0.663 | schematic | met on the schematic, the extracted array is pending |
+| dc_code_error_tt (main function) | 3 LSB | 0.713 | | | schematic | met |
+| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.539, 0.713, 0.292 | | | schematic | met |
+| power, analog blocks and reference | 50 uW | 16.3 | (7.1) | (30.6) | schematic | met |
+| comp_decision_time at 1 mV | 20 ns | 0.745 | 1.328 | 0.491 | schematic | met |
+| comp_noise, estimate from .noise | 300 uV | 104.6 | 74.6 | 153.9 | schematic | met |
+| ctrl_reset, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | met |
+| inl, dnl, missing_codes, sndr, model_agreement | | | | | model | pending |
+| ctrl_bench, ctrl_route, ctrl_setup_slack, ctrl_hold_slack | | | | | | pending |
+
+Power is a row at tt only; the other corners are printed by the same run for reference.
+The whole converter converts the eight DC inputs at tt as follows (conv_dc at tt, same run).
+
+| Input (V, differential) | -0.9 | -0.6 | -0.35 | -0.1 | 0.15 | 0.4 | 0.65 | 0.88 |
+|---|---|---|---|---|---|---|---|---|
+| Ideal code | 51.2 | 204.8 | 332.8 | 460.8 | 588.8 | 716.8 | 844.8 | 962.6 |
+| Code | 51 | 205 | 333 | 461 | 589 | 717 | 845 | 962 |
+
+The array check (`python3 sizing/array_check.py`, from the drawn plate sizes) gives a smallest
+redundancy margin of 7.6% over both calibration steps and, with exact weights, DNL of -0.23/+0.20
+LSB and INL of 0.16 LSB in step 1.
 
 ## Using it
 
