@@ -28,7 +28,7 @@ started, and the table shows where each fix is checked now.
        on this array.
      - dc_code_error at risk
      - Budget 1.0 LSB for quantization, hold array and wiring to 1.0 LSB.
-     - conv_dc at every corner (tt met, other corners listed in signoff/pending until run)
+     - conv_dc at every corner and three mismatch seeds (0.29 to 0.71 LSB on the schematic)
    * - O3, L5
      - In step 2 only c0 is searched below c2, and an array sized for step 1 alone leaves gaps
        at c2 to c4, so the learnt w0 settles about 64% high.
