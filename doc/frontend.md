@@ -34,26 +34,32 @@ One dacdrv drives a capacitor pair. Its pre-drivers run on vdd and form nand(in,
 
 ## Results
 
-These figures are from the schematic with estimated wire loads. sampler_track steps the input by 100 mV differential to full scale (1.0 V and 0 V) during tracking, through 1 kΩ a side, and then runs one full-scale frame with fourteen drivers and a cap_cmim array. dacdrv_settle loads the c13 driver with c13 in series with the rest of the bank on each output.
+These figures are from the schematic with estimated wire loads, from `signoff sim
+signoff/adc.toml sampler_track --corner C` and the same for dacdrv_settle, at each corner.
+sampler_track steps the input by 100 mV differential to full scale (1.0 V and 0 V) during
+tracking, through 1 kohm a side, and then runs one full-scale frame with fourteen drivers, the
+project's array (design/cdac.sp) and the comparator as the load. dacdrv_settle loads the c13
+driver with the array, whose other bottom plates are held low as their drivers would hold them.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| track_tau_ns (across c13) | 9.14 | 10.71 | 8.01 | 20 |
-| max_terminal_v, gate, drain and source pairs (V) | 1.230 | 1.154 | 1.347 | 1.32 |
+| track_tau_ns (across c13) | 9.08 | 10.62 | 7.97 | 20 |
+| max_terminal_v, gate, drain and source pairs (V) | 1.231 | 1.154 | 1.350 | 1.32 (plan) |
 | max_bulk_v, switch gate to vss (V) | 2.13 | 2.02 | 2.22 | |
 | droop_mv, vdd less the switch Vgs at the end of tracking | 74 | 63 | 121 | |
-| top_p_min in the frame (V) | −0.195 | −0.137 | −0.163 | |
-| settle_ns, c13 driver to 0.5 mV | 6.62 | 8.60 | 4.86 | 100 |
-| sampler static current from vdd (µA) | 0.0005 | 0.00003 | 0.057 | |
-| sampler static current from vref (µA) | 0.189 | 0.131 | 0.305 | |
-| c13 driver static current from vdd (nA) | 0.72 | 0.24 | 54 | |
-| c13 driver static current from vref (nA) | 0.14 | 0.02 | 12 | |
+| top_p_min in the frame (V) | -0.203 | -0.152 | -0.171 | |
+| settle_ns, c13 driver to 0.5 mV | 6.49 | 8.42 | 4.77 | 100 |
+| sampler static current from vdd (uA) | 0.0005 | 0.00003 | 0.057 | |
+| sampler static current from vref (uA) | 0.189 | 0.131 | 0.305 | |
+| c13 driver static current from vdd (nA) | 0.70 | 0.23 | 54 | |
+| c13 driver static current from vref (nA) | 0.13 | 0.01 | 12 | |
 
-Static power at tt is about 0.19 µW for the sampler, almost all of it the VCM divider, and well under 0.1 µW for the fourteen drivers.
+Static power at tt is about 0.19 uW for the sampler, almost all of it the VCM divider, and well
+under 0.1 uW for the fourteen drivers.
 
 ## Open points
 
-At ff_hot the largest gate, drain or source pair reaches 1.347 V, 27 mV over the limit. vdd itself is 1.32 V there, and the overshoot comes from the bootstrap's switching edges coupling onto nodes that already sit a full vdd apart.
+At ff_hot the largest gate, drain or source pair reaches 1.350 V, 30 mV over the plan's limit, and it stays in signoff/pending. vdd itself is 1.32 V there, and the overshoot comes from the bootstrap's switching edges coupling onto nodes that already sit a full vdd apart.
 
 The pairs with the bulk are not held to 1.32 V. A bootstrapped NMOS in the shared p-substrate has its gate at vin + vdd (2.2 V at ff_hot) while on, across an inverted channel, and the guard NMOS drain junction sees the same voltage. Holding those pairs too would need an isolated p-well, which is outside the device set used here.
 
