@@ -6,39 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import waveform
+
 COLUMNS = ["time", "v(clk)", "v(outp)", "v(outn)", "vin"]
 
 
 def read_waveforms(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as a dict of arrays."""
-    path = Path(path)
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path}: empty")
-    names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise ValueError(f"{path}: no column {missing}")
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise ValueError(f"{path}: {data.shape} does not fit columns {names}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def crossings(time, value, level, rising):
-    """Interpolated times where value crosses level in one direction."""
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    return waveform.read_named(path, COLUMNS)
 
 
 def value_at(time, value, when):
@@ -52,8 +26,8 @@ def decisions(waves, vdd):
     """
     time, clk, outp, outn, vin = (waves[name] for name in COLUMNS)
     half = vdd / 2
-    rises = crossings(time, clk, half, True)
-    falls = crossings(time, clk, half, False)
+    rises = waveform.crossings(time, clk, half, rising=True)
+    falls = waveform.crossings(time, clk, half, rising=False)
     if len(rises) == 0:
         raise ValueError("no strobe in the waveforms")
     result = []
@@ -70,7 +44,7 @@ def decisions(waves, vdd):
         before = value_at(time, outp, strobe) > half
         if before == high:
             continue
-        edges = crossings(time, outp, half, sign > 0)
+        edges = waveform.crossings(time, outp, half, rising=sign > 0)
         edges = edges[(edges > strobe) & (edges <= end)]
         result.append((sign, float(edges[0] - strobe)))
     return result

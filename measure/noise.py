@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import waveform
+
 BOLTZMANN = 1.380649e-23
 F_LOW = 10.0
 F_HIGH = 10e9
@@ -14,24 +16,9 @@ F_MIDBAND = 100e3
 
 
 def read_columns(path, names):
-    """Named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path}: empty")
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise ValueError(f"{path}: no column {missing}")
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise ValueError(f"{path}: {data.shape} does not fit columns {header}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values not finite")
-    columns = [data[:, header.index(name)] for name in names]
-    if np.any(np.diff(columns[0]) <= 0):
-        raise ValueError(f"{path}: frequency does not increase")
-    return columns
+    """Named columns of a wrdata file with a header line, in the order asked."""
+    columns = waveform.read_named(path, names)
+    return [columns[name] for name in names]
 
 
 def read_values(path):

@@ -1,5 +1,7 @@
 """Edges, decoded codes and supply power from the saved waveforms of a converter run."""
 
+from pathlib import Path
+
 import numpy as np
 
 
@@ -16,6 +18,29 @@ def read_columns(path, names):
     columns = {"time": data[:, 0]}
     columns.update({name: data[:, 2 * k + 1] for k, name in enumerate(names)})
     return columns
+
+
+def read_named(path, names):
+    """{name: column} of a wrdata file written with wr_singlescale and wr_vecnames (a header line).
+
+    The first column must increase, as time or frequency does.
+    """
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path}: empty")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ValueError(f"{path}: no column {missing}")
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise ValueError(f"{path}: {data.shape} does not fit columns {header}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: values not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: {header[0]} does not increase")
+    return {name: data[:, header.index(name)] for name in names}
 
 
 def crossings(time, value, level, rising=True):
