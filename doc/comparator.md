@@ -11,8 +11,8 @@ An NMOS pair (16u/0.5u, four fingers a side) with rhigh loads sits on a tail mir
 bias branch, in which about 2 uA flows from vref through an rhigh resistor into a diode-connected
 NMOS. The bias needs no start-up circuit, and because the bias resistor and the loads are both
 rhigh, the load drop tracks the sheet resistance and temperature. A 7.5 um square cap_cmim on
-each output sets the pole near 20 MHz at tt, so that the noise bandwidth is bounded by a
-capacitor and not by the latch.
+each output is sized for a pole near 20 MHz at tt, so that the noise bandwidth is bounded by a
+capacitor and not by the latch. No committed bench prints the pole yet.
 
 ## Latch
 
