@@ -148,7 +148,7 @@ def main():
         print(f"input {vin:+.3f} V  code {code:4d}  ideal {ideal:7.1f}")
     error = endpoint_error(INPUTS, codes[1:])
     start, stop_window = sample_time(1) - 5.5 * PERIOD, sample_time(frames) - 5.5 * PERIOD
-    power = waveform.average_power(time, [(vdd, data["isup"]), (vref, data["iref"])], start, min(stop_window, time[-1]))
+    power = waveform.average_power(time, [(vdd, data["isup"]), (vref, data["iref"])], start, stop_window)
     print(f"code_error_lsb = {error:.3f}")
     print(f"power_uw = {power * 1e6:.3f}")
 

@@ -53,17 +53,16 @@ We know the sum after the update without a second pass over the weights, because
 
 ## Co-simulation
 
-rtl/sar_ctrl_cosim.sv wraps the controller with one input and one output vector for ngspice's d_cosim, and its header holds the bit order. `make cosim` builds build/cosim/sar_ctrl_cosim.so with `ngspice vlnggen`. The d_cosim model needs `delay=1p`, and the bridges need their delays set, since all of them default to 1 ns. Reset must be held across a rising and a falling clock edge, because Verilator starts every flop at 0 and only the edges of rst_n or of the clock apply the reset.
+rtl/sar_ctrl_cosim.sv wraps the controller with one input and one output vector for ngspice's d_cosim, and its header holds the bit order. `make cosim` builds build/cosim/sar_ctrl_cosim.so with `ngspice vlnggen`. d_cosim and the bridges all default to a 1 ns delay, so every deck sets them (conv_dc gives d_cosim 0.2 ns, about a flop's clock-to-output delay). Reset must be held across a rising and a falling clock edge, because Verilator starts every flop at 0 and only the edges of rst_n or of the clock apply the reset.
 
 ## Tests
 
-`make rtl-test` lints with Verilator, runs tests/rtl/cosim_frames.cir (two frames in ngspice with comp held at 0) and then the Icarus testbench tests/rtl/sar_ctrl_tb.sv. The testbench models the array with real weights and the comparator with 0.15 LSB rms noise from a fixed seed.
+`make rtl-test` lints with Verilator, runs tests/rtl/cosim_frames.cir (two frames in ngspice with comp held at 0) and then the Icarus testbench tests/rtl/sar_ctrl_tb.sv. The reset test is a testbench of its own, tests/rtl/sar_ctrl_reset_tb.sv, run by `make ctrl-reset` as the ctrl_reset bench of signoff/adc.toml, and it prints the number of samples with an unknown output from the fall of rst_n through four frames. The testbench models the array with real weights and the comparator with 0.15 LSB rms noise from a fixed seed.
 
 | Case | Pass condition |
 |---|---|
-| Reset | No output is X or Z during reset or in the four frames after it |
 | Frame timing | samp falls half a clock after samp_top, samp_top is high for 5.5 clocks, samp for 6, 26 strobes, 32-clock frame, first trial c13 with c0 forward |
 | DC codes, cal_en low, exact weights | Eight inputs from −600 to +600 LSB give the exact expected code, and the weights stay at their reset values |
 | Calibration, cal_en high | Weights with ±5% errors, a −1 dBFS sine of 4007 cycles in 8192 frames, 60,000 frames with μ steps after 20,000 and 40,000. The summed absolute weight error must fall by a factor of 4, and the learnt sum must stay within 0.1 LSB of 512 |
 
-The last run gave 17.74 LSB of summed weight error before calibration and 2.07 LSB after. With the sign of the LMS update inverted, the same case ends at 1009 LSB and fails.
+`make rtl-test` in CI gave 17.74 LSB of summed weight error before calibration and 1.80 LSB after. In a run by hand on a scratch copy with the sign of the LMS update inverted, the same case ended at 1009 LSB and failed. That run is not yet a planted fault of signoff/adc.toml.
