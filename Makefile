@@ -3,32 +3,39 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sizing generated convert test unit signoff clean
+.PHONY: all deps sizing generated convert test unit signoff clean
 
-all: sizing generated cosim
+all: deps sizing generated cosim
 
 include rtl/rtl.mk
 
+# Python packages, pinned
+deps: build/deps.done
+build/deps.done: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # gm/ID, switch and delay tables
 sizing: build/sizing/done
-build/sizing/done: sizing/spice.py sizing/gmid.py sizing/switch.py
+build/sizing/done: build/deps.done sizing/spice.py sizing/gmid.py sizing/switch.py
 	mkdir -p build/sizing
 	$(PYTHON) sizing/gmid.py --out build/sizing
 	for corner in tt ss_cold ff_hot; do $(PYTHON) sizing/switch.py $$corner || exit 1; done
 	touch $@
 
 # The array netlist and the controller's nominal weights come from the plate sizes.
-generated:
+generated: deps
 	$(PYTHON) sizing/array_check.py --svh rtl/sar_weights.svh --netlist design/cdac.sp
 	git diff --exit-code -- rtl/sar_weights.svh design/cdac.sp || { echo "generated files were stale; commit them"; exit 1; }
 
 # Whole converter at typical on the eight DC inputs
-convert: cosim
+convert: deps cosim
 	signoff sim signoff/adc.toml conv_dc --corner $(CORNER)
 
 test: all unit rtl-test signoff
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
