@@ -21,7 +21,9 @@ SETTLING_INPUT = 0.0
 COMMON_MODE = 0.5
 COSIM = ROOT / "build" / "cosim" / "sar_ctrl_cosim.so"
 PARENTS = [ROOT / "design" / "comparator.sp", ROOT / "design" / "sar_afe.sp"]
-SAVED = ["valid"] + [f"code{k}" for k in range(9, -1, -1)] + ["samp_top", "isup", "iref"]
+SAVED = ["valid"] + [f"code{k}" for k in range(9, -1, -1)] + ["samp_top", "comp_clk", "top_p", "top_n", "isup", "iref"]
+PROBES = ["samp_top", "comp_clk", "xafe.top_p", "xafe.top_n"]
+TOP_CM_TOLERANCE = 0.025
 
 # Timing of the controller after reset: rising edge n of frame k comes at (2 + n + 32 k) periods,
 # the charge is held on rising edge 5 and the code of frame k is valid from rising edge 15 of frame k + 1.
@@ -100,9 +102,9 @@ def deck(header, cells, levels, stop):
         ".control",
         "* XSPICE drops trtol to 1 in a mixed deck, which doubles the run time for no change in the codes.",
         "set xtrtol=7",
-        "save " + " ".join(f"v({name})" for name in observed + ["samp_top"]) + " vsup#branch vref#branch",
+        "save " + " ".join(f"v({name})" for name in observed + PROBES) + " vsup#branch vref#branch",
         f"tran 10n {stop:.4e}",
-        "wrdata conv_dc.txt " + " ".join(f"v({name})" for name in observed + ["samp_top"]) + " vsup#branch vref#branch",
+        "wrdata conv_dc.txt " + " ".join(f"v({name})" for name in observed + PROBES) + " vsup#branch vref#branch",
         ".endc",
         ".end",
     ]
@@ -143,14 +145,26 @@ def main():
         raise SystemExit(f"valid rose at {ready} s, expected near {wanted} s")
     codes = waveform.decode(time, [data[f"code{k}"] for k in range(9, -1, -1)], [t + PERIOD / 2 for t in found], vdd)
 
-    for vin, code in zip(levels, codes):
+    # top plates' common mode when the charge is held, and at every strobe
+    sampled = waveform.common_mode_at(time, data["top_p"], data["top_n"], held[:frames])
+    strobes = waveform.crossings(time, data["comp_clk"], vdd / 2)
+    strobes = strobes[strobes > held[0]]
+    if len(strobes) < 26 * frames:
+        raise SystemExit(f"{len(strobes)} strobes after the first sample, expected {26 * frames}")
+    decided = waveform.common_mode_at(time, data["top_p"], data["top_n"], strobes)
+
+    for frame, (vin, code) in enumerate(zip(levels, codes)):
         ideal = vin / (2 * vref) * 1024 + 512
-        print(f"input {vin:+.3f} V  code {code:4d}  ideal {ideal:7.1f}")
+        print(f"input {vin:+.3f} V  code {code:4d}  ideal {ideal:7.1f}  top plates sampled at {sampled[frame]:.4f} V")
     error = endpoint_error(INPUTS, codes[1:])
     start, stop_window = sample_time(1) - 5.5 * PERIOD, sample_time(frames) - 5.5 * PERIOD
     power = waveform.average_power(time, [(vdd, data["isup"]), (vref, data["iref"])], start, stop_window)
     print(f"code_error_lsb = {error:.3f}")
     print(f"power_uw = {power * 1e6:.3f}")
+    print(f"top_cm_error_mv = {1e3 * max(abs(sampled - vref / 2)):.2f}")
+    print(f"top_cm_settle_frames = {waveform.frames_to_settle(sampled, vref / 2, TOP_CM_TOLERANCE)}")
+    print(f"top_cm_strobe_min_v = {decided.min():.4f}")
+    print(f"top_cm_strobe_max_v = {decided.max():.4f}")
 
 
 if __name__ == "__main__":

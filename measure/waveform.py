@@ -84,3 +84,20 @@ def average_power(time, pairs, start, stop):
         drawn = -np.interp(grid, time, np.asarray(current, float))
         total += volts * np.trapezoid(drawn, grid) / (stop - start)
     return total
+
+
+def common_mode_at(time, first, second, instants):
+    """Mean of two node voltages at each instant."""
+    return (sample_at(time, first, instants) + sample_at(time, second, instants)) / 2
+
+
+def frames_to_settle(values, target, tolerance):
+    """Number of leading frames after which every value stays within tolerance of target.
+
+    0 means every frame is within; len(values) means the last frame is still outside.
+    """
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("one finite value a frame is needed")
+    outside = np.nonzero(np.abs(values - target) > tolerance)[0]
+    return 0 if len(outside) == 0 else int(outside[-1]) + 1

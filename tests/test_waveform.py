@@ -65,3 +65,26 @@ def test_read_columns(tmp_path):
     path.write_text("garbled text\n")
     with pytest.raises(ValueError):
         waveform.read_columns(path, ["a"])
+
+
+def test_common_mode_known_answer():
+    time = np.array([0.0, 1.0, 2.0])
+    first = np.array([0.4, 0.6, 0.8])
+    second = np.array([0.6, 0.6, 0.0])
+    assert waveform.common_mode_at(time, first, second, [0.5, 2.0]) == pytest.approx([0.55, 0.4])
+
+
+def test_frames_to_settle_counts_the_last_frame_outside():
+    assert waveform.frames_to_settle([0.6, 0.52, 0.49, 0.51], 0.5, 0.025) == 1
+    assert waveform.frames_to_settle([0.5, 0.6, 0.5, 0.5], 0.5, 0.025) == 2
+    assert waveform.frames_to_settle([0.5, 0.5, 0.5], 0.5, 0.025) == 0
+    assert waveform.frames_to_settle([0.5, 0.5, 0.4], 0.5, 0.025) == 3
+    # below the target counts as well as above
+    assert waveform.frames_to_settle([0.45, 0.5], 0.5, 0.025) == 1
+
+
+def test_frames_to_settle_refuses_no_frames_or_nan():
+    with pytest.raises(ValueError):
+        waveform.frames_to_settle([], 0.5, 0.025)
+    with pytest.raises(ValueError):
+        waveform.frames_to_settle([0.5, float("nan")], 0.5, 0.025)
