@@ -20,17 +20,20 @@ INPUTS = [-0.9, -0.6, -0.35, -0.1, 0.15, 0.4, 0.65, 0.88]
 PLATES = array.PLATES
 EDGE = 1e-9
 
+# Plates rest at vref/2 and step to the drivers' rails, vref on the p side and 0 on the n side,
+# so every plate moves as far as its driver moves it and the top plates stay between 0 and vref.
+# A smaller step would leave c0's top-plate step (about 0.27 mV) too close to the solver's tolerances.
+
 # Driver output resistance, one finger being a 0.5u NMOS and a 1u PMOS (design/dacdrv.sp).
 # With 10 mV across it at tt the PMOS to vref measured 2.47 kohm and the NMOS 1.48 kohm
 # (2.82 and 1.88 kohm at ss_cold), so we take the PMOS at tt. The settled steps do not
 # depend on it, it only sets how fast they settle.
 FINGER_OHM = 2500
-FINGERS = {13: 8, 12: 4, 11: 2}
+FINGERS = {13: 8, 12: 4, 11: 2}  # as in design/sar_afe.sp, 1 for c10 and below
 
 # Comparator input and top-plate switch junctions on each top plate, an estimate: about half
 # of the preamp pair's 123 fF of gate oxide (16u x 0.5u) in weak inversion, and 5 fF of junction.
 TOP_LOAD_FF = 65
-
 
 
 def driver_ohm(plate):
