@@ -8,12 +8,13 @@ CORNER ?= tt
 all: deps sizing generated cosim
 
 include rtl/rtl.mk
+include crossings/crossings.mk
 
 # Python packages, pinned
 deps: build/deps.done
 build/deps.done: requirements.txt
 	mkdir -p build
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	touch $@
 
 # gm/ID, switch and delay tables

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """conv_dc: the whole converter on transistors, with the controller in the loop, at one corner."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -17,8 +18,8 @@ PERIOD = 312.5e-9
 FRAME = 32
 RESET_RELEASE = 2.75 * PERIOD
 INPUTS = [-0.9, -0.6, -0.35, -0.1, 0.15, 0.4, 0.65, 0.88]
+FULL_SCALE_INPUTS = [-1.0, 1.0]
 SETTLING_INPUT = 0.0
-COMMON_MODE = 0.5
 COSIM = ROOT / "build" / "cosim" / "sar_ctrl_cosim.so"
 PARENTS = [ROOT / "design" / "comparator.sp", ROOT / "design" / "sar_afe.sp"]
 SAVED = ["valid"] + [f"code{k}" for k in range(9, -1, -1)] + ["samp_top", "comp_clk", "top_p", "top_n", "isup", "iref"]
@@ -45,11 +46,11 @@ def code_time(frame):
     return edge(frame + 1, 15)
 
 
-def input_pwl(levels, sign):
-    points = [(0.0, COMMON_MODE + sign * levels[0] / 2)]
+def input_pwl(levels, sign, common_mode):
+    points = [(0.0, common_mode + sign * levels[0] / 2)]
     for frame, level in enumerate(levels[1:], start=1):
         start = step_time(frame)
-        points += [(start, points[-1][1]), (start + 10e-9, COMMON_MODE + sign * level / 2)]
+        points += [(start, points[-1][1]), (start + 10e-9, common_mode + sign * level / 2)]
     return " ".join(f"{time:.4e} {volts:.6f}" for time, volts in points)
 
 
@@ -58,7 +59,7 @@ def parent_text(path):
     return "\n".join(line for line in path.read_text().splitlines() if not re.match(r"(?i)\s*\.inc", line))
 
 
-def deck(header, cells, levels, stop):
+def deck(header, cells, levels, stop, common_mode):
     controls = ["samp", "samp_top", "comp_clk", "drv_en"] + [f"dac{k}" for k in range(13, -1, -1)]
     observed = ["valid"] + [f"code{k}" for k in range(9, -1, -1)]
     lines = [
@@ -83,8 +84,8 @@ def deck(header, cells, levels, stop):
         "rcal cal_source cal_en 50",
         "ccal cal_en 0 5f",
         "* differential input through 1 kohm a side",
-        f"vinp inp_source 0 pwl({input_pwl(levels, +1)})",
-        f"vinn inn_source 0 pwl({input_pwl(levels, -1)})",
+        f"vinp inp_source 0 pwl({input_pwl(levels, +1, common_mode)})",
+        f"vinn inn_source 0 pwl({input_pwl(levels, -1, common_mode)})",
         "rinp inp_source vinp 1k",
         "rinn inn_source vinn 1k",
         "* controller",
@@ -112,6 +113,10 @@ def deck(header, cells, levels, stop):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--common-mode", type=float, default=0.5, help="input common mode in V")
+    parser.add_argument("--full-scale", action="store_true", help="convert -1.0 V and +1.0 V after the eight DC inputs")
+    args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
     if not COSIM.is_file():
@@ -120,10 +125,11 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(COSIM)
 
-    frames = len(INPUTS) + 1
-    levels = [SETTLING_INPUT] + INPUTS
+    levels = [SETTLING_INPUT] + INPUTS + (FULL_SCALE_INPUTS if args.full_scale else [])
+    frames = len(levels)
     stop = code_time(frames - 1) + 2 * PERIOD
-    (folder / "conv_dc.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], levels, stop))
+    netlist = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], levels, stop, args.common_mode)
+    (folder / "conv_dc.sp").write_text(netlist)
     with open(folder / "conv_dc.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "conv_dc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0 or not (folder / "conv_dc.txt").is_file():
@@ -152,12 +158,15 @@ def main():
     if len(strobes) < 26 * frames:
         raise SystemExit(f"{len(strobes)} strobes after the first sample, expected {26 * frames}")
     decided = waveform.common_mode_at(time, data["top_p"], data["top_n"], strobes)
+    converting = [(start, start + 26.5 * PERIOD) for start in held[:frames]]
+    lowest = min(waveform.extremes(time, data[name], converting)[0] for name in ("top_p", "top_n"))
+    highest = max(waveform.extremes(time, data[name], converting)[1] for name in ("top_p", "top_n"))
 
     for frame, (vin, code) in enumerate(zip(levels, codes)):
         ideal = vin / (2 * vref) * 1024 + 512
         print(f"input {vin:+.3f} V  code {code:4d}  ideal {ideal:7.1f}  top plates sampled at {sampled[frame]:.4f} V")
-    error = endpoint_error(INPUTS, codes[1:])
-    start, stop_window = sample_time(1) - 5.5 * PERIOD, sample_time(frames) - 5.5 * PERIOD
+    error = endpoint_error(INPUTS, codes[1:len(INPUTS) + 1])
+    start, stop_window = sample_time(1) - 5.5 * PERIOD, sample_time(len(INPUTS) + 1) - 5.5 * PERIOD
     power = waveform.average_power(time, [(vdd, data["isup"]), (vref, data["iref"])], start, stop_window)
     print(f"code_error_lsb = {error:.3f}")
     print(f"power_uw = {power * 1e6:.3f}")
@@ -165,6 +174,8 @@ def main():
     print(f"top_cm_settle_frames = {waveform.frames_to_settle(sampled, vref / 2, TOP_CM_TOLERANCE)}")
     print(f"top_cm_strobe_min_v = {decided.min():.4f}")
     print(f"top_cm_strobe_max_v = {decided.max():.4f}")
+    print(f"top_min_v = {lowest:.4f}")
+    print(f"top_max_v = {highest:.4f}")
 
 
 if __name__ == "__main__":

@@ -101,3 +101,17 @@ def frames_to_settle(values, target, tolerance):
         raise ValueError("one finite value a frame is needed")
     outside = np.nonzero(np.abs(values - target) > tolerance)[0]
     return 0 if len(outside) == 0 else int(outside[-1]) + 1
+
+
+def extremes(time, value, windows):
+    """Lowest and highest value over a list of (start, stop) windows, window ends interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(windows) == 0:
+        raise ValueError("no window")
+    found = []
+    for start, stop in windows:
+        if not (time[0] <= start < stop <= time[-1]):
+            raise ValueError(f"the window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+        inside = value[(time > start) & (time < stop)]
+        found.extend([*inside, *np.interp([start, stop], time, value)])
+    return float(min(found)), float(max(found))

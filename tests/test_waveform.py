@@ -88,3 +88,19 @@ def test_frames_to_settle_refuses_no_frames_or_nan():
         waveform.frames_to_settle([], 0.5, 0.025)
     with pytest.raises(ValueError):
         waveform.frames_to_settle([0.5, float("nan")], 0.5, 0.025)
+
+
+def test_extremes_over_windows_only():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    value = np.array([-5.0, 0.2, 0.9, 5.0, 0.1, 0.3])
+    assert waveform.extremes(time, value, [(0.5, 2.5)]) == pytest.approx((-2.4, 2.95))
+    assert waveform.extremes(time, value, [(1.0, 2.0), (4.0, 5.0)]) == pytest.approx((0.1, 0.9))
+    assert waveform.extremes(time, value, [(4.0, 5.0), (1.0, 2.0)]) == pytest.approx((0.1, 0.9))
+
+
+def test_extremes_refuses_a_window_outside_the_run():
+    time = np.array([0.0, 1.0])
+    with pytest.raises(ValueError):
+        waveform.extremes(time, time, [(0.5, 2.0)])
+    with pytest.raises(ValueError):
+        waveform.extremes(time, time, [])
