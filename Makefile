@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps sizing generated convert test unit signoff clean
+.PHONY: all deps sizing generated layout convert test unit signoff clean
 
 all: deps sizing generated cosim
 
@@ -29,6 +29,23 @@ generated: deps
 	$(PYTHON) sizing/array_check.py --svh rtl/sar_weights.svh --netlist design/cdac.sp
 	git diff --exit-code -- rtl/sar_weights.svh design/cdac.sp || { echo "generated files were stale; commit them"; exit 1; }
 
+# The drawn array, each plate checked against the kit's own cap_cmim before the GDS is kept.
+# The picture layout/cdac.png is made here from the GDS and committed.
+KIT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/layout/cdac.gds layout/cdac.png
+build/layout/cdac.gds: build/deps.done layout/cdac.py layout/check_plates.py sizing/array_check.py
+	$(PYTHON) layout/cdac.py --gds $@.new
+	$(KIT_KLAYOUT) klayout -zz -r layout/check_plates.py -rd gds=$@.new
+	mv $@.new $@
+layout/cdac.png: build/layout/cdac.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
+
+# Magic's netlist of the array with mm_ok=1 on every cap_cmim, which signoff/cdac.toml names.
+# Emptying mismatch_netlist makes signoff extract write Magic's own netlist, not this copy.
+build/layout/cdac_mm.spice: build/layout/cdac.gds layout/mm_ok.py signoff/cdac.toml
+	signoff extract -D mismatch_netlist= --out build/layout/extract --to build/layout/magic signoff/cdac.toml cdac
+	$(PYTHON) layout/mm_ok.py build/layout/magic/cdac.spice $@
+
 # Whole converter at typical on the eight DC inputs
 convert: deps cosim
 	signoff sim signoff/adc.toml conv_dc --corner $(CORNER)
@@ -38,7 +55,7 @@ test: all unit rtl-test signoff
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout build/layout/cdac_mm.spice
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
