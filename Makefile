@@ -41,12 +41,6 @@ build/layout/cdac.gds: build/deps.done layout/cdac.py layout/check_plates.py siz
 layout/cdac.png: build/layout/cdac.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
 
-# Magic's netlist of the array with mm_ok=1 on every cap_cmim, which signoff/cdac.toml names.
-# Emptying mismatch_netlist makes signoff extract write Magic's own netlist, not this copy.
-build/layout/cdac_mm.spice: build/layout/cdac.gds layout/mm_ok.py signoff/cdac.toml
-	signoff extract -D mismatch_netlist= --out build/layout/extract --to build/layout/magic signoff/cdac.toml cdac
-	$(PYTHON) layout/mm_ok.py build/layout/magic/cdac.spice $@
-
 # Whole converter at typical on the eight DC inputs
 convert: deps cosim
 	signoff sim signoff/adc.toml conv_dc --corner $(CORNER)
@@ -56,7 +50,7 @@ test: all unit rtl-test signoff
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: all layout build/layout/cdac_mm.spice
+signoff: all layout
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

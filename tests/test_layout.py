@@ -9,7 +9,6 @@ sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(ROOT / "sizing"))
 import array_check as ac  # noqa: E402
 import cdac  # noqa: E402
-import mm_ok  # noqa: E402
 import parasitics  # noqa: E402
 
 EXTRACTED = """* cdac, extracted by Magic
@@ -56,22 +55,6 @@ def test_plate_vias_follow_the_kit():
     assert cdac.via_rows(3200) == [760, 2020]
     assert cdac.via_rows(1150) == [365]
     assert cdac.via_rows(4085) == [570, 1830, 3090]
-
-
-# mm_ok copy
-
-def test_mm_ok_set_on_every_cap_cmim_once():
-    netlist, count = mm_ok.with_mismatch(EXTRACTED)
-    assert count == 3
-    instances = [line for line in netlist.splitlines() if line.startswith("X")]
-    assert all(line.endswith("mm_ok=1") and line.count("mm_ok") == 1 for line in instances)
-    assert "Cw0 bp_p0 top_p 1.5e-15" in netlist
-
-
-@pytest.mark.parametrize("text", ["", "* empty\n.subckt cdac a b\n.ends\n", EXTRACTED.replace("l=3.2u w=3.2u\n", "\n+ l=3.2u\n", 1)])
-def test_mm_ok_refuses_a_garbled_netlist(text):
-    with pytest.raises(ValueError):
-        mm_ok.with_mismatch(text)
 
 
 # extracted wiring
