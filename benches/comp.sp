@@ -12,10 +12,14 @@ rref vrefin vref 10
 vclk clksrc 0 pulse(0 {vdd} 200n 1n 1n 155n 312.5n)
 rclk clksrc clk 50
 
-* inputs, 0.5 V common mode from the array top plates (1 kohm into 8 pF a side)
-* Strobes at 200, 512.5 and 825 ns see -1 mV, +1 mV and -1 mV, switched in the low phases.
-vinp inpsrc 0 pwl(0 0.4995 400n 0.4995 401n 0.5005 720n 0.5005 721n 0.4995)
-vinn innsrc 0 pwl(0 0.5005 400n 0.5005 401n 0.4995 720n 0.4995 721n 0.5005)
+* inputs from the array top plates (1 kohm into 8 pF a side)
+* Strobes every 312.5 ns from 200 ns see -1 mV at 0.5 V, then +1 and -1 mV at each of 0.42, 0.5
+* and 0.58 V of common mode, the range the top plates cover at the strobes of a conversion with the
+* input common mode at its limits. Inputs change in the low phases.
+vinp inpsrc 0 pwl(0 0.4995 412.5n 0.4995 413.5n 0.4205 725n 0.4205 726n 0.4195 1037.5n 0.4195 1038.5n 0.5005
++ 1350n 0.5005 1351n 0.4995 1662.5n 0.4995 1663.5n 0.5805 1975n 0.5805 1976n 0.5795)
+vinn innsrc 0 pwl(0 0.5005 412.5n 0.5005 413.5n 0.4195 725n 0.4195 726n 0.4205 1037.5n 0.4205 1038.5n 0.4995
++ 1350n 0.4995 1351n 0.5005 1662.5n 0.5005 1663.5n 0.5795 1975n 0.5795 1976n 0.5805)
 rinp inpsrc inp 1k
 rinn innsrc inn 1k
 cinp inp 0 8p
@@ -29,7 +33,7 @@ cloadn outn 0 5f
 
 .control
 save v(clk) v(outp) v(outn) v(inp) v(inn)
-tran 0.1n 1000n 0 0.1n
+tran 0.1n 2300n 0 0.1n
 let vin = v(inp) - v(inn)
 set wr_singlescale
 set wr_vecnames

@@ -76,22 +76,49 @@ def total_noise(preamp_output_rms, gain, latch_rms):
     return math.hypot(preamp_output_rms / gain, latch_rms / gain)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    frequency, density = read_columns(folder / "noise.txt", ["frequency", "onoise_spectrum"])
-    gain_frequency, gain = read_columns(folder / "gain.txt", ["frequency", "gain"])
-    latch = read_values(folder / "latch.txt")
+def read_common_modes(path):
+    """Common modes listed by the bench, one a line after its comment line."""
+    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("*")]
+    if not lines:
+        raise ValueError(f"{path}: no common mode")
+    return [float(line) for line in lines]
 
+
+def estimate(folder, tag, temperature):
+    """Input-referred noise at one common mode, with the parts it is made of."""
+    frequency, density = read_columns(folder / f"noise_{tag}.txt", ["frequency", "onoise_spectrum"])
+    gain_frequency, gain = read_columns(folder / f"gain_{tag}.txt", ["frequency", "gain"])
+    latch = read_values(folder / f"latch_{tag}.txt")
     midband = gain_at(gain_frequency, gain)
     output_rms = integrate_rms(frequency, density)
     latch_rms = latch_noise(latch["latch_gm_id"], latch["latch_charge_c"], temperature, latch["latch_gamma"])
-    total = total_noise(output_rms, midband, latch_rms)
+    return {"gain": midband, "output_rms": output_rms, "latch_gm_id": latch["latch_gm_id"], "latch_rms": latch_rms,
+            "total": total_noise(output_rms, midband, latch_rms)}
+
+
+def worst(estimates):
+    """Common mode and estimate of the noisiest entry of {common mode: estimate}."""
+    if not estimates:
+        raise ValueError("no estimate")
+    common_mode = max(estimates, key=lambda key: estimates[key]["total"])
+    return common_mode, estimates[common_mode]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    common_modes = read_common_modes(folder / "common_modes.txt")
+    estimates = {cm: estimate(folder, f"{cm:g}", temperature) for cm in common_modes}
 
     print("* estimate from .noise and a latch model, not a periodic noise analysis")
-    print(f"* preamp midband gain {midband:.3f}, output noise {output_rms * 1e6:.1f} uV rms, input-referred {output_rms / midband * 1e6:.1f} uV rms")
-    print(f"* latch gm/Id {latch['latch_gm_id']:.2f} /V, input-referred {latch_rms * 1e6:.1f} uV rms, {latch_rms / midband * 1e6:.1f} uV rms at the comparator input")
-    print(f"noise_uv_rms = {total * 1e6:.2f}")
+    for cm, found in estimates.items():
+        midband = found["gain"]
+        print(f"* {cm:.2f} V: preamp gain {midband:.3f}, output noise {found['output_rms'] * 1e6:.1f} uV rms, "
+              f"input-referred {found['output_rms'] / midband * 1e6:.1f} uV rms; latch gm/Id {found['latch_gm_id']:.2f} /V, "
+              f"{found['latch_rms'] / midband * 1e6:.1f} uV rms at the input; total {found['total'] * 1e6:.1f} uV rms")
+    common_mode, found = worst(estimates)
+    print(f"noise_cm_v = {common_mode:.3f}")
+    print(f"noise_uv_rms = {found['total'] * 1e6:.2f}")
 
 
 if __name__ == "__main__":

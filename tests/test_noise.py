@@ -116,3 +116,37 @@ def test_latch_values_file(tmp_path):
     path.write_text("latch_gm_id = \n")
     with pytest.raises(ValueError):
         noise.read_values(path)
+
+
+def test_worst_common_mode_in_both_orders():
+    low, high = {"total": 80e-6}, {"total": 120e-6}
+    assert noise.worst({0.42: low, 0.58: high}) == (0.58, high)
+    assert noise.worst({0.58: high, 0.42: low}) == (0.58, high)
+    assert noise.worst({0.42: high, 0.58: low}) == (0.42, high)
+    with pytest.raises(ValueError):
+        noise.worst({})
+
+
+def test_common_modes_list(tmp_path):
+    path = tmp_path / "common_modes.txt"
+    path.write_text("* common modes of the estimate\n0.42\n0.5\n")
+    assert noise.read_common_modes(path) == [0.42, 0.5]
+    path.write_text("* common modes of the estimate\n")
+    with pytest.raises(ValueError):
+        noise.read_common_modes(path)
+    path.write_text("* common modes of the estimate\n0.42\noops\n")
+    with pytest.raises(ValueError):
+        noise.read_common_modes(path)
+
+
+def test_estimate_needs_every_file(tmp_path):
+    frequency = np.logspace(1, 10, 181)
+    (tmp_path / "noise_0.5.txt").write_text("frequency onoise_spectrum\n" + "".join(f"{f:.6e} 1e-7\n" for f in frequency))
+    (tmp_path / "latch_0.5.txt").write_text("latch_gm_id = 10\nlatch_charge_c = 4.8e-15\nlatch_gamma = 1.0\n")
+    with pytest.raises(FileNotFoundError):
+        noise.estimate(tmp_path, "0.5", 25.0)
+    (tmp_path / "gain_0.5.txt").write_text("frequency gain\n" + "".join(f"{f:.6e} 10\n" for f in frequency))
+    found = noise.estimate(tmp_path, "0.5", 25.0)
+    # a flat 100 nV/rtHz over 10 Hz to 10 GHz is 10 mV rms at the output, 1 mV at the input with a gain of 10
+    assert found["output_rms"] == pytest.approx(1e-7 * math.sqrt(1e10 - 10), rel=2e-3)
+    assert found["total"] == pytest.approx(math.hypot(found["output_rms"], found["latch_rms"]) / 10, rel=1e-9)
