@@ -73,7 +73,7 @@ Each dummy's top plate is tied to the dummy ring's Metal5 frame through a TopVia
 
 ## Extracted capacitance
 
-Magic extracts capacitance only. The table gives the p bank (the n bank is identical to the last digit) from `python3 layout/parasitics.py build/layout/magic/cdac.spice`, on the netlist that `make build/layout/cdac_mm.spice` extracts (extracted layout, typical, no corner). "Plate" is the model of the drawn MIM (1.5 fF/um2 and 40 aF/um of edge), "extra" is the wiring between the capacitor's own top and bottom plates, which adds to the capacitor. "Bottom wiring" is everything else on the bottom plate, of which "to ground" goes to vss and the substrate and the rest to other bottom plates. The estimate is the wire load that design/cdac.sp carried before the layout (2 fF plus 2% of the plate).
+Magic extracts capacitance only. The table gives the p bank (the n bank is identical to the last digit) from `python3 layout/parasitics.py build/layout/magic/cdac.spice`, on the netlist that `signoff extract --to build/layout/magic signoff/cdac.toml cdac` writes (extracted layout, typical, no corner). "Plate" is the model of the drawn MIM (1.5 fF/um2 and 40 aF/um of edge), "extra" is the wiring between the capacitor's own top and bottom plates, which adds to the capacitor. "Bottom wiring" is everything else on the bottom plate, of which "to ground" goes to vss and the substrate and the rest to other bottom plates. The estimate is the wire load that design/cdac.sp carried before the layout (2 fF plus 2% of the plate).
 
 | Cap | Plate (fF) | Extra (fF) | Extra (%) | Bottom wiring (fF) | To ground (fF) | Estimate (fF) |
 |---|---|---|---|---|---|---|
@@ -96,27 +96,25 @@ The top plate of a bank has 58.9 fF to vss and the substrate, against the estima
 
 The units gain from the TopMetal1 over the edge of their own Metal5: c9 to c13 gain 3.3 to 3.4%, c7 and c8 3.8% and c6 5.0%, as the inner units sit under the spines more often. The largest ratio error this leaves among the unit capacitors is 1.7% of c6, or 0.05 LSB. The single plates gain about 0.7 fF each, which is 31% of c0 but only 0.045 LSB. The smallest redundancy margin, computed by the same script with these extra couplings, rises from 7.55% to 14.28%, because c0 and c1 grow most.
 
-The bottom plates carry far more wiring than estimated, mostly as coupling to other bottom plates: Metal5 plates of neighbouring units, and Metal4 tracks that pass under other plates and cross the other buses. c12 has 711 fF against 41 fF estimated, of which 63 fF goes to ground. This coupling loads the drivers and is not a charge error on the top plate, but dacdrv_settle was sized with the estimate and should be run again on the extracted array.
+The bottom plates carry far more wiring than estimated, mostly as coupling to other bottom plates: Metal5 plates of neighbouring units, and Metal4 tracks that pass under other plates and cross the other buses. c12 has 711 fF against 41 fF estimated, of which 63 fF goes to ground. This coupling loads the drivers and is not a charge error on the top plate. dacdrv_settle, rerun on the extracted array (`signoff sim signoff/adc.toml dacdrv_settle --corner tt`), gives 7.7 ns for c13 to settle to 0.5 mV against 6.6 ns with the estimate, well inside the 156 ns low phase.
 
 ## Mismatch
 
-The extracted units come out of Magic as `cap_cmim l=3.2u w=3.2u`, without mm_ok=1, while design/cdac.sp sets it on every unit. layout/mm_ok.py writes a copy of Magic's netlist with mm_ok=1 on every cap_cmim (build/layout/cdac_mm.spice), and signoff/cdac.toml names it as the extracted netlist. signoff still extracts the GDS itself for LVS, and the copy must match the schematic too.
+Magic writes the units as `cap_cmim l=3.2u w=3.2u`, without the mm_ok=1 that design/cdac.sp sets on every unit. The units still draw mismatch, because the kit's mismatch library, which signoff loads for the sample runs, gives cap_cmim mm_ok=1 by default. `signoff sim signoff/cdac.toml array_dc --corner tt --samples 3` on the extracted array shows it in the input-referred weights.
 
-`signoff sim layout/mismatch.toml mismatch --corner tt --samples 3` measures c0 and c13 of both banks from the top-plate current at 1 MHz, on the extracted array (typical).
+| Run | c0 (LSB) | c13 (LSB) | array_code_error (LSB) |
+|---|---|---|---|
+| No mismatch | 0.17979 | 237.851 | 0.888 |
+| Sample 1 | 0.17881 | 237.904 | 0.708 |
+| Sample 2 | 0.17937 | 237.822 | 0.888 |
+| Sample 3 | 0.18085 | 237.882 | 0.708 |
 
-| Sample | c0 p (fF) | c0 n (fF) | c13 p (fF) | c13 n (fF) |
-|---|---|---|---|---|
-| 1 | 2.792 | 2.830 | 3738.7 | 3740.6 |
-| 2 | 2.828 | 2.812 | 3738.2 | 3737.9 |
-| 3 | 2.855 | 2.830 | 3740.5 | 3738.3 |
-| No mismatch | 2.826 | 2.826 | 3739.0 | 3739.0 |
-
-The units draw mismatch, with a spread of c0 of the order of the model's 0.9% for its 1.31 um2. Note that the same run with `-D netlist=build/layout/magic/cdac.spice` (Magic's netlist, no mm_ok) gave the same values to the last digit, because the kit's cap_typ_mismatch library that the sample runs load sets mm_ok=1 by default. The copy keeps the extracted netlist equal to the schematic whatever that default is.
+Note that c0 is 27% above its nominal 0.1414 LSB on the extracted array, from the wiring between its own plates. It is the dither of step 1, whose weight the calibration learns in step 2, and it moves no code with cal_en low beyond the figures above.
 
 ## Sign-off
 
-`signoff run signoff/cdac.toml` takes 25 s of wall time on this machine, after `make layout build/layout/cdac_mm.spice` (16 s). It gives DRC clean in the kit's KLayout deck, LVS matched (986 devices and 31 ports) and pex passed. The array_code_error row is still open, because its bench array_dc is not written yet. Magic extracted the whole array in about 3 s here, far faster than the several minutes we expected for 1,178 MIM units.
+`signoff run signoff/cdac.toml` takes about 35 s of wall time on this machine after `make layout` (16 s). It gives DRC clean in the kit's KLayout deck, LVS matched (986 devices and 31 ports), pex passed, and array_code_error met on the extracted array: 0.888 LSB at tt, ss_cold and ff_hot against the limit of 3 LSB. Magic extracted the whole array in about 3 s here, far faster than the several minutes we expected for 1,178 MIM units.
 
 The planted fault tests/faults/c11_unit_on_c10.patch wires the first unit of c11 to the bottom plate of c10 in both banks. The same run rebuilds the GDS with it through `make layout` and LVS fails, with c10 at 368.64 um2 of MIM against 358.4 um2 in the schematic and c11 at 655.36 against 665.6.
 
-Density rules and antennas were not run, because signoff runs them only on a finished tile. No corner applies to the drawing, and the extracted netlist has not yet been simulated in the converter.
+Density rules and antennas were not run, because signoff runs them only on a finished tile. No corner applies to the drawing itself.
