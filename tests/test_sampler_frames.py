@@ -1,0 +1,163 @@
+"""The sampler_frames generator: netlist flattening, controller timing and the ngspice lines that pick the worst."""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import sampler_frames as frames  # noqa: E402
+
+NETLIST = """
+.subckt inner a b vss
+xm1 a b mid vss sg13_lv_nmos w=1u l=0.13u
+xm2 mid
++ b vss vss sg13_lv_nmos w=1u l=0.13u
+xc a mid cap_cmim w=2u l=2u
+.ends inner
+.subckt outer p q vdd vss
+* comment
+xi p q vss inner
+xmp q p vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends outer
+"""
+
+
+def test_flatten_maps_ports_and_names_inner_nodes():
+    devices = frames.flatten(frames.read_subcircuits(NETLIST), "outer", ["n1", "n2", "vdd_s", "0"], "xdut")
+    assert devices == [
+        ("xdut.xi.xm1", "sg13_lv_nmos", ["n1", "n2", "xdut.xi.mid", "0"]),
+        ("xdut.xi.xm2", "sg13_lv_nmos", ["xdut.xi.mid", "n2", "0", "0"]),
+        ("xdut.xmp", "sg13_lv_pmos", ["n2", "n1", "vdd_s", "vdd_s"]),
+    ]
+
+
+def test_flatten_refuses_a_wrong_instance():
+    subcircuits = frames.read_subcircuits(NETLIST)
+    with pytest.raises(ValueError):
+        frames.flatten(subcircuits, "outer", ["n1", "n2", "0"], "xdut")
+    with pytest.raises(ValueError):
+        frames.flatten(subcircuits, "missing", [], "xdut")
+
+
+def test_unterminated_subcircuit_fails():
+    with pytest.raises(ValueError):
+        frames.read_subcircuits(NETLIST.replace(".ends outer", ""))
+
+
+def test_sampler_netlist_gives_every_device():
+    devices = frames.flatten(frames.read_subcircuits(frames.DESIGN.read_text()), "sampler", frames.SAMPLER_PORTS, "xsamp")
+    names = [name for name, _, _ in devices]
+    assert "xsamp.xside_p.xs13" in names and "xsamp.xside_n.xs0" in names
+    assert sum(frames.group(name) == "switch" for name in names) == 28
+    assert sum(frames.group(name) == "top_switch" for name in names) == 3
+    switch = devices[names.index("xsamp.xside_n.xs13")]
+    assert switch[2] == ["bp_n13", "xsamp.gate_n", "vinn", "0"]
+
+
+def levels_at(points, time):
+    level = points[0][1]
+    for when, value in points:
+        if when <= time:
+            level = value
+    return level
+
+
+def test_controls_follow_the_controller():
+    samp, top, enable, strobe, dac = frames.controls()
+    high = "{vdd}"
+    # frame 1 is +1 V: every searched bit ends high, the dither c0 low in pass B
+    end_b = frames.edge(1, 31.5) - 1
+    assert [levels_at(dac[k], end_b) for k in range(1, 14)] == [high] * 13
+    assert levels_at(dac[0], end_b) == "0"
+    assert levels_at(dac[0], frames.edge(1, 10)) == high
+    # frame 0 is -1 V: only the last trial is high, and everything drops with en at the falling edge of 31
+    assert [levels_at(dac[k], frames.edge(0, 31)) for k in range(2, 14)] == ["0"] * 12
+    assert levels_at(dac[1], frames.edge(0, 31)) == high
+    after = frames.edge(0, 31.5) + 2
+    assert all(levels_at(dac[k], after) == "0" for k in range(14))
+    assert levels_at(enable, after) == "0" and levels_at(samp, after) == high
+    # samp_top falls half a clock before samp, 26 strobes a converted frame
+    assert levels_at(top, frames.edge(1, 5) + 2) == "0" and levels_at(samp, frames.edge(1, 5) + 2) == high
+    assert sum(level == high for _, level in strobe) == 26 * (len(frames.FRAMES) - 1)
+
+
+def test_committed_deck_is_fresh():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "sampler_frames.py"), "--check"], capture_output=True)
+    assert done.returncode == 0, done.stderr.decode()
+
+
+# The picking lines run in ngspice on two made-up devices whose nodes are sources.
+
+def run_picker(tmp_path, order):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is missing")
+    devices = [
+        ("xsamp.xa", "sg13_lv_nmos", ["da", "ga", "sa", "ba"]),
+        ("xsamp.xtop_b", "sg13_lv_nmos", ["db", "gb", "sb", "0"]),
+    ]
+    sources = {
+        # xa: gate 1.5 V over its source at 300 ns, 2.0 V over its bulk
+        "da": "pwl(0 0 1u 0)", "ga": "pwl(0 0 200n 0 300n 1.5 400n 0)", "sa": "pwl(0 0 1u 0)", "ba": "dc -0.5",
+        # xtop_b: drain 1.2 V over its source at 700 ns, gate to bulk 1.8 V at 600 ns
+        "db": "pwl(0 0 600n 0 700n 1.2 800n 0)", "gb": "pwl(0 0 500n 0 600n 1.8 650n 0)", "sb": "pwl(0 0 1u 0)",
+    }
+    devices = [devices[k] for k in order]
+    lines = ["picker test"]
+    lines += [f"v{node} {node} 0 {wave}" for node, wave in sources.items()]
+    lines += frames.watch_lines(devices)
+    lines += [".control", "tran 1n 1u"]
+    lines += frames.worst_lines(devices, "from=10n to=1u")
+    lines += [".endc", ".end"]
+    deck = tmp_path / "picker.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+def figure(text, name):
+    found = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
+    assert found, f"{name} missing"
+    return float(found.group(1))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_pair_and_bulk_in_both_orders(tmp_path, order):
+    text = run_picker(tmp_path, order)
+    assert figure(text, "max_terminal_v") == pytest.approx(1.8, abs=0.02)
+    assert figure(text, "max_terminal_us") == pytest.approx(0.6, abs=0.005)
+    assert "worst pair in xsamp.xtop_b" in text
+    assert figure(text, "max_bulk_v") == pytest.approx(2.0, abs=0.02)
+    assert figure(text, "max_bulk_us") == pytest.approx(0.3, abs=0.005)
+    assert "worst gate to bulk in xsamp.xa" in text
+    assert figure(text, "max_top_switch_v") == pytest.approx(1.8, abs=0.02)
+    assert figure(text, "max_buffer_v") == pytest.approx(1.5, abs=0.02)
+
+
+
+def run_common_mode(tmp_path, levels):
+    """Common-mode lines on two made-up sampling instants, with the top plates' common mode stepping at 1 us."""
+    lines = ["common mode test", "vdd vdd_s 0 1.2", "vref vref_src_s 0 1.0", "vcm xsamp.vcm 0 0.5",
+             "vbuf xsamp.samp_buf 0 pwl(0 1.2 500n 1.2 501n 0 800n 0 801n 1.2 1500n 1.2 1501n 0)",
+             f"vcmt top_cm 0 pwl(0 {levels[0]} 1000n {levels[0]} 1001n {levels[1]})", ".control", "tran 1n 2u"]
+    lines += frames.common_mode_lines([400, 1400])
+    lines += ["print top_cm_error_mv top_cm_f0 top_cm_f1", ".endc", ".end"]
+    deck = tmp_path / "cm.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+@pytest.mark.parametrize("levels", [(0.47, 0.56), (0.56, 0.47)])
+def test_common_mode_error_is_the_worst_frame(tmp_path, levels):
+    text = run_common_mode(tmp_path, levels)
+    assert figure(text, "top_cm_f0") == pytest.approx(levels[0], abs=1e-3)
+    assert figure(text, "top_cm_f1") == pytest.approx(levels[1], abs=1e-3)
+    assert figure(text, "top_cm_error_mv") == pytest.approx(60, abs=1)
+    assert figure(text, "bottom_open_ns") == pytest.approx(100.5, abs=1)
