@@ -67,9 +67,26 @@ cw_vin vin vss 20f
 .subckt sampler vinp vinn top_p top_n bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p8 bp_p9 bp_p10 bp_p11 bp_p12 bp_p13
 + bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_n7 bp_n8 bp_n9 bp_n10 bp_n11 bp_n12 bp_n13 samp samp_top vref vdd vss
 
+* bottom-plate switch enable
+* The bottom-plate switches follow samp and a delayed samp_top, so they open a few ns after the top-plate
+* switches and well before the drivers turn on at the falling edge of samp. With samp alone the drivers pulled
+* the small plates down while their gates were still boosted (1.73 V across xs0 at ff_hot). At the start of
+* tracking the same delay lets the drivers release the plates before the switches close.
+xtd1_n top_delay1 samp_top vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtd1_p top_delay1 samp_top vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* 260 kohm and 25 fF give about 5 ns at tt. An RC node keeps the fast samp_top edge off the slow node,
+* which long-channel inverters coupled below vss.
+xrtd top_delay1 top_rc vss rhigh w=0.5u l=40u b=1
+xctd top_rc vss cap_cmim w=4u l=4u mm_ok=1
+xtd2_n top_late top_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtd2_p top_late top_rc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* sampb = nand(samp, top_late)
+xsb_n1 sampb samp sb_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsb_n2 sb_mid top_late vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsb_p1 sampb samp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsb_p2 sampb top_late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
 * control buffers
-xsb_n sampb samp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xsb_p sampb samp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xs_n samp_buf sampb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xs_p samp_buf sampb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xtb_n topb samp_top vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -93,9 +110,13 @@ xtop_p top_p top_gate vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtop_n top_n top_gate vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * VCM divider
-* 2.6 Mohm a half at tt (0.19 uA from vref); the decoupler gives a time constant of about 2.6 us, near one frame.
-xrcm_hi vref vcm vss rhigh w=0.5u l=40u b=19
-xrcm_lo vcm vss vss rhigh w=0.5u l=40u b=19
+* The top plates (15.8 pF) meet VCM only during tracking, 1.72 us a frame, and must then land within 25 mV.
+* 65 kohm a half at tt gives 33 kohm and 0.58 us with the plates and the decoupler, so a 0.2 V error falls
+* to about 5 mV in one tracking phase. It costs 7.7 uA from vref. The 2.6 Mohm halves it replaces needed
+* about 14 frames and let the plates follow the input common mode and the leakage.
+xrcm_hi vref vcm vss rhigh w=0.5u l=20u b=0
+xrcm_lo vcm vss vss rhigh w=0.5u l=20u b=0
+* 2 pF holds VCM against the kick of the top-plate switches' edges; more would only slow the recovery.
 xccm vcm vss cap_cmim w=36.5u l=36.5u mm_ok=1
 
 * estimated wiring
