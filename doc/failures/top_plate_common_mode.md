@@ -11,3 +11,5 @@ sampler_frames at ff_hot, on the first sampler, sampled the top plates at 0.543,
 The halves are now 65 kohm at tt, 33 kohm and 0.58 us with the plates and the decoupler. A 0.2 V error falls to about 5 mV within one tracking phase, so the sampled common mode no longer depends on the last frames. The divider draws 7.7 uA from vref at tt.
 
 The first version of the bench read the common mode 100 ns after rising edge 5. Once the bottom-plate switches open before the drivers turn on (see the note on the drivers against boosted switches), the bottom plates float there and their switches' charge carries both plates down, so that reading was 110 mV low. The bench now reads the common mode 0.2 ns before the bottom-plate switches start to open.
+
+After the change, sampler_frames samples the top plates within 0.7 mV of vref/2 in every frame at ff_hot and at ff, 1.08 V and 105 C, and within 9.2 mV at tt. At ss_cold the first frame after power-up is 40 mV low and the later ones are within 14 mV. conv_dc at ff, 1.08 V and 105 C converts −0.9 V to 51 (ideal 51.2) with code_error_lsb 0.663.
