@@ -117,7 +117,9 @@ so the datasheet should say that the first conversion after power-up is not vali
 The whole converter (`make cosim`, then `signoff sim signoff/adc.toml conv_dc --corner ff_hot
 --at vdd=1.08`, schematic) converts −0.9 V to code 51 (ideal 51.2), and all eight inputs within
 one code of ideal, with code_error_lsb 0.663 and 0.539 to 0.713 over its three mismatch samples.
-With the first divider the same run gave 67.
+With the first divider the same run gave 67. At tt (`signoff sim signoff/adc.toml conv_dc --corner
+tt --samples 0`) code_error_lsb is 0.713, as before, and power is 23.0 uW against 16.3 uW with the
+first divider (limit 50 uW).
 
 ## Open points
 
