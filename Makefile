@@ -25,10 +25,12 @@ build/sizing/done: build/deps.done sizing/spice.py sizing/gmid.py sizing/switch.
 	for corner in tt ss_cold ff_hot; do $(PYTHON) sizing/switch.py $$corner || exit 1; done
 	touch $@
 
-# The array netlist and the controller's nominal weights come from the plate sizes.
+# The array netlist and the controller's nominal weights come from the plate sizes, and the
+# sampler's stress deck from the sampler.
 generated: deps
 	$(PYTHON) sizing/array_check.py --svh rtl/sar_weights.svh --netlist design/cdac.sp
-	git diff --exit-code -- rtl/sar_weights.svh design/cdac.sp || { echo "generated files were stale; commit them"; exit 1; }
+	$(PYTHON) benches/sampler_frames.py
+	git diff --exit-code -- rtl/sar_weights.svh design/cdac.sp benches/sampler_frames.sp || { echo "generated files were stale; commit them"; exit 1; }
 
 # The drawn array, each plate checked against the kit's own cap_cmim before the GDS is kept.
 # The picture layout/cdac.png is made here from the GDS and committed.
