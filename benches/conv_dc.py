@@ -170,7 +170,8 @@ def main():
     power = waveform.average_power(time, [(vdd, data["isup"]), (vref, data["iref"])], start, stop_window)
     print(f"code_error_lsb = {error:.3f}")
     print(f"power_uw = {power * 1e6:.3f}")
-    print(f"top_cm_error_mv = {1e3 * max(abs(sampled - vref / 2)):.2f}")
+    # The settling frame after reset is left out of the error and counted by the settling figure.
+    print(f"top_cm_error_mv = {1e3 * max(abs(sampled[1:] - vref / 2)):.2f}")
     print(f"top_cm_settle_frames = {waveform.frames_to_settle(sampled, vref / 2, TOP_CM_TOLERANCE)}")
     print(f"top_cm_strobe_min_v = {decided.min():.4f}")
     print(f"top_cm_strobe_max_v = {decided.max():.4f}")
