@@ -86,3 +86,66 @@ ss_cold, the preamplifier pair at a 0.45 V input common mode, and the top-plate 
 junction when top_p dips below ground at full scale. An LFSR offset before rounding was not
 taken, because it costs 0.8 dB of SNDR and the finer array already brings exact-weight DNL to
 0.23 LSB.
+
+Second round
+------------
+
+After the first converter ran, the calibration, model and layout parts of the plan were read
+again, and the first converter's waveforms were read with more nodes saved. S1 and R1 come from
+behavioural reruns of the calibration, R2 from the way ngspice draws mismatch, S2, V1 and V2 from
+conv_dc decks of the first converter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 14 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The step size falls with calibrating frames, so after 300,000 quiet frames it is already
+       at its floor when a sine starts, and c12 and c13 stay up to 1 LSB off (SNDR 47 to 54 dB).
+     - Misses SNDR, INL and DNL after a quiet start
+     - The step size follows informative frames (R1).
+     - Model quiet-start record and controller bench, pending with the model
+   * - S2
+     - Tracking starts with the plates where pass B left them, and the shared boosted gate rises
+       to vin + vdd above plates near vss. The same happened at the falling edge of 5, where the
+       drivers pulled the small plates down under a still boosted gate (1.73 V across xs0 at
+       ff_hot).
+     - Thin-oxide stress over 1.32 V in every frame
+     - The bottom-plate switches now open a few ns after the top-plate switches and long before
+       the drivers turn on. The tracking-start case is still open (see the pending list).
+     - sampler_frames, every sampler device over five full-scale frames (max_terminal_v)
+   * - R1
+     - A frame in which c13 flips toggles c1 to c12 too, so plain update counts climb without
+       training them, and c13 is informed only 19 to 73 times by a -1 dBFS sine.
+     - Misses SNDR, INL, DNL and missing codes after a quiet start
+     - Count informative frames per capacitor and step one step size when the smallest count of
+       c11 to c13 passes 15 and then 30.
+     - Model rows and the eight-seed make target, pending with the model
+   * - R2
+     - ngspice draws mismatch from one seeded stream in netlist order, so a comparator deck of the
+       model's own draws another offset than conv_dc with the same seed.
+     - Misses model agreement on mismatch samples
+     - The model's parameters for the comparison come from a deck with conv_dc's own netlist and
+       bench elements in the same order.
+     - conv_dc model_diff_lsb, pending with the model
+   * - V1
+     - The 2.6 Mohm VCM divider needed about 14 frames to pull the top plates back after each
+       step of the input common mode and after power-up. They sampled at 0.73 V in the first
+       frame at tt and at 0.22 V at ff, 1.08 V and 105 C, where -0.9 V converted to 67 for an
+       ideal 51.2.
+     - Misses dc_code_error inside the specification's range
+     - 65 kohm halves, so the top plates settle within one tracking phase (7.7 uA from vref).
+     - conv_dc top_cm_error_mv at every corner (row top_plate_common_mode) and the row
+       dc_code_error_low_supply at ff, 1.08 V and 105 C
+   * - V2
+     - With a 0.55 V input common mode the first trial takes top_p below vss at full scale,
+       which forward-biases the top-plate switches' junctions when hot.
+     - Charge loss at full scale, hot
+     - Checked in the crossing runs at full scale with 0.45 and 0.55 V of input common mode.
+     - make crossings (doc/crossings.md)
+
