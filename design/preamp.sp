@@ -12,7 +12,7 @@ xrbias2 bias1 bias2 vss rhigh w=0.5u l=7.5u b=4
 xrbias3 bias2 bias3 vss rhigh w=0.5u l=7.5u b=4
 xrbias4 bias3 bias4 vss rhigh w=0.5u l=7.5u b=4
 xrbias5 bias4 bias vss rhigh w=0.5u l=7.5u b=4
-* L = 2 um holds the 5:1 mirror within 10% while the tail's drain moves from 0.14 to 0.44 V.
+* L = 2 um keeps the 5:1 mirror between 4.6 and 5.6 while the tail's drain moves from 0.14 to 0.44 V.
 xmbias bias bias vss vss sg13_lv_nmos w=4u l=2u ng=1
 
 * tail, 5x the bias branch
@@ -29,7 +29,7 @@ xminn outp inn tail vss sg13_lv_nmos w=64u l=2u ng=16
 xrloadp vdd outp vss rhigh w=0.5u l=7.5u b=4
 xrloadn vdd outn vss rhigh w=0.5u l=7.5u b=4
 
-* band limit, pole near 16 MHz at tt and 10 MHz at ss_cold with the pair's drains and the latch
+* band limit, pole near 16 MHz at tt and 10 MHz at ss_cold with the drains and 10 fF of latch
 xcbandp outp vss cap_cmim w=6u l=6u mm_ok=1
 xcbandn outn vss cap_cmim w=6u l=6u mm_ok=1
 
