@@ -5,7 +5,7 @@ CORNER ?= tt
 
 .PHONY: all deps sizing generated layout convert test unit signoff clean
 
-all: deps sizing generated cosim
+all: deps sizing generated cosim layout
 
 include rtl/rtl.mk
 include crossings/crossings.mk
@@ -52,7 +52,7 @@ test: all unit rtl-test signoff
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: all layout
+signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

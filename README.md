@@ -26,10 +26,10 @@ Method for SAR Analog-to-Digital Converters Based on All Digital Dithering", sec
 
 | Block | File | Function |
 |---|---|---|
-| sampler | design/sampler.sp | Bootstrapped bottom-plate switches, top plates to VCM = vref/2 |
-| cdac | design/cdac.sp | Two banks of c0 to c13, 7.79 pF each, every unit its own cap_cmim (generated) |
+| sampler | design/sampler.sp | Bootstrapped bottom-plate switches, top plates to VCM = vref/2 from a 65 kohm divider |
+| cdac | design/cdac.sp, layout/cdac.py | Two banks of c0 to c13, 7.79 pF each, every unit its own cap_cmim (generated), drawn in common centroid with dummies |
 | dacdrv | design/dacdrv.sp | Pre-drivers on vdd, tri-state final inverters between vref and vss |
-| preamp | design/preamp.sp | NMOS pair with rhigh loads, tail mirrored from vref |
+| preamp | design/preamp.sp | NMOS pair with rhigh loads, tail mirrored from a vdd branch of the same rhigh |
 | latch | design/latch.sp | StrongARM latch with clock buffer and NOR SR latch |
 | comparator, sar_afe | design/comparator.sp, design/sar_afe.sp | Parent subcircuits that benches include |
 | sar_ctrl | rtl/sar_ctrl.sv | 32-clock frame, two passes of 13 decisions, LMS in 10.16 fixed point |
@@ -74,12 +74,15 @@ the list of open items in signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sizing tables, checks the generated array netlist and weights, and builds the controller's d_cosim library |
+| `make` | Installs the pinned Python packages (requirements.txt), builds the sizing tables, checks the generated array netlist, weights and sampler stress deck, builds the controller's d_cosim library and draws the array |
 | `make convert` | Runs the whole converter on transistors at typical on the eight DC inputs and prints their codes |
 | `make test` | Runs the project's own tests and `signoff run` on every configuration in signoff/ |
+| `make layout` | Draws the array into build/layout/cdac.gds and renders layout/cdac.png |
+| `make crossings` | Runs each block's shortest bench at the crossed corners and the whole converter at the edges of the input common mode, outside CI (doc/crossings.md) |
 
 `make convert CORNER=ss_cold` runs another corner. `.ci/run` installs what the tests need
-and calls `make test`.
+and calls `make test`. signoff/adc.toml holds the converter's rows and signoff/cdac.toml the
+drawn array's own (DRC, LVS, extraction and array_code_error).
 
 ## Layout of the repository
 
@@ -90,6 +93,8 @@ and calls `make test`.
 | benches/ | ngspice decks and the whole-converter bench |
 | measure/ | Figure extraction used by the benches |
 | sizing/ | gm/ID, switch and delay tables, and the array check |
+| layout/ | The array's gdstk script, its plate check against the kit and its picture |
+| crossings/ | The crossed corners and the make target that runs them |
 | signoff/ | Sign-off configuration, the locked limits and the list of open items |
 | tests/ | Unit tests, the controller testbench and test inputs |
 | doc/ | Design notes, the review table and notes on design failures |
