@@ -49,10 +49,11 @@ convert: deps cosim
 
 test: all unit rtl-test signoff
 
-unit: deps
+unit: deps generated
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+# The sizing tables are not inputs of the sign-off, so with -j the long runs start without them.
+signoff: deps generated cosim layout
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -76,12 +76,12 @@ the list of open items in signoff/pending, which CI prints.
 |---|---|
 | `make` | Installs the pinned Python packages (requirements.txt), builds the sizing tables, checks the generated array netlist, weights and sampler stress deck, builds the controller's d_cosim library and draws the array |
 | `make convert` | Runs the whole converter on transistors at typical on the eight DC inputs and prints their codes |
-| `make test` | Runs the project's own tests and `signoff run` on every configuration in signoff/ |
+| `make -j4 test` | Runs the project's own tests and `signoff run` on every configuration in signoff/ |
 | `make layout` | Draws the array into build/layout/cdac.gds and renders layout/cdac.png |
 | `make crossings` | Runs each block's shortest bench at the crossed corners and the whole converter at the edges of the input common mode, outside CI (doc/crossings.md) |
 
 `make convert CORNER=ss_cold` runs another corner. `.ci/run` installs what the tests need
-and calls `make test`. signoff/adc.toml holds the converter's rows and signoff/cdac.toml the
+and calls `make -j4 test`. signoff/adc.toml holds the converter's rows and signoff/cdac.toml the
 drawn array's own (DRC, LVS, extraction and array_code_error).
 
 ## Layout of the repository
