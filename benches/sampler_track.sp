@@ -90,18 +90,19 @@ bacross13 across13 0 v=v(bp_p13)-v(top_p)
 
 * worst terminal pairs
 * Gate, drain and source pairs only. The pairs with the bulk at vss are reported apart as max_bulk_v.
+* The bootstrap's own devices sit on its fast node boost, the switches on gate_p behind the gate resistor.
 bpair_switch w_switch 0 v=max(max(abs(v(xsamp.gate_p)-v(vinp)), abs(v(xsamp.gate_p)-v(bp_p13))),
 + max(max(abs(v(bp_p13)-v(vinp)), abs(v(bp_n13)-v(vinn))), abs(v(xsamp.gate_n)-v(bp_n13))))
 bpair_boot w_boot 0 v=max(max(max(abs(v(xsamp.xside_p.xboot.boot_top)-v(xsamp.xside_p.xboot.boot_bot)), abs(v(xsamp.xside_p.xboot.boot_top)-v(vdd_s))),
-+ max(abs(v(xsamp.gate_p)-v(vdd_s)), abs(v(xsamp.xside_p.xboot.boot_top)-v(xsamp.gate_p)))),
-+ max(max(abs(v(xsamp.xside_p.xboot.boot_top)-v(xsamp.xside_p.xboot.pgate)), abs(v(xsamp.gate_p)-v(xsamp.xside_p.xboot.pgate))),
-+ max(abs(v(xsamp.gate_p)-v(xsamp.xside_p.xboot.boot_bot)), abs(v(xsamp.xside_p.xboot.boot_bot)-v(vinp)))))
-bpair_guard w_guard 0 v=max(max(abs(v(xsamp.gate_p)-v(xsamp.xside_p.xboot.guard)), abs(v(vdd_s)-v(xsamp.xside_p.xboot.guard))),
++ max(abs(v(xsamp.xside_p.boost)-v(vdd_s)), abs(v(xsamp.xside_p.xboot.boot_top)-v(xsamp.xside_p.boost)))),
++ max(max(abs(v(xsamp.xside_p.xboot.boot_top)-v(xsamp.xside_p.xboot.pgate)), abs(v(xsamp.xside_p.boost)-v(xsamp.xside_p.xboot.pgate))),
++ max(abs(v(xsamp.xside_p.boost)-v(xsamp.xside_p.xboot.boot_bot)), abs(v(xsamp.xside_p.xboot.boot_bot)-v(vinp)))))
+bpair_guard w_guard 0 v=max(max(abs(v(xsamp.xside_p.boost)-v(xsamp.xside_p.xboot.guard)), abs(v(vdd_s)-v(xsamp.xside_p.xboot.guard))),
 + max(abs(v(xsamp.xside_p.xboot.pgate)-v(xsamp.xside_p.xboot.boot_bot)), abs(v(xsamp.xside_p.xboot.pgate)-v(vdd_s))))
 bpair_top w_top 0 v=max(max(abs(v(top_p)-v(top_n)), abs(v(xsamp.top_gate)-v(top_p))),
 + max(max(abs(v(xsamp.top_gate)-v(top_n)), abs(v(top_p)-v(xsamp.vcm))), abs(v(top_n)-v(xsamp.vcm))))
 
-.save v(vinp) v(vinp_src) v(bp_p13) v(across13) v(xsamp.gate_p) v(vdd_s) v(w_switch) v(w_boot) v(w_guard) v(w_top) v(top_p) v(top_n) v(xsamp.vcm)
+.save v(vinp) v(vinp_src) v(bp_p13) v(across13) v(xsamp.gate_p) v(xsamp.xside_p.boost) v(vdd_s) v(w_switch) v(w_boot) v(w_guard) v(w_top) v(top_p) v(top_n) v(xsamp.vcm)
 + i(vsup_samp) i(vref_samp)
 .ic v(top_p)=0.5 v(top_n)=0.5
 .tran 1n 11000n
@@ -127,7 +128,9 @@ bpair_top w_top 0 v=max(max(abs(v(top_p)-v(top_n)), abs(v(xsamp.top_gate)-v(top_
 .meas tran max_guard max v(w_guard) from=400n to=11000n
 .meas tran max_top max v(w_top) from=400n to=11000n
 .meas tran max_terminal_v param='max(max(max_switch,max_boot),max(max_guard,max_top))'
-.meas tran max_bulk_v max v(xsamp.gate_p) from=400n to=11000n
+.meas tran max_gate_bulk max v(xsamp.gate_p) from=400n to=11000n
+.meas tran max_boost_bulk max v(xsamp.xside_p.boost) from=400n to=11000n
+.meas tran max_bulk_v param='max(max_gate_bulk,max_boost_bulk)'
 .meas tran top_p_min min v(top_p) from=2300n to=10500n
 
 * static current while tracking

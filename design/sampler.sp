@@ -38,7 +38,13 @@ cw_boot boot_top vss 3f
 .subckt sampler_side vin gate samp sampb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 vdd vss
 
 * 0.8 pF against about 60 fF on the gate node (switch gates, junctions, wiring), so the gate reaches about 0.93 vdd above vin
-xboot vin gate samp sampb vdd vss bootstrap side=23.1u
+xboot vin boost samp sampb vdd vss bootstrap side=23.1u
+
+* Slow gate rise. The switch gates charge through 200 kohm (about 9 ns with their 45 fF), so at the start of
+* tracking every plate, c0 and c1 too, settles onto the input node while the gate is still low. On one fast node
+* the big plates pulled the input and the gate up within a fraction of a ns and left xs1 1.46 V across (ff_hot).
+* The bootstrap's own devices stay on the fast node boost, so it still turns off at once.
+xrgate boost gate vss rhigh w=0.5u l=61u b=0
 
 * plate switches
 * c13 gets 4u (about 190 ohm at tt, tau 0.7 ns with 3.62 pF); c12 to c8 scale their width with the plate.
@@ -102,7 +108,10 @@ xside_n vinn gate_n samp_buf sampb bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_
 * Their gate is boosted to vdd above VCM. With the gate at vdd alone, ss_cold leaves 0.58 V of drive and the
 * tracking time constant reached 29 ns; widening instead would multiply the ff_hot leakage (about 2 nA/um).
 * 0.3 pF against about 35 fF of gate load.
-xboot_top vcm top_gate top_on topb vdd vss bootstrap side=14u
+xboot_top vcm top_boost top_on topb vdd vss bootstrap side=14u
+* 100 kohm slows the top gate to about 3 ns, so top plates left anywhere by power-up follow it to VCM. It is kept
+* short because the top-plate switches must still open several ns before the bottom-plate switches.
+xrtop_gate top_boost top_gate vss rhigh w=0.5u l=31u b=0
 * The shorting switch carries the differential tracking current, so it counts half its resistance in the time constant.
 xtop_short top_p top_gate top_n vss sg13_lv_nmos w=4u l=0.13u ng=2
 * the VCM switches only set the common mode, so they stay small to limit leakage when a top plate dips below vss
