@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes benches/sampler_frames.sp, which watches every MOS device of design/sampler.sp over five frames."""
+"""Writes benches/sampler_frames.sp, which watches every MOS device of design/sampler.sp over three frames."""
 
 import argparse
 import re
@@ -13,9 +13,17 @@ DECK = ROOT / "benches" / "sampler_frames.sp"
 PERIOD = 312.5
 FRAME = 32
 # Differential input and common mode of each frame. The last frame only tracks and samples.
-FRAMES = [(-1.0, 0.5), (1.0, 0.55), (-1.0, 0.55), (1.0, 0.45), (-1.0, 0.5)]
+# Frame 0 starts from power-up, and the two steps between frames are full scale in both directions with the
+# common mode swinging across its whole range, so each side steps by 1.1 V once up and once down.
+FRAMES = [(-1.0, 0.55), (1.0, 0.45), (-1.0, 0.55)]
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 WATCH_FROM = 100.0
+# Step limit in ns. The PWL breakpoints and the truncation error already resolve every switching edge.
+MAX_STEP = 20
+
+# Bootstrap devices that sit between vdd logic and the input node while tracking. An input below vss, which
+# the input range allows, adds its own excursion to their pair, so they are also printed apart.
+INPUT_LOGIC = ("xmbottom_start", "xmpg_start", "xmpg_off", "xmg_pull")
 
 SAMPLER_PORTS = (
     "vinp vinn top_p top_n " + " ".join(f"bp_p{k}" for k in range(14)) + " " + " ".join(f"bp_n{k}" for k in range(14))
@@ -93,6 +101,17 @@ def flatten(subcircuits, top, nets, path):
         elif model in subcircuits:
             devices += flatten(subcircuits, model, [node(name) for name in nodes], here)
     return devices
+
+
+def input_node(devices, name):
+    """Input node of the bootstrap that holds an INPUT_LOGIC device, or None for any other device."""
+    prefix, leaf = name.rsplit(".", 1)
+    if leaf not in INPUT_LOGIC:
+        return None
+    for other, _, nodes in devices:
+        if other == f"{prefix}.xmbottom_start":
+            return nodes[2]
+    raise ValueError(f"no xmbottom_start beside {name}")
 
 
 def group(device):
@@ -210,12 +229,22 @@ def wrap(text, width=110):
 
 
 def watch_lines(devices):
-    """B-sources holding the largest gate, drain and source pair (s) and the gate to bulk (b) of each device."""
+    """B-sources holding the largest gate, drain and source pair (s) and the gate to bulk (b) of each device.
+
+    A device between vdd logic and an input also gets its raw pair (r), and its s leaves out the input's own
+    excursion below vss.
+    """
     lines = ["* largest gate, drain and source pair (s) and gate to bulk (b) of each device"]
     for index, (name, _, (drain, gate, source, bulk)) in enumerate(devices):
+        pair = (f"max(max(abs(v({gate})-v({drain})),abs(v({gate})-v({source}))),"
+                f"abs(v({drain})-v({source})))")
         lines.append(f"* {index} {name}")
-        lines.append(f"bs{index} s{index} 0 v=max(max(abs(v({gate})-v({drain})),abs(v({gate})-v({source}))),"
-                     f"abs(v({drain})-v({source})))")
+        node = input_node(devices, name)
+        if node is None:
+            lines.append(f"bs{index} s{index} 0 v={pair}")
+        else:
+            lines.append(f"br{index} r{index} 0 v={pair}")
+            lines.append(f"bs{index} s{index} 0 v=v(r{index})-max(-v({node}),0)")
         lines.append(f"bb{index} b{index} 0 v=abs(v({gate})-v({bulk}))")
     return lines
 
@@ -244,6 +273,22 @@ def worst_lines(devices, window):
     lines.append("let max_bulk_us = max_bulk_at*1e6")
     lines.append("print max_terminal_v max_terminal_us max_bulk_v max_bulk_us")
     lines.append("print " + " ".join(f"max_{family}_v" for family in families))
+
+    # vdd logic against an input below vss
+    inputs = [(index, name) for index, (name, _, _) in enumerate(devices) if input_node(devices, name)]
+    if inputs:
+        lines += ["", "* raw pair of the devices between vdd logic and an input", "let max_input_logic_v = -1",
+                  "let worst_input_logic = -1"]
+        for index, _ in inputs:
+            lines.append(f"meas tran pr{index} max v(r{index}) {window}")
+        for index, _ in inputs:
+            lines += [f"if pr{index} > max_input_logic_v", f"  let max_input_logic_v = pr{index}",
+                      f"  let worst_input_logic = {index}", "end"]
+        for index, name in inputs:
+            lines += [f"if worst_input_logic = {index}", f"  meas tran max_input_logic_at max_at v(r{index}) {window}",
+                      f"  echo worst pair between vdd logic and an input in {name}", "end"]
+        lines.append("let max_input_logic_us = max_input_logic_at*1e6")
+        lines.append("print max_input_logic_v max_input_logic_us")
     return lines
 
 
@@ -331,11 +376,12 @@ def deck(devices):
     add("")
     saved = ["v(vref_src_s)", "v(vdd_s)", "v(xsamp.samp_buf)", "v(top_cm)", "v(top_p)", "v(top_n)", "v(xsamp.vcm)", "i(vref_samp)", "i(vsup_samp)"]
     saved += [f"v(s{index})" for index in range(len(devices))] + [f"v(b{index})" for index in range(len(devices))]
+    saved += [f"v(r{index})" for index, (name, _, _) in enumerate(devices) if input_node(devices, name)]
+    saved += ["v(vinp)", "v(vinn)"]
     add(wrap(".save " + " ".join(saved)))
     add("")
     add(".control")
-    add("* A 5 ns step limit with the PWL breakpoints resolves every switching edge and keeps the run short.")
-    add(f"tran 0.5n {ns(stop)} 0 5n")
+    add(f"tran 0.5n {ns(stop)} 0 {MAX_STEP}n")
     add("")
     out += worst_lines(devices, f"from={ns(WATCH_FROM)} to={ns(stop)}")
     add("")
@@ -343,6 +389,15 @@ def deck(devices):
     add("let frame_length = " + f"{FRAME * PERIOD:g}e-9")
     add(f"let max_terminal_frame = floor((max_terminal_at-{track_start(1) * 1e-9:.6e})/frame_length)+1")
     add("print max_terminal_frame")
+    add("")
+    add("* lowest input")
+    add(f"meas tran vinp_min min v(vinp) from={ns(WATCH_FROM)} to={ns(stop)}")
+    add(f"meas tran vinn_min min v(vinn) from={ns(WATCH_FROM)} to={ns(stop)}")
+    add("let input_min_v = vinp_min")
+    add("if vinn_min < input_min_v")
+    add("  let input_min_v = vinn_min")
+    add("end")
+    add("print input_min_v")
     add("")
     out += common_mode_lines(held)
     add("print top_cm_error_mv")

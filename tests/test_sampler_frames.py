@@ -161,3 +161,64 @@ def test_common_mode_error_is_the_worst_frame(tmp_path, levels):
     assert figure(text, "top_cm_f1") == pytest.approx(levels[1], abs=1e-3)
     assert figure(text, "top_cm_error_mv") == pytest.approx(60, abs=1)
     assert figure(text, "bottom_open_ns") == pytest.approx(100.5, abs=1)
+
+
+def test_frames_step_each_side_both_ways_at_full_scale():
+    sides = [[common + sign * difference / 2 for difference, common in frames.FRAMES] for sign in (1, -1)]
+    steps = [[after - before for before, after in zip(levels, levels[1:])] for levels in sides]
+    for side in steps:
+        assert max(side) > 0.85 and min(side) < -0.85
+    every = [step for side in steps for step in side]
+    assert max(every) == pytest.approx(1.1) and min(every) == pytest.approx(-1.1)
+    assert min(min(levels) for levels in sides) == pytest.approx(-0.05)
+    assert frames.stop_time() < 23e3
+
+
+def test_input_node_of_the_bootstrap_devices():
+    devices = frames.flatten(frames.read_subcircuits(frames.DESIGN.read_text()), "sampler", frames.SAMPLER_PORTS, "xsamp")
+    assert frames.input_node(devices, "xsamp.xside_n.xboot.xmpg_off") == "vinn"
+    assert frames.input_node(devices, "xsamp.xside_p.xboot.xmg_pull") == "vinp"
+    assert frames.input_node(devices, "xsamp.xboot_top.xmbottom_start") == "xsamp.vcm"
+    assert frames.input_node(devices, "xsamp.xside_n.xs1") is None
+    assert sum(frames.input_node(devices, name) is not None for name, _, _ in devices) == 12
+
+
+def test_input_node_without_its_bootstrap_fails():
+    devices = [("xsamp.xb.xmpg_off", "sg13_lv_pmos", ["pg", "gl", "vd", "vd"])]
+    with pytest.raises(ValueError):
+        frames.input_node(devices, "xsamp.xb.xmpg_off")
+
+
+def run_input_picker(tmp_path, order):
+    """Picking lines on a plain device and two devices between a logic gate at 1.2 V and an input that dips to -0.1 V."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is missing")
+    devices = [
+        ("xsamp.xplain", "sg13_lv_nmos", ["dp", "0", "0", "0"]),
+        ("xsamp.xside_n.xboot.xmbottom_start", "sg13_lv_nmos", ["vi", "gl", "vi", "0"]),
+        ("xsamp.xside_n.xboot.xmpg_off", "sg13_lv_pmos", ["vi", "gl", "gl", "gl"]),
+    ]
+    sources = {"dp": "pwl(0 0 600n 0 700n 1.25 800n 0)", "gl": "dc 1.2", "vi": "pwl(0 0.2 200n 0.2 300n -0.1 400n 0.2)"}
+    devices = [devices[k] for k in order]
+    lines = ["input picker test"]
+    lines += [f"v{node} {node} 0 {wave}" for node, wave in sources.items()]
+    lines += frames.watch_lines(devices)
+    lines += [".control", "tran 1n 1u"]
+    lines += frames.worst_lines(devices, "from=10n to=1u")
+    lines += [".endc", ".end"]
+    deck = tmp_path / "input.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_input_below_vss_is_printed_apart(tmp_path, order):
+    text = run_input_picker(tmp_path, order)
+    # the plain device's 1.25 V stays the worst, since the input's own 0.1 V below vss is left out of the others
+    assert figure(text, "max_terminal_v") == pytest.approx(1.25, abs=0.01)
+    assert "worst pair in xsamp.xplain" in text
+    assert figure(text, "max_input_logic_v") == pytest.approx(1.3, abs=0.01)
+    assert figure(text, "max_input_logic_us") == pytest.approx(0.3, abs=0.005)
+    assert figure(text, "max_boot_v") == pytest.approx(1.2, abs=0.01)
