@@ -40,9 +40,9 @@ cw_boot boot_top vss 3f
 * 0.8 pF against about 60 fF on the gate node (switch gates, junctions, wiring), so the gate reaches about 0.93 vdd above vin
 xboot vin boost samp sampb vdd vss bootstrap side=23.1u
 
-* Slow gate rise. The switch gates charge through 200 kohm (about 9 ns with their 45 fF), so at the start of
+* Slow gate rise. The switch gates charge through 200 kohm (a time constant of about 7 ns at tt), so at the start of
 * tracking every plate, c0 and c1 too, settles onto the input node while the gate is still low. On one fast node
-* the big plates pulled the input and the gate up within a fraction of a ns and left xs1 1.46 V across (ff_hot).
+* the big plates pulled the input and the gate up within a fraction of a ns and left xs1 1.52 V across (ff_hot).
 * The bootstrap's own devices stay on the fast node boost, so it still turns off at once.
 xrgate boost gate vss rhigh w=0.5u l=61u b=0
 
