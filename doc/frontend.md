@@ -6,6 +6,8 @@ The sampler (design/sampler.sp) samples on the bottom plates. While samp and sam
 
 Each side has one bootstrap circuit (subcircuit `bootstrap`). While samp is low its 0.8 pF capacitor is charged to vdd and the switch gate is held at vss. While samp is high the capacitor is placed between the input and the gate, so every plate switch sees Vgs close to vdd whatever the input. The capacitor is sized against about 60 fF of gate, junction and wiring load on the gate node, and the gate drive falls directly with it. By charge sharing, a capacitor ten times smaller would leave about 0.7 V of drive at tt and a strongly input-dependent on-resistance (an estimate, not simulated).
 
+The plate switches do not sit on the bootstrap's own node (boost) but behind a 200 kΩ rhigh resistor, so their gate moves with a time constant of about 7 ns (tt) where it rose within 0.4 ns. When tracking starts, the plates are still where pass B left them, for example the large plates of side n at vref and c1 at vss with vinn at −0.05 V. With a slow gate, the switches conduct weakly at first, the input node follows the gate less a threshold, and the small plates keep up with it. On a fast gate, the large plates pulled the input node and the gate up by 0.8 V within a fraction of a ns and left xs1 with 1.52 V across it (ff_hot). The bootstrap's own devices (xmcharge_p, xmbottom, xmpg_hold and the guard) stay on boost, so the bootstrap itself still switches at once. The top-plate switches' gate has 100 kΩ for the same reason, because their plates start anywhere in the first frame after power-up. The slower turn-off does no harm. In sampler_frames at tt the top-plate gate falls below VCM plus a threshold about 2 ns after samp_top falls, the plate-switch gate of side n at −0.05 V about 15 ns after, and the drivers turn on 156 ns after.
+
 The plate switches are scaled with their plates so that every plate has about the same switch time constant (0.7 ns at tt from the sizing table). c13 gets 4u, c12 to c8 scale their width down, and below the minimum width c7 to c0 grow their length instead, up to 0.5u.
 
 The top plates are shorted together by a 4u NMOS, which carries the differential tracking current, and tied to VCM by two 1u NMOS, which only set the common mode. Their gate is boosted to VCM + vdd by a second bootstrap referenced to VCM, because a plain vdd gate leaves only 0.58 V of drive at ss_cold.
@@ -37,95 +39,123 @@ One dacdrv drives a capacitor pair. Its pre-drivers run on vdd and form nand(in,
 ## Results
 
 These figures are from the schematic with estimated wire loads, from `signoff sim
-signoff/adc.toml sampler_track --corner C` and the same for dacdrv_settle and sampler_frames, at
-each corner. sampler_track steps the input by 100 mV differential to full scale (1.0 V and 0 V)
+signoff/adc.toml sampler_track --corner C --samples 0 --schematic` and the same for dacdrv_settle,
+at each corner. sampler_track steps the input by 100 mV differential to full scale (1.0 V and 0 V)
 during tracking, through 1 kohm a side, and then runs one full-scale frame with fourteen drivers,
 the project's array (design/cdac.sp) and the comparator as the load. dacdrv_settle loads the c13
 driver with the array, whose other bottom plates are held low as their drivers would hold them.
-The sampler_track column "before" is the sampler with the 2.6 Mohm divider and samp alone on the
-bottom-plate switches.
+The sampler_track columns "no resistor" are the same bench on the sampler without the gate
+resistors, run on the same day.
 
-| Figure | tt | ss_cold | ff_hot | tt before | ss_cold before | ff_hot before | Limit |
+| Figure | tt | ss_cold | ff_hot | tt no resistor | ss_cold no resistor | ff_hot no resistor | Limit |
 |---|---|---|---|---|---|---|---|
-| track_tau_ns (across c13) | 9.51 | 11.01 | 8.64 | 9.08 | 10.62 | 7.97 | 20 |
-| track_error_mv | 0.001 | 0.003 | 0.048 | 0.001 | 0.001 | 0.049 | |
-| droop_mv, vdd less the switch Vgs at the end of tracking | 74 | 62 | 121 | 74 | 63 | 121 | |
-| max_terminal_v, the pairs that sampler_track watches (V) | 1.233 | 1.133 | 1.357 | 1.231 | 1.154 | 1.350 | 1.32 (plan) |
-| max_bulk_v, switch gate to vss (V) | 2.13 | 2.02 | 2.22 | 2.13 | 2.02 | 2.22 | |
-| top_p_min in the frame (V) | -0.235 | -0.170 | -0.215 | -0.203 | -0.152 | -0.171 | |
-| sampler static current from vref (uA) | 7.65 | 5.29 | 12.27 | 0.189 | 0.131 | 0.305 | |
-| sampler static current from vdd (uA) | 0.0007 | 0.00004 | 0.082 | 0.0005 | 0.00003 | 0.057 | |
+| track_tau_ns (across c13) | 8.79 | 9.64 | 8.33 | 9.32 | 10.80 | 8.44 | 20 |
+| track_error_mv | 0.009 | 0.026 | 0.047 | 0.001 | 0.003 | 0.048 | |
+| droop_mv, vdd less the switch Vgs at the end of tracking | 96 | 80 | 148 | 74 | 62 | 122 | |
+| max_terminal_v, the pairs that sampler_track watches (V) | 1.546 | 1.466 | 1.547 | 1.570 | 1.486 | 1.578 | 1.32 (plan) |
+| max_bulk_v, switch gate or boost to vss (V) | 2.14 | 2.03 | 2.24 | 2.13 | 2.02 | 2.22 | |
+| top_p_min in the frame (V) | -0.342 | -0.277 | -0.378 | -0.366 | -0.284 | -0.405 | |
+| sampler static current from vref (uA) | 7.65 | 5.30 | 12.27 | 7.65 | 5.29 | 12.27 | |
+| sampler static current from vdd (uA) | 0.0008 | 0.00003 | 0.088 | 0.0007 | 0.00004 | 0.082 | |
 | settle_ns, c13 driver to 0.5 mV | 6.49 | 8.42 | 4.77 | | | | 100 |
 | c13 driver static current from vdd (nA) | 0.70 | 0.23 | 54 | | | | |
 | c13 driver static current from vref (nA) | 0.13 | 0.01 | 12 | | | | |
 
-The stiffer VCM holds the top plates' common mode while the input steps, so the plates dip a
-little further below vss on the first trial (top_p_min). Static power at tt is now about 7.7 uW
-for the sampler, almost all of it the VCM divider.
+The gate resistor adds its own capacitance to the switch gates (about 17 fF by the droop), so the
+drive at the end of tracking is about 22 mV lower at tt and 26 mV lower at ff_hot. track_tau_ns
+did not grow with it. The dacdrv_settle figures were not run again. max_terminal_v of sampler_track comes from
+the top plates at the first trial (max_top, 2.376 us), the same driver jump that sampler_frames
+shows. The previous version of this table gave 1.233 V at tt there for the same sampler, and we
+have not found which later change moved it. Static power at tt is about 7.7 uW for the sampler, almost
+all of it the VCM divider, and the resistors add none.
 
 ### Terminal stress and top-plate common mode
 
 sampler_frames (benches/sampler_frames.sp, written by benches/sampler_frames.py from
 design/sampler.sp) runs the sampler with the drivers, the array and a strobed comparator over
-five frames, with every control from a source as the controller drives it after reset. The inputs
-are −1 V at a 0.5 V common mode, +1 V at 0.55 V, −1 V at 0.55 V, +1 V at 0.45 V and −1 V at 0.5 V,
-each changed during the previous frame's pass B, so every start of tracking finds the plates where
-pass B left them (one bank at vss, the other at vref) and the input already on the other side.
-At the falling edge of 31 every dac bit drops with en, as in the controller. The run starts from
-the operating point with every control low, so frame 0 sees the top plates wherever power-up left
-them.
+three frames, with every control from a source as the controller drives it after reset. The inputs
+are −1 V at a 0.55 V common mode, +1 V at 0.45 V and −1 V at 0.55 V, each changed during the
+previous frame's pass B, so every start of tracking finds the plates where pass B left them (one bank
+at vss, the other at vref) and the input already on the other side. Side n steps by 1.1 V down and
+then up, side p by 0.9 V up and then down, so both directions of a full-scale step are covered with
+the common mode swinging across its whole range. At the falling edge of 31 every dac bit drops with
+en, as in the controller. The run starts from the operating point with every control low, so frame 0
+sees the top plates wherever power-up left them. The last frame only tracks and samples.
 
-The deck watches every MOS device of the sampler (78 after the changes below) through B-sources
-that hold its largest gate-drain, gate-source and drain-source voltage and its gate-to-bulk
-voltage. It prints the largest pair (max_terminal_v) with its device, its moment and its frame,
-the largest of each family (plate switches, their bootstraps, the top-plate bootstrap, the
-top-plate switches and the buffers), and max_bulk_v. It reads the top plates' common mode 0.2 ns
+The deck watches every MOS device of the sampler (78) through B-sources that hold its largest
+gate-drain, gate-source and drain-source voltage and its gate-to-bulk voltage. It prints the largest
+pair (max_terminal_v) with its device, its moment and its frame, the largest of each family (plate
+switches, their bootstraps, the top-plate bootstrap, the top-plate switches and the buffers), and
+max_bulk_v. The input range lets vinn reach −0.05 V (full scale at a 0.45 V common mode), and four
+devices of each bootstrap then hold vdd logic against the input while tracking (xmbottom_start,
+xmpg_start, xmpg_off, xmg_pull). Their pair is vdd less the input whatever the circuit does, so the
+deck leaves the input's own excursion below vss out of their share in max_terminal_v and prints their
+raw worst apart as max_input_logic_v, with input_min_v. The top plates' common mode is read 0.2 ns
 before the bottom-plate switches start to open, which is after the top-plate switches have opened,
-and prints it for each frame with the worst error against vref/2 (top_cm_error_mv). After a change
-to design/sampler.sp, run `python3 benches/sampler_frames.py` and commit the deck; a test fails on
-a stale deck.
+and printed for each frame with the worst error against vref/2 (top_cm_error_mv). After a change to
+design/sampler.sp, run `python3 benches/sampler_frames.py` and commit the deck; a test fails on a
+stale deck.
 
-`signoff sim signoff/adc.toml sampler_frames --corner C` gave the following, and the last column
-adds `--corner ff_hot --at vdd=1.08`.
+One run takes about 4 minutes a corner (two runs at once on this machine), against 8.5 minutes for
+the five frames it replaces. The frames at a 0.5 V common mode and the +1 V frame at 0.55 V were
+dropped, because every step size, input level and pass-B plate state they gave is matched or
+exceeded on one side by the three frames, and the two sides are the same circuit. The step limit went from 5 ns to 20 ns. On a two-frame deck at tt the figures moved by less
+than 1 mV with it.
 
-| Figure | tt | ss_cold | ff_hot | ff, 1.08 V, 105 C | Limit |
-|---|---|---|---|---|---|
-| max_terminal_v (V) | 1.351 | 1.217 | 1.515 | 1.246 | 1.32 (plan) |
-| device of max_terminal_v | xside_n.xs1 | xside_n.xboot.xmg_pull | xside_n.xs1 | xside_n.xs1 | |
-| max_terminal_us, frame 3 at tracking start + | 7.2 ns | 12 ns | 4.4 ns | 4.7 ns | |
-| max_switch_v, plate switches (V) | 1.351 | 1.175 | 1.515 | 1.246 | |
-| max_boot_v, their bootstraps (V) | 1.294 | 1.217 | 1.378 | 1.136 | |
-| max_top_boot_v (V) | 1.230 | 1.166 | 1.335 | 1.092 | |
-| max_top_switch_v (V) | 1.165 | 1.129 | 1.401 | 1.115 | |
-| max_buffer_v, control logic (V) | 1.213 | 1.114 | 1.336 | 1.095 | |
-| max_bulk_v, gate to bulk (V) | 2.18 | 2.07 | 2.28 | 2.05 | |
-| top_cm_f0, first frame after power-up (V) | 0.5092 | 0.4604 | 0.4995 | 0.4994 | |
-| top_cm_f1 to top_cm_f4 (V) | 0.4950 to 0.5026 | 0.4862 to 0.5047 | 0.4993 to 0.5000 | 0.4993 to 0.4999 | |
-| top_cm_error_mv, worst frame | 9.2 | 39.6 (frame 0), 13.8 from frame 1 | 0.66 | 0.71 | 25 |
-| bottom_open_ns, bottom after top switches | 7.5 | 12.4 | 4.6 | 4.8 | |
-| sampler current from vref (uA) | 7.72 | 5.37 | 12.35 | 12.35 | |
+`signoff sim signoff/adc.toml sampler_frames --corner C --samples 0 --schematic` gave the following.
 
-Before the changes, the same bench at ff_hot gave max_terminal_v = 1.731 V (xs0 of side n at the
-falling edge of 5) and top plates that followed the input's common mode (0.460 to 0.568 V,
-top_cm_error_mv 68, read then 100 ns after rising edge 5).
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| max_terminal_v (V) | 1.537 | 1.458 | 1.541 | 1.32 (plan) |
+| device of max_terminal_v | xtop_short | xtop_short | xtop_short | |
+| max_terminal_us, frame 1 at the falling edge of 5 + | 0.8 ns | 1.1 ns | 0.7 ns | |
+| max_switch_v, plate switches (V) | 1.163 | 1.213 | 1.314 | |
+| max_boot_v, their bootstraps (V) | 1.219 | 1.127 | 1.339 | |
+| max_top_boot_v (V) | 1.230 | 1.160 | 1.328 | |
+| max_top_switch_v (V) | 1.537 | 1.458 | 1.541 | |
+| max_buffer_v, control logic (V) | 1.214 | 1.114 | 1.329 | |
+| max_input_logic_v, vdd logic against the input (V) | 1.273 | 1.161 | 1.386 | |
+| input_min_v (V) | −0.064 | −0.069 | −0.056 | |
+| max_bulk_v, gate to bulk (V) | 2.19 | 2.08 | 2.29 | |
+| top_cm_f0, first frame after power-up (V) | 0.5097 | 0.4641 | 0.4996 | |
+| top_cm_f1, top_cm_f2 (V) | 0.4956, 0.5043 | 0.4813, 0.5091 | 0.5007, 0.5000 | |
+| top_cm_error_mv, worst frame | 9.7 | 35.9 (frame 0), 18.7 from frame 1 | 0.69 | 25 |
+| bottom_open_ns, bottom after top switches | 7.5 | 12.4 | 4.6 | |
+| sampler current from vref (uA) | 7.72 | 5.39 | 12.34 | |
 
-The top plates now sample within 1 mV of vref/2 in every frame at ff_hot and at ff, 1.08 V and
-105 C, and within 10 mV at tt. At ss_cold the divider is slower (about 93 kohm a half at −40 C),
-and the first frame after power-up samples 40 mV low. From the second frame on it is within 14 mV,
-so the datasheet should say that the first conversion after power-up is not valid at −40 C.
+With the five frames and no gate resistors, max_terminal_v was 1.351 V at tt, 1.217 V at ss_cold
+and 1.515 V at ff_hot, in xs1 of side n at the start of tracking (see the failure note on plate
+switches overstressed at the start of tracking). No plate switch is over 1.32 V now. The worst pair
+at every corner is the top-plate shorting switch at the first trial of frame 1, where the c13 driver
+pulls its plates the wrong way for about 0.5 ns while en and the first bit rise together, and the top
+plates spread to −0.27 V and 1.30 V (tt). The sampler without the resistors shows the same jump in
+the same three frames. The five-frame run did not show it in its +1 V frames, and we have not found
+why. At ff_hot, vdd is itself 1.32 V, and every device that holds the full supply
+reads 1.320 V plus 1 to 10 mV at its switching edges.
+
+The top plates sample within 1 mV of vref/2 in every frame at ff_hot and within 10 mV at tt. At
+ss_cold the divider is slower (about 93 kohm a half at −40 C), and the first frame after power-up
+samples 36 mV low. From the second frame on it is within 19 mV, so the datasheet should say that
+the first conversion after power-up is not valid at −40 C.
 
 The whole converter (`make cosim`, then `signoff sim signoff/adc.toml conv_dc --corner ff_hot
---at vdd=1.08`, schematic) converts −0.9 V to code 51 (ideal 51.2), and all eight inputs within
+--at vdd=1.08`, schematic, before the gate resistors) converts −0.9 V to code 51 (ideal 51.2), and all eight inputs within
 one code of ideal, with code_error_lsb 0.663 and 0.539 to 0.713 over its three mismatch samples.
 With the first divider the same run gave 67. At tt (`signoff sim signoff/adc.toml conv_dc --corner
 tt --samples 0`) code_error_lsb is 0.713, as before, and power is 23.0 uW against 16.3 uW with the
-first divider (limit 50 uW).
+first divider (limit 50 uW). conv_dc has not been run with the gate resistors.
 
 ## Open points
 
-The largest gate, drain or source pair in sampler_frames is still over the plan's 1.32 V at tt and ff_hot. It sits in the plate switches of c0 and c1, about 4.5 ns (ff_hot) to 7 ns (tt) after the start of tracking, when the bottom-plate switches close onto plates that pass B left on the far side of the input. The big plates pull the shared input node, and with it the boosted gate, towards their own level within a fraction of a ns, while the small plates lag behind their long-channel switches. The worst case is c1 of side n when the input steps from −1 V at 0.55 V to +1 V at 0.45 V (1.515 V at ff_hot, 1.351 V at tt). The next step is to slow the boosted gate's rise, with a resistor between the bootstrap's PMOS and the switch gates and a separate fast node for the devices that must turn off at once (xmcharge_p, xmbottom, xmpg_hold), so that the plates settle on the input before the gate is boosted. It is not built yet.
+max_terminal_v in sampler_frames is over the plan's 1.32 V at every corner, so the stress figure is not a row of the sign-off yet. Three cases are left, none of them in the plate switches at the start of tracking any more.
 
-Two more cases stay over 1.32 V at ff_hot. In frame 0, the top plates start from the operating point of a power-up with every control low, and the top-plate switches see 1.40 V when their gate is first boosted. With the input common mode at 0.45 V, vinn reaches −0.05 V, and every bootstrap device that is driven by vdd logic and touches the input node sees vdd − vin, 1.378 V at 1.32 V (xmbottom_start, xmpg_start, xmpg_off, xmg_pull).
+The first is the driver jump at the first trial of each conversion. When en and bit 13 rise together at the falling edge of 5, the c13 driver drives its plates the wrong way for about 0.5 ns, and the top-plate shorting switch sees 1.54 V (tt, ff_hot) and 1.46 V (ss_cold). sampler_track shows the same at the same edge (max_top 1.546 V at tt). The fix belongs in the driver's enable logic or in the controller's timing of en against the first bit, not in the sampler.
+
+The second is the input range. With the input common mode at 0.45 V, vinn reaches −0.05 V at full scale, and the four bootstrap devices that hold vdd logic against the input see vdd less the input, 1.386 V at ff_hot and 1.273 V at tt (max_input_logic_v). This is inherent in a bootstrap run from vdd logic with an input that may go below vss. Stacking every such device and limiting the gate drive of those that turn on against the input would remove it, at the cost of four more devices a bootstrap and new transients to check. It is not done.
+
+The third is the supply. At ff_hot vdd is 1.32 V, and every inverter and every bootstrap device that holds the full supply reads 1.320 V plus 1 to 10 mV at its switching edges (max_buffer_v 1.329 V, xmbottom of side n 1.339 V when tracking ends in frame 1). The limit leaves no room for these edges at the top of the supply range.
+
+The frame after power-up no longer stresses the top-plate switches. On a two-frame deck at ff_hot that starts with the five-frame bench's first frame (−1 V at 0.5 V), no top-plate switch pair is over 1.24 V, where the five-frame run gave 1.40 V.
 
 The pairs with the bulk are not held to 1.32 V. A bootstrapped NMOS in the shared p-substrate has its gate at vin + vdd (2.2 V at ff_hot) while on, across an inverted channel, and the guard NMOS drain junction sees the same voltage. Holding those pairs too would need an isolated p-well, which is outside the device set used here.
 

@@ -12,4 +12,4 @@ The bottom-plate switches now follow samp and a delayed copy of samp_top (nand o
 
 The first delay used two inverters with 2u channels. The fast samp_top edge coupled through their channel onto the slow node and pulled it 74 mV below vss, 1.39 V across the delay devices at ff_hot. The delay is now a 260 kohm rhigh resistor into 25 fF between two plain inverters.
 
-With the change, no pair peaks at the falling edge of 5 any more, and the worst pair at ff_hot moved to the start of tracking (1.515 V, xs1 of side n, sampler_frames). That case is still open and described in the sampler notes.
+With the change, no pair peaks at the falling edge of 5 any more, and the worst pair at ff_hot moved to the start of tracking (1.515 V, xs1 of side n, sampler_frames). That case has its own note, on plate switches overstressed at the start of tracking.

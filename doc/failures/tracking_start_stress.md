@@ -1,0 +1,33 @@
+# Plate switches overstressed at the start of tracking
+
+When tracking starts, the bottom plates are still where pass B of the last conversion left them. After a −1 V frame the large plates of side n sit at vref and c1 sits at vss. With the next input at +1 V and a 0.45 V common mode, vinn is already at −0.05 V. The plan holds every gate, drain and source pair of the sampler to 1.32 V.
+
+## Cause
+
+All fourteen switches of a side shared the bootstrap's gate node, which rose from vss to about vin + vdd within 0.4 ns. As soon as the big switches conducted, the large plates pulled the input node from −0.05 V to about 0.75 V, and the bootstrap lifted the gate with it to 1.9 V (tt). The long-channel switches of c0 and c1 could not move their plates that fast, so xs1 of side n saw the full gate against a plate still near vss. At tt the gate was at 1.64 V while bp_n1 was at 0.34 V, 7.2 ns after samp rose.
+
+## Attempt 1
+
+The first sampler_frames version ran five frames (−1 V at 0.5 V, +1 V at 0.55 V, −1 V at 0.55 V, +1 V at 0.45 V, −1 V at 0.5 V). `signoff sim signoff/adc.toml sampler_frames --corner C --samples 0` on the schematic gave max_terminal_v of 1.351 V at tt, 1.217 V at ss_cold and 1.515 V at ff_hot, all in xs1 of side n in frame 3 except at ss_cold (xmg_pull). Moving the bottom-plate switches' turn-off ahead of the drivers (see the note on drivers against boosted switches) removed the peak at the falling edge of samp but left this one.
+
+## Attempt 2
+
+The switch gates are now fed from the bootstrap through a 200 kΩ rhigh resistor (xrgate), a time constant of about 7 ns at tt. The bootstrap's own devices (xmcharge_p, xmbottom, xmpg_hold, the guard) stay on the fast node boost. While the gate ramps up, the switches first conduct weakly, the input node rises only to about gate less a threshold, and c0 and c1 follow it because their own Vgs is the largest. The top-plate switches got the same treatment with 100 kΩ (xrtop_gate) for the frame after power-up, where their plates start anywhere. Turn-off is slower too, which is harmless because the top-plate switches open first and the drivers turn on about 150 ns after the bottom-plate switches. As a side effect, the bottom plates are carried down less by their switches' charge before the drivers turn on (bp_p13 at 0.89 V instead of 0.68 V for a 0.95 V input at tt).
+
+sampler_frames now runs three frames (−1 V at 0.55 V, +1 V at 0.45 V, −1 V at 0.55 V), which keep the 1.1 V step of side n in both directions. The plate-switch figures from `signoff sim signoff/adc.toml sampler_frames --corner C --samples 0 --schematic` are below.
+
+| Figure (V) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| max_switch_v, attempt 1 | 1.351 | 1.175 | 1.515 |
+| max_switch_v, attempt 2 | 1.163 | 1.213 | 1.314 |
+| max_boot_v, attempt 2 | 1.219 | 1.127 | 1.339 |
+| max_terminal_v, attempt 2 | 1.537 | 1.458 | 1.541 |
+
+The tracking-start case is fixed: no plate switch is over 1.32 V at any corner, and at tt nothing of the sampler's own is over 1.23 V. max_terminal_v is still over the limit at every corner, for two reasons that the gate resistor does not touch.
+
+- The c13 driver drives its plates the wrong way for about 0.5 ns when en and the first bit rise at the same clock edge (falling edge of 5). bp_n13 jumps to 0.75 V before settling at vss, top_n reaches 1.30 V and top_p −0.27 V, and xtop_short sees 1.54 V from drain to source. The old sampler shows the same jump in the same three-frame run (bp_n13 to 0.69 V, top_n 1.24 V at tt), so it is not caused by this change. The five-frame run of attempt 1 did not show it, and we have not found why. It needs a change in the driver or in the controller's timing of en, neither of which is part of the sampler.
+- At ff_hot the supply itself is 1.32 V. Every inverter and every bootstrap device that holds the full supply reads 1.320 V, and switching edges add 1 to 10 mV. The largest of these is xmbottom of side n at 1.339 V when tracking ends in frame 1. The limit cannot be met there with any margin.
+
+The frame after power-up is fixed as well. On a two-frame deck at ff_hot that starts with the five-frame bench's first frame (−1 V at 0.5 V), no top-plate switch pair is over 1.24 V, where attempt 1 gave 1.40 V.
+
+The input-range case (vinn at −0.05 V) is printed apart as max_input_logic_v, 1.273 V at tt and 1.386 V at ff_hot, and is not fixed (see the sampler notes).
