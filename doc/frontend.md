@@ -96,11 +96,11 @@ and printed for each frame with the worst error against vref/2 (top_cm_error_mv)
 design/sampler.sp, run `python3 benches/sampler_frames.py` and commit the deck; a test fails on a
 stale deck.
 
-One run takes about 4 minutes a corner (two runs at once on this machine), against 8.5 minutes for
+One run takes 3.9 to 4.3 minutes a corner (two runs at once on this machine), against 8.5 minutes for
 the five frames it replaces. The frames at a 0.5 V common mode and the +1 V frame at 0.55 V were
 dropped, because every step size, input level and pass-B plate state they gave is matched or
-exceeded on one side by the three frames, and the two sides are the same circuit. The step limit went from 5 ns to 20 ns. On a two-frame deck at tt the figures moved by less
-than 1 mV with it.
+exceeded on one side by the three frames, and the two sides are the same circuit. The step limit
+went from 5 ns to 20 ns. On a two-frame deck at tt the figures moved by less than 1 mV with it.
 
 `signoff sim signoff/adc.toml sampler_frames --corner C --samples 0 --schematic` gave the following.
 
@@ -153,10 +153,10 @@ The first is the driver jump at the first trial of each conversion. When en and 
 
 The second is the input range. With the input common mode at 0.45 V, vinn reaches −0.05 V at full scale, and the four bootstrap devices that hold vdd logic against the input see vdd less the input, 1.386 V at ff_hot and 1.273 V at tt (max_input_logic_v). This is inherent in a bootstrap run from vdd logic with an input that may go below vss. Stacking every such device and limiting the gate drive of those that turn on against the input would remove it, at the cost of four more devices a bootstrap and new transients to check. It is not done.
 
-The third is the supply. At ff_hot vdd is 1.32 V, and every inverter and every bootstrap device that holds the full supply reads 1.320 V plus 1 to 10 mV at its switching edges (max_buffer_v 1.329 V, xmbottom of side n 1.339 V when tracking ends in frame 1). The limit leaves no room for these edges at the top of the supply range.
+The third is the supply. At ff_hot vdd is 1.32 V, and every inverter and every bootstrap device that holds the full supply reads 1.320 V plus 1 to 10 mV at its switching edges (max_buffer_v 1.329 V). The limit leaves no room for these edges at the top of the supply range. The largest of the sampler's own pairs at ff_hot, xmbottom of side n at 1.339 V, comes from the input range too. boost now carries only the bootstrap's own gates, so it sits 1.31 V above the input while tracking at ff_hot. When tracking ends in frame 1, xmcharge_n pulls the capacitor's bottom plate from the input at −0.05 V up to vss while xmtop still connects the capacitor to boost, and boost rises by the same 50 mV for about 0.5 ns. With the input at or above vss this edge can only lower boost.
 
 The frame after power-up no longer stresses the top-plate switches. On a two-frame deck at ff_hot that starts with the five-frame bench's first frame (−1 V at 0.5 V), no top-plate switch pair is over 1.24 V, where the five-frame run gave 1.40 V.
 
 The pairs with the bulk are not held to 1.32 V. A bootstrapped NMOS in the shared p-substrate has its gate at vin + vdd (2.2 V at ff_hot) while on, across an inverted channel, and the guard NMOS drain junction sees the same voltage. Holding those pairs too would need an isolated p-well, which is outside the device set used here.
 
-The off current of the top-plate switches is the main leakage risk at ff_hot, about 2 nA/µm with Vgs at 0 and 19 nA/µm while a top plate is 85 mV below vss, so they are kept at 4u and 1u. The frame dips to −0.21 V at ff_hot for a few ns when the drivers first turn on, because the small drivers pull their plates to vss before the c13 driver lifts its plate to vref.
+The off current of the top-plate switches is the main leakage risk at ff_hot, about 2 nA/µm with Vgs at 0 and 19 nA/µm while a top plate is 85 mV below vss, so they are kept at 4u and 1u. A top plate dips to −0.38 V at ff_hot (top_p_min in sampler_track) for about a ns when the drivers first turn on, in the driver jump described above.

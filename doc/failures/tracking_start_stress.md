@@ -26,7 +26,7 @@ sampler_frames now runs three frames (−1 V at 0.55 V, +1 V at 0.45 V, −1 V a
 The tracking-start case is fixed: no plate switch is over 1.32 V at any corner, and at tt nothing of the sampler's own is over 1.23 V. max_terminal_v is still over the limit at every corner, for two reasons that the gate resistor does not touch.
 
 - The c13 driver drives its plates the wrong way for about 0.5 ns when en and the first bit rise at the same clock edge (falling edge of 5). bp_n13 jumps to 0.75 V before settling at vss, top_n reaches 1.30 V and top_p −0.27 V, and xtop_short sees 1.54 V from drain to source. The old sampler shows the same jump in the same three-frame run (bp_n13 to 0.69 V, top_n 1.24 V at tt), so it is not caused by this change. The five-frame run of attempt 1 did not show it, and we have not found why. It needs a change in the driver or in the controller's timing of en, neither of which is part of the sampler.
-- At ff_hot the supply itself is 1.32 V. Every inverter and every bootstrap device that holds the full supply reads 1.320 V, and switching edges add 1 to 10 mV. The largest of these is xmbottom of side n at 1.339 V when tracking ends in frame 1. The limit cannot be met there with any margin.
+- At ff_hot the supply itself is 1.32 V. Every inverter and every bootstrap device that holds the full supply reads 1.320 V, and switching edges add 1 to 10 mV. The limit cannot be met there with any margin. The largest pair of the sampler's own, xmbottom of side n at 1.339 V when tracking ends in frame 1, is the input range again: xmcharge_n lifts the capacitor's bottom plate from the input at −0.05 V to vss while xmtop still holds boost, which rises by the same 50 mV.
 
 The frame after power-up is fixed as well. On a two-frame deck at ff_hot that starts with the five-frame bench's first frame (−1 V at 0.5 V), no top-plate switch pair is over 1.24 V, where attempt 1 gave 1.40 V.
 
