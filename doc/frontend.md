@@ -143,7 +143,9 @@ The whole converter (`make cosim`, then `signoff sim signoff/adc.toml conv_dc --
 one code of ideal, with code_error_lsb 0.663 and 0.539 to 0.713 over its three mismatch samples.
 With the first divider the same run gave 67. At tt (`signoff sim signoff/adc.toml conv_dc --corner
 tt --samples 0`) code_error_lsb is 0.713, as before, and power is 23.0 uW against 16.3 uW with the
-first divider (limit 50 uW). conv_dc has not been run with the gate resistors.
+first divider (limit 50 uW). With the gate resistors, `signoff sim signoff/adc.toml conv_dc --corner tt
+--samples 0 --schematic` gives the same codes, code_error_lsb 0.713, power 22.9 uW and top_cm_error_mv
+8.4. conv_dc has not been run with them at the other corners or with mismatch.
 
 ## Open points
 
