@@ -1,4 +1,4 @@
-DAC driver settling, c13 driver into its capacitor pair
+DAC driver settling, c13 driver into its capacitor pair, and its turn-on and turn-off with the bit
 
 * supplies
 vsup vdd_src 0 {vdd}
@@ -18,13 +18,29 @@ xdut in en bp_p bp_n vref_d vdd 0 dacdrv fingers=8
 xarray top_p top_n 0 0 0 0 0 0 0 0 0 0 0 0 0 bp_p 0 0 0 0 0 0 0 0 0 0 0 0 0 bp_n 0 cdac
 .ic v(top_p)=0.5 v(top_n)=0.5
 
+* second c13 driver, en and the bit rising together at 100 ns and falling together at 400 ns
+* Its plates start released at 0.5 V, so any move of bp_n2 up or of bp_p2 down is the driver pulling the
+* wrong way. The other plates of its array stay low.
+ven2 en2_src 0 pwl(0 0 100n 0 101n {vdd} 400n {vdd} 401n 0)
+ren2 en2_src en2 50
+rin2 in_src in2 50
+* own supplies, so the static current below stays that of the first driver
+vsup2 vdd2 0 {vdd}
+vref2 vref2_src 0 {vref}
+rref2 vref2_src vref2 10
+xrace in2 en2 bp_p2 bp_n2 vref2 vdd2 0 dacdrv fingers=8
+xarray2 top_p2 top_n2 0 0 0 0 0 0 0 0 0 0 0 0 0 bp_p2 0 0 0 0 0 0 0 0 0 0 0 0 0 bp_n2 0 cdac
+.ic v(top_p2)=0.5 v(top_n2)=0.5 v(bp_p2)=0.5 v(bp_n2)=0.5
+
 * distance from the final value: vref when high, vss when low
 berr_p_high err_p_high 0 v=abs(v(bp_p)-v(vref_d))
 berr_p_low err_p_low 0 v=abs(v(bp_p))
 berr_n_high err_n_high 0 v=abs(v(bp_n)-v(vref_d))
 berr_n_low err_n_low 0 v=abs(v(bp_n))
 
-.save v(in_src) v(bp_p) v(bp_n) v(err_p_high) v(err_p_low) v(err_n_high) v(err_n_low) i(vsup) i(vref)
+bhalf2 half2 0 v=v(vdd2)/2
+
+.save v(in_src) v(bp_p) v(bp_n) v(bp_p2) v(bp_n2) v(half2) v(xrace.bit) v(xrace.bitb) v(xrace.en_int) v(xrace.enb_int) v(err_p_high) v(err_p_low) v(err_n_high) v(err_n_low) i(vsup) i(vref)
 .tran 0.05n 700n
 
 * last entry into the 0.5 mV band after each edge
@@ -42,6 +58,27 @@ berr_n_low err_n_low 0 v=abs(v(bp_n))
 .meas tran end_err_high find v(err_p_high) at=395n
 .meas tran end_err_low find v(err_p_low) at=695n
 .meas tran end_error_mv param='max(end_err_high,end_err_low)*1e3'
+
+* wrong-way pull at turn-on, from 0.5 V, and at turn-off, from the driven level
+.meas tran on_p_min min v(bp_p2) from=99n to=110n
+.meas tran on_n_max max v(bp_n2) from=99n to=110n
+.meas tran wrong_way_on_mv param='max(0.5-on_p_min,on_n_max-0.5)*1e3'
+.meas tran off_p_held find v(bp_p2) at=399n
+.meas tran off_p_min min v(bp_p2) from=399n to=410n
+.meas tran off_n_max max v(bp_n2) from=399n to=410n
+.meas tran wrong_way_off_mv param='max(off_p_held-off_p_min,off_n_max)*1e3'
+
+* order inside the driver: enable after the bit at turn-on, before it at turn-off
+.meas tran t_on_bit when v(xrace.bit)=v(half2) rise=1
+.meas tran t_on_bitb when v(xrace.bitb)=v(half2) fall=1
+.meas tran t_on_en when v(xrace.en_int)=v(half2) rise=1
+.meas tran t_on_enb when v(xrace.enb_int)=v(half2) fall=1
+.meas tran enable_after_bit_ns param='(min(t_on_en,t_on_enb)-max(t_on_bit,t_on_bitb))*1e9'
+.meas tran t_off_bit when v(xrace.bit)=v(half2) fall=1
+.meas tran t_off_bitb when v(xrace.bitb)=v(half2) rise=1
+.meas tran t_off_en when v(xrace.en_int)=v(half2) fall=1
+.meas tran t_off_enb when v(xrace.enb_int)=v(half2) rise=1
+.meas tran disable_before_bit_ns param='(min(t_off_bit,t_off_bitb)-max(t_off_en,t_off_enb))*1e9'
 
 * static current, output held
 .meas tran i_vdd_high avg i(vsup) from=300n to=390n

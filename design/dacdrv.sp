@@ -6,32 +6,65 @@
 .subckt dacdrv in en outp outn vref vdd vss fingers=1
 
 * input and enable inverters
+* Both are the same size so that en and the bit, which change at the same clock edge, are squared up at the same moment.
 xinb_n inb in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinb_p inb in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xenb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xenb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
+* bit delay
+* The pre-drivers see the bit late, so a bit that falls with en reaches them only after the internal enable
+* has dropped (about 30 ps of margin, disable_before_bit_ns in dacdrv_settle). The long channel sets the delay.
+xbit_delay_n bit_delay inb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xbit_delay_p bit_delay inb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+* 1u/2u to drive four pre-driver gates (4.5u)
+xbitb_n bitb bit_delay vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xbitb_p bitb bit_delay vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xbit_n bit bitb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xbit_p bit bitb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* enable delay
+* Two long-channel stages make en_late trail en by more than the bit path (about 0.1 ns, enable_after_bit_ns).
+xen_delay_n en_delay enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xen_delay_p en_delay enb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xenb_delay_n enb_delay en_delay vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xenb_delay_p enb_delay en_delay vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xen_late_n en_late enb_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xen_late_p en_late enb_delay vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* internal enable
+* en_int = and(en, en_late) rises only after the new bit has reached every pre-driver, and falls one gate
+* after en. en enters the nand directly so that turning off waits for no delay stage. The NMOS enable
+* (enb_int) leads the PMOS enable by one gate at turn-on, which the top plates see at the first trial.
+* 1u in series, 1u/2u inverter, each drives four pre-driver gates (4u and 5u)
+xenb_int_n1 enb_int en enb_int_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xenb_int_n2 enb_int_mid en_late vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xenb_int_p1 enb_int en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xenb_int_p2 enb_int en_late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xen_int_n en_int enb_int vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xen_int_p en_int enb_int vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
 * outp pre-drivers
-* pgate_p = nand(in, en) keeps the PMOS gate at vdd while disabled; vdd above vref only turns it harder off
-xpp_n1 pgate_p in pp_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpp_n2 pp_mid en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpp_p1 pgate_p in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpp_p2 pgate_p en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* ngate_p = nor(in, enb)
-xnp_p1 np_mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnp_p2 ngate_p enb np_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnp_n1 ngate_p in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnp_n2 ngate_p enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* pgate_p = nand(bit, en_int) keeps the PMOS gate at vdd while disabled; vdd above vref only turns it harder off
+xpp_n1 pgate_p bit pp_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpp_n2 pp_mid en_int vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpp_p1 pgate_p bit vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpp_p2 pgate_p en_int vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* ngate_p = nor(bit, enb_int)
+xnp_p1 np_mid bit vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xnp_p2 ngate_p enb_int np_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xnp_n1 ngate_p bit vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnp_n2 ngate_p enb_int vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * outn pre-drivers, same gates on the complement
-xpn_n1 pgate_n inb pn_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpn_n2 pn_mid en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpn_p1 pgate_n inb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpn_p2 pgate_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xnn_p1 nn_mid inb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnn_p2 ngate_n enb nn_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnn_n1 ngate_n inb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnn_n2 ngate_n enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpn_n1 pgate_n bitb pn_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpn_n2 pn_mid en_int vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpn_p1 pgate_n bitb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpn_p2 pgate_n en_int vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnn_p1 nn_mid bitb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xnn_p2 ngate_n enb_int nn_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xnn_n1 ngate_n bitb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnn_n2 ngate_n enb_int vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * final stages on vref
 * PMOS bulk on vref: the plate never rises above vref, and the PMOS keeps no body effect
