@@ -26,7 +26,9 @@ VCM comes from two 65 kΩ rhigh resistors on vref (7.7 µA at tt) with a 2 pF ca
 
 ## DAC driver
 
-One dacdrv drives a capacitor pair. Its pre-drivers run on vdd and form nand(in, en) for each PMOS gate and nor(in, not en) for each NMOS gate, so both final devices are off while en is low. The final inverters run between vref and vss and drive outp to vref when in is high, outn to the complement. The final PMOS has its source and bulk on vref, and a gate high level of vdd only turns it harder off. The parameter `fingers` sets the final stage, one finger being a 0.5u NMOS and a 1u PMOS. The array uses 8 fingers for c13, 4 for c12, 2 for c11 and 1 for c10 to c0.
+One dacdrv drives a capacitor pair. Its pre-drivers run on vdd and form nand(bit, en_int) for each PMOS gate and nor(bit, not en_int) for each NMOS gate, so both final devices are off while the internal enable en_int is low. The final inverters run between vref and vss and drive outp to vref when in is high, outn to the complement. The final PMOS has its source and bulk on vref, and a gate high level of vdd only turns it harder off. The parameter `fingers` sets the final stage, one finger being a 0.5u NMOS and a 1u PMOS. The array uses 8 fingers for c13, 4 for c12, 2 for c11 and 1 for c10 to c0.
+
+The controller changes en and a bit on the same clock edge, at the first trial (en and dac13 rise) and at the end of the conversion (en and every bit fall). The driver therefore orders them itself. en and in pass through two equal inverters, so both are squared up at the same moment, and the bit then goes through three more stages, one of them long-channel, before it reaches the pre-drivers. en_int is and(en, en_late), where en_late trails en by two long-channel stages. At turn-on en_int rises about 0.1 ns after the new bit has reached both pre-drivers, and at turn-off it falls two gates after en, about 30 ps before the falling bit arrives. The NMOS enable leads the PMOS enable by one gate at turn-on. The first driver had no such order and let every PMOS turn on about 0.1 ns before every NMOS, which pulled the c13 plate of side n up to 0.76 V at the first trial (see the failure note on DAC drivers pulling the wrong way at the first trial).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -57,17 +59,23 @@ resistors, run on the same day.
 | top_p_min in the frame (V) | -0.342 | -0.277 | -0.378 | -0.366 | -0.284 | -0.405 | |
 | sampler static current from vref (uA) | 7.65 | 5.30 | 12.27 | 7.65 | 5.29 | 12.27 | |
 | sampler static current from vdd (uA) | 0.0008 | 0.00003 | 0.088 | 0.0007 | 0.00004 | 0.082 | |
-| settle_ns, c13 driver to 0.5 mV | 6.49 | 8.42 | 4.77 | | | | 100 |
-| c13 driver static current from vdd (nA) | 0.70 | 0.23 | 54 | | | | |
-| c13 driver static current from vref (nA) | 0.13 | 0.01 | 12 | | | | |
+| settle_ns, c13 driver to 0.5 mV | 6.50 | 8.49 | 4.79 | 6.19 (first driver) | 8.07 (first driver) | 4.54 (first driver) | 100 |
+| c13 driver static current from vdd (nA) | 1.56 | 0.28 | 128 | 0.70 (first driver) | 0.23 (first driver) | 54 (first driver) | |
+| c13 driver static current from vref (nA) | 0.13 | −0.01 | 12.2 | 0.13 (first driver) | −0.01 (first driver) | 12.2 (first driver) | |
+| wrong_way_on_mv, one c13 driver, en and bit rising together | 0.93 | 0.74 | 1.45 | 0.87 (first driver) | | 1.31 (first driver) | |
+| wrong_way_off_mv, en and bit falling together | 0.032 | 0.053 | 0.020 | 0.057 (first driver) | | 4.6 (first driver) | |
+| enable_after_bit_ns, turn-on | 0.106 | 0.117 | 0.111 | | | | |
+| disable_before_bit_ns, turn-off | 0.028 | 0.030 | 0.030 | | | | |
 
 The gate resistor adds its own capacitance to the switch gates (about 17 fF by the droop), so the
 drive at the end of tracking is about 22 mV lower at tt and 26 mV lower at ff_hot. track_tau_ns
-did not grow with it. The dacdrv_settle figures were not run again. max_terminal_v of sampler_track comes from
+did not grow with it. max_terminal_v of sampler_track comes from
 the top plates at the first trial (max_top, 2.376 us), the same driver jump that sampler_frames
 shows. The previous version of this table gave 1.233 V at tt there for the same sampler, and we
 have not found which later change moved it. Static power at tt is about 7.7 uW for the sampler, almost
 all of it the VCM divider, and the resistors add none.
+
+The dacdrv_settle rows are from the current driver, with the first driver's figures in the columns after them (same command, schematic, run on the same day). The "no resistor" headings belong to the sampler rows only. The bench now also runs a second c13 driver whose en and bit rise together at 100 ns and fall together at 400 ns, from released plates at 0.5 V, and prints the wrong-way pull of its plates at each edge and the order of the internal enable against the bit. On its own, one driver pulls less than 2 mV the wrong way with either design. The first trial in sampler_frames, where all fourteen drivers turn on against each other, is what the new order changes (see the failure note). The new delay stages raise the c13 driver's static current from vdd to 128 nA at ff_hot, about 1 uA for the fourteen drivers.
 
 ### Terminal stress and top-plate common mode
 

@@ -31,3 +31,36 @@ The tracking-start case is fixed: no plate switch is over 1.32 V at any corner, 
 The frame after power-up is fixed as well. On a two-frame deck at ff_hot that starts with the five-frame bench's first frame (−1 V at 0.5 V), no top-plate switch pair is over 1.24 V, where attempt 1 gave 1.40 V.
 
 The input-range case (vinn at −0.05 V) is printed apart as max_input_logic_v, 1.273 V at tt and 1.386 V at ff_hot, and is not fixed (see the sampler notes).
+
+## Attempt 3
+
+The DAC driver now enables its final stages only after the new bit has reached both pre-drivers, and disables them before a falling bit does (see the note on DAC drivers pulling the wrong way at the first trial). The sampler is unchanged. `signoff sim signoff/adc.toml sampler_frames --corner C --samples 0 --schematic` gave the figures below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| max_terminal_v, attempt 2 (V) | 1.537 | 1.458 | 1.541 |
+| max_terminal_v, attempt 3 (V) | 1.229 | 1.312 | 1.339 |
+| device | xboot_top.xmpg_hold | xtop_short | xmbottom of side n |
+| moment | 10.470 us, start of tracking of frame 1 | 12.345 us, falling edge of 5 in frame 1 + 1.7 ns | 12.192 us, end of tracking in frame 1 |
+| max_top_switch_v (V) | 1.208 | 1.312 | 1.238 |
+| max_switch_v (V) | 1.165 | 1.213 | 1.314 |
+| max_boot_v (V) | 1.218 | 1.131 | 1.339 |
+| max_top_boot_v (V) | 1.229 | 1.165 | 1.326 |
+| max_buffer_v (V) | 1.214 | 1.113 | 1.329 |
+| max_input_logic_v (V) | 1.274 | 1.165 | 1.386 |
+| input_min_v (V) | −0.064 | −0.069 | −0.056 |
+| max_bulk_v (V) | 2.19 | 2.08 | 2.29 |
+| top_cm_f0, top_cm_f1, top_cm_f2 (V) | 0.5097, 0.4956, 0.5043 | 0.4641, 0.4813, 0.5091 | 0.4995, 0.5007, 0.5000 |
+| top_cm_error_mv | 9.7 | 35.9 | 0.69 |
+| bottom_open_ns | 7.53 | 12.4 | 4.55 |
+
+max_terminal_v is within 1.32 V at tt and ss_cold and over it at ff_hot. The driver jump no longer sets it at tt or ff_hot. At ss_cold xtop_short still peaks at the first trial of frame 1, 8 mV below the limit, because side p still pulls the wrong way (bp_p13 dips to 0.11 V and top_p to −0.35 V at tt). At ff_hot the worst pair is xmbottom of side n when tracking ends, the input-range case of attempt 2, which the driver does not touch.
+
+A copy of the tt deck that also saved bp_p13 and bp_n13 (not committed) gave the plate swings in the first 20 ns after each edge. At the falling edge of 31 the old and new drivers give the same plate and top-plate extremes within 10 mV, so the plates move there with the sampler's switches and not with the drivers. The figures for frame 1 at the falling edge of 5 follow.
+
+| Node (V), tt | Before the edge | Attempt 2 driver, extreme | Attempt 3 driver, extreme | 20 ns after |
+|---|---|---|---|---|
+| bp_n13 | −0.070 | 0.759 | 0.344 | 0.000 |
+| top_n | 0.474 | 1.308 | 1.073 | 1.072 |
+| bp_p13 | 0.888 | 0.171 | 0.106 | 1.000 |
+| top_p | 0.433 | −0.300 | −0.354 | 0.011 |
