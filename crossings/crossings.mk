@@ -2,7 +2,7 @@
 # converter at the edges of the input common mode. Every run leaves build/crossings/RUN.log,
 # failures too; `make -j4 crossings` runs four at once.
 CROSSING_CORNERS := ff_hot_low ss_cold_fastpass ff_hot_slowpass
-CROSSING_BENCHES := comp comp_noise sampler_track dacdrv_settle
+CROSSING_BENCHES := comp comp_noise sampler_track sampler_frames dacdrv_settle
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench)@$(corner))) \
 	$(foreach bench,conv_cm_low conv_cm_high,$(foreach corner,ff_hot ss_cold,$(bench)@$(corner)))
 
