@@ -116,9 +116,11 @@ conv_dc decks of the first converter.
        drivers pulled the small plates down under a still boosted gate (1.73 V across xs0 at
        ff_hot).
      - Thin-oxide stress over 1.32 V in every frame
-     - The bottom-plate switches now open a few ns after the top-plate switches and long before
-       the drivers turn on. The tracking-start case is still open (see the pending list).
-     - sampler_frames, every sampler device over five full-scale frames (max_terminal_v)
+     - The bottom-plate switches open a few ns after the top-plate switches and long before the
+       drivers turn on, the switch gates rise through 200 kohm so that every plate follows, and
+       the drivers enable their NMOS before their PMOS. Three attempts leave 1.229, 1.312 and
+       1.339 V at tt, ss_cold and ff_hot, the last from an input 50 mV below vss (pending).
+     - sampler_frames, every sampler device over three full-scale frames (max_terminal_v)
    * - R1
      - A frame in which c13 flips toggles c1 to c12 too, so plain update counts climb without
        training them, and c13 is informed only 19 to 73 times by a -1 dBFS sine.

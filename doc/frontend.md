@@ -110,36 +110,35 @@ dropped, because every step size, input level and pass-B plate state they gave i
 exceeded on one side by the three frames, and the two sides are the same circuit. The step limit
 went from 5 ns to 20 ns. On a two-frame deck at tt the figures moved by less than 1 mV with it.
 
-`signoff sim signoff/adc.toml sampler_frames --corner C --samples 0 --schematic` gave the following.
+`signoff sim signoff/adc.toml sampler_frames --corner C --samples 0 --schematic` gave the following
+with the current sampler and drivers.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| max_terminal_v (V) | 1.537 | 1.458 | 1.541 | 1.32 (plan) |
-| device of max_terminal_v | xtop_short | xtop_short | xtop_short | |
-| max_terminal_us, frame 1 at the falling edge of 5 + | 0.8 ns | 1.1 ns | 0.7 ns | |
-| max_switch_v, plate switches (V) | 1.163 | 1.213 | 1.314 | |
-| max_boot_v, their bootstraps (V) | 1.219 | 1.127 | 1.339 | |
-| max_top_boot_v (V) | 1.230 | 1.160 | 1.328 | |
-| max_top_switch_v (V) | 1.537 | 1.458 | 1.541 | |
-| max_buffer_v, control logic (V) | 1.214 | 1.114 | 1.329 | |
-| max_input_logic_v, vdd logic against the input (V) | 1.273 | 1.161 | 1.386 | |
+| max_terminal_v (V) | 1.229 | 1.312 | 1.339 | 1.32 (plan) |
+| device of max_terminal_v | xboot_top.xmpg_hold | xtop_short | xmbottom of side n | |
+| moment | start of tracking, frame 1 | falling edge of 5, frame 1, + 1.7 ns | end of tracking, frame 1 | |
+| max_switch_v, plate switches (V) | 1.165 | 1.213 | 1.314 | |
+| max_boot_v, their bootstraps (V) | 1.218 | 1.131 | 1.339 | |
+| max_top_boot_v (V) | 1.229 | 1.165 | 1.326 | |
+| max_top_switch_v (V) | 1.208 | 1.312 | 1.238 | |
+| max_buffer_v, control logic (V) | 1.214 | 1.113 | 1.329 | |
+| max_input_logic_v, vdd logic against the input (V) | 1.274 | 1.165 | 1.386 | |
 | input_min_v (V) | −0.064 | −0.069 | −0.056 | |
 | max_bulk_v, gate to bulk (V) | 2.19 | 2.08 | 2.29 | |
-| top_cm_f0, first frame after power-up (V) | 0.5097 | 0.4641 | 0.4996 | |
-| top_cm_f1, top_cm_f2 (V) | 0.4956, 0.5043 | 0.4813, 0.5091 | 0.5007, 0.5000 | |
 | top_cm_error_mv, worst frame | 9.7 | 35.9 (frame 0), 18.7 from frame 1 | 0.69 | 25 |
-| bottom_open_ns, bottom after top switches | 7.5 | 12.4 | 4.6 | |
-| sampler current from vref (uA) | 7.72 | 5.39 | 12.34 | |
+| bottom_open_ns, bottom after top switches | 7.53 | 12.4 | 4.55 | |
 
-With the five frames and no gate resistors, max_terminal_v was 1.351 V at tt, 1.217 V at ss_cold
-and 1.515 V at ff_hot, in xs1 of side n at the start of tracking (see the failure note on plate
-switches overstressed at the start of tracking). No plate switch is over 1.32 V now. The worst pair
-at every corner is the top-plate shorting switch at the first trial of frame 1, where the c13 driver
-pulls its plates the wrong way for about 0.5 ns while en and the first bit rise together, and the top
-plates spread to −0.27 V and 1.30 V (tt). The sampler without the resistors shows the same jump in
-the same three frames. The five-frame run did not show it in its +1 V frames, and we have not found
-why. At ff_hot, vdd is itself 1.32 V, and every device that holds the full supply
-reads 1.320 V plus 1 to 10 mV at its switching edges.
+The three attempts at this figure are recorded in the failure note on plate switches overstressed
+at the start of tracking. With the five frames and no gate resistors, max_terminal_v was 1.351 V at
+tt, 1.217 V at ss_cold and 1.515 V at ff_hot, in xs1 of side n at the start of tracking. The gate
+resistors brought every plate switch within 1.32 V, and the top-plate shorting switch became the
+worst pair (1.537, 1.458 and 1.541 V) at the first trial, where all fourteen drivers turned their
+PMOS on about 0.1 ns before their NMOS and the c13 plates followed the top plates the wrong way.
+The drivers now enable their NMOS first and their PMOS one gate later (see the failure note on the
+drivers' enable order), which leaves 1.312 V at ss_cold from the p side's first-trial pull. At
+ff_hot, vdd is itself 1.32 V, and every device that holds the full supply reads 1.320 V plus 1 to
+10 mV at its switching edges.
 
 The top plates sample within 1 mV of vref/2 in every frame at ff_hot and within 10 mV at tt. At
 ss_cold the divider is slower (about 93 kohm a half at −40 C), and the first frame after power-up
@@ -157,9 +156,9 @@ first divider (limit 50 uW). With the gate resistors, `signoff sim signoff/adc.t
 
 ## Open points
 
-max_terminal_v in sampler_frames is over the plan's 1.32 V at every corner, so the stress figure is not a row of the sign-off yet. Three cases are left, none of them in the plate switches at the start of tracking any more.
+max_terminal_v in sampler_frames is within the plan's 1.32 V at tt and ss_cold and over it at ff_hot, so the stress figure is not a row of the sign-off yet. Three cases are left, none of them in the plate switches at the start of tracking any more.
 
-The first is the driver jump at the first trial of each conversion. When en and bit 13 rise together at the falling edge of 5, the c13 driver drives its plates the wrong way for about 0.5 ns, and the top-plate shorting switch sees 1.54 V (tt, ff_hot) and 1.46 V (ss_cold). sampler_track shows the same at the same edge (max_top 1.546 V at tt). The fix belongs in the driver's enable logic or in the controller's timing of en against the first bit, not in the sampler.
+The first is the p side's pull at the first trial of each conversion, which leaves the top-plate shorting switch at 1.312 V at ss_cold, 8 mV under the limit. Turning every driver's final devices on at the same moment, or slowing every final stage's turn-on, would reduce it further.
 
 The second is the input range. With the input common mode at 0.45 V, vinn reaches −0.05 V at full scale, and the four bootstrap devices that hold vdd logic against the input see vdd less the input, 1.386 V at ff_hot and 1.273 V at tt (max_input_logic_v). This is inherent in a bootstrap run from vdd logic with an input that may go below vss. Stacking every such device and limiting the gate drive of those that turn on against the input would remove it, at the cost of four more devices a bootstrap and new transients to check. It is not done.
 
