@@ -4,7 +4,7 @@ The third mismatch sample of conv_dc at tt stopped before its first time step in
 
 ## Cause
 
-conv_dc started from the operating point with vdd and vref already up, every control low and the SR latch, the bootstraps and the sampler's enable delay free to settle anywhere. The preamplifier biased from vdd and the delayed sampler enable came in with the same change, and with the third sample's mismatch no homotopy found a solution of this many-state circuit.
+conv_dc started from the operating point with vdd and vref already up, every control low and the SR latch, the bootstraps and the sampler's enable delay free to settle anywhere. The same sample had solved before the preamplifier was biased from vdd and the sampler and drivers got their delay stages. We did not find which of these changes tipped it, and with the third sample's mismatch no homotopy found a solution of this many-state circuit.
 
 ## Fix
 
