@@ -12,7 +12,22 @@ ren en_src en 50
 vin in_src 0 pwl(0 0 100n 0 101n {vdd} 400n {vdd} 401n 0)
 rin in_src in 50
 
-xdut in en bp_p bp_n vref_d vdd 0 dacdrv fingers=8
+* the shared enable, loaded by the thirteen other drivers, whose bits stay low and whose plates are small
+xden en en_int enb_int vdd 0 dacdrv_enable
+xdut in en_int enb_int bp_p bp_n vref_d vdd 0 dacdrv fingers=8
+xload1 0 en_int enb_int lp1 ln1 vref_d vdd 0 dacdrv
+xload2 0 en_int enb_int lp2 ln2 vref_d vdd 0 dacdrv
+xload3 0 en_int enb_int lp3 ln3 vref_d vdd 0 dacdrv
+xload4 0 en_int enb_int lp4 ln4 vref_d vdd 0 dacdrv
+xload5 0 en_int enb_int lp5 ln5 vref_d vdd 0 dacdrv
+xload6 0 en_int enb_int lp6 ln6 vref_d vdd 0 dacdrv
+xload7 0 en_int enb_int lp7 ln7 vref_d vdd 0 dacdrv
+xload8 0 en_int enb_int lp8 ln8 vref_d vdd 0 dacdrv
+xload9 0 en_int enb_int lp9 ln9 vref_d vdd 0 dacdrv
+xload10 0 en_int enb_int lp10 ln10 vref_d vdd 0 dacdrv
+xload11 0 en_int enb_int lp11 ln11 vref_d vdd 0 dacdrv
+xload12 0 en_int enb_int lp12 ln12 vref_d vdd 0 dacdrv
+xload13 0 en_int enb_int lp13 ln13 vref_d vdd 0 dacdrv
 
 * the array as load, the other bottom plates held low by their drivers
 xarray top_p top_n 0 0 0 0 0 0 0 0 0 0 0 0 0 bp_p 0 0 0 0 0 0 0 0 0 0 0 0 0 bp_n 0 cdac
@@ -28,7 +43,74 @@ rin2 in_src in2 50
 vsup2 vdd2 0 {vdd}
 vref2 vref2_src 0 {vref}
 rref2 vref2_src vref2 10
-xrace in2 en2 bp_p2 bp_n2 vref2 vdd2 0 dacdrv fingers=8
+xden2 en2 en_int2 enb_int2 vdd2 0 dacdrv_enable
+xrace in2 en_int2 enb_int2 bp_p2 bp_n2 vref2 vdd2 0 dacdrv fingers=8
+xload2_1 0 en_int2 enb_int2 mp1 mn1 vref2 vdd2 0 dacdrv
+xload2_2 0 en_int2 enb_int2 mp2 mn2 vref2 vdd2 0 dacdrv
+xload2_3 0 en_int2 enb_int2 mp3 mn3 vref2 vdd2 0 dacdrv
+xload2_4 0 en_int2 enb_int2 mp4 mn4 vref2 vdd2 0 dacdrv
+xload2_5 0 en_int2 enb_int2 mp5 mn5 vref2 vdd2 0 dacdrv
+xload2_6 0 en_int2 enb_int2 mp6 mn6 vref2 vdd2 0 dacdrv
+xload2_7 0 en_int2 enb_int2 mp7 mn7 vref2 vdd2 0 dacdrv
+xload2_8 0 en_int2 enb_int2 mp8 mn8 vref2 vdd2 0 dacdrv
+xload2_9 0 en_int2 enb_int2 mp9 mn9 vref2 vdd2 0 dacdrv
+xload2_10 0 en_int2 enb_int2 mp10 mn10 vref2 vdd2 0 dacdrv
+xload2_11 0 en_int2 enb_int2 mp11 mn11 vref2 vdd2 0 dacdrv
+xload2_12 0 en_int2 enb_int2 mp12 mn12 vref2 vdd2 0 dacdrv
+xload2_13 0 en_int2 enb_int2 mp13 mn13 vref2 vdd2 0 dacdrv
+* plates of the load drivers, 10 fF each
+clp1 lp1 0 10f
+cln1 ln1 0 10f
+clp2 lp2 0 10f
+cln2 ln2 0 10f
+clp3 lp3 0 10f
+cln3 ln3 0 10f
+clp4 lp4 0 10f
+cln4 ln4 0 10f
+clp5 lp5 0 10f
+cln5 ln5 0 10f
+clp6 lp6 0 10f
+cln6 ln6 0 10f
+clp7 lp7 0 10f
+cln7 ln7 0 10f
+clp8 lp8 0 10f
+cln8 ln8 0 10f
+clp9 lp9 0 10f
+cln9 ln9 0 10f
+clp10 lp10 0 10f
+cln10 ln10 0 10f
+clp11 lp11 0 10f
+cln11 ln11 0 10f
+clp12 lp12 0 10f
+cln12 ln12 0 10f
+clp13 lp13 0 10f
+cln13 ln13 0 10f
+cmp1 mp1 0 10f
+cmn1 mn1 0 10f
+cmp2 mp2 0 10f
+cmn2 mn2 0 10f
+cmp3 mp3 0 10f
+cmn3 mn3 0 10f
+cmp4 mp4 0 10f
+cmn4 mn4 0 10f
+cmp5 mp5 0 10f
+cmn5 mn5 0 10f
+cmp6 mp6 0 10f
+cmn6 mn6 0 10f
+cmp7 mp7 0 10f
+cmn7 mn7 0 10f
+cmp8 mp8 0 10f
+cmn8 mn8 0 10f
+cmp9 mp9 0 10f
+cmn9 mn9 0 10f
+cmp10 mp10 0 10f
+cmn10 mn10 0 10f
+cmp11 mp11 0 10f
+cmn11 mn11 0 10f
+cmp12 mp12 0 10f
+cmn12 mn12 0 10f
+cmp13 mp13 0 10f
+cmn13 mn13 0 10f
 xarray2 top_p2 top_n2 0 0 0 0 0 0 0 0 0 0 0 0 0 bp_p2 0 0 0 0 0 0 0 0 0 0 0 0 0 bp_n2 0 cdac
 .ic v(top_p2)=0.5 v(top_n2)=0.5 v(bp_p2)=0.5 v(bp_n2)=0.5
 
@@ -40,7 +122,7 @@ berr_n_low err_n_low 0 v=abs(v(bp_n))
 
 bhalf2 half2 0 v=v(vdd2)/2
 
-.save v(in_src) v(bp_p) v(bp_n) v(bp_p2) v(bp_n2) v(half2) v(xrace.bit) v(xrace.bitb) v(xrace.en_int) v(xrace.enb_int) v(err_p_high) v(err_p_low) v(err_n_high) v(err_n_low) i(vsup) i(vref)
+.save v(in_src) v(bp_p) v(bp_n) v(bp_p2) v(bp_n2) v(half2) v(xrace.bit) v(xrace.bitb) v(en_int2) v(enb_int2) v(err_p_high) v(err_p_low) v(err_n_high) v(err_n_low) i(vsup) i(vref)
 .tran 0.05n 700n
 
 * last entry into the 0.5 mV band after each edge
@@ -71,13 +153,13 @@ bhalf2 half2 0 v=v(vdd2)/2
 * order inside the driver: enable after the bit at turn-on, before it at turn-off
 .meas tran t_on_bit when v(xrace.bit)=v(half2) rise=1
 .meas tran t_on_bitb when v(xrace.bitb)=v(half2) fall=1
-.meas tran t_on_en when v(xrace.en_int)=v(half2) rise=1
-.meas tran t_on_enb when v(xrace.enb_int)=v(half2) fall=1
+.meas tran t_on_en when v(en_int2)=v(half2) rise=1
+.meas tran t_on_enb when v(enb_int2)=v(half2) fall=1
 .meas tran enable_after_bit_ns param='(min(t_on_en,t_on_enb)-max(t_on_bit,t_on_bitb))*1e9'
 .meas tran t_off_bit when v(xrace.bit)=v(half2) fall=1
 .meas tran t_off_bitb when v(xrace.bitb)=v(half2) rise=1
-.meas tran t_off_en when v(xrace.en_int)=v(half2) fall=1
-.meas tran t_off_enb when v(xrace.enb_int)=v(half2) rise=1
+.meas tran t_off_en when v(en_int2)=v(half2) fall=1
+.meas tran t_off_enb when v(enb_int2)=v(half2) rise=1
 .meas tran disable_before_bit_ns param='(min(t_off_bit,t_off_bitb)-max(t_off_en,t_off_enb))*1e9'
 
 * static current, output held

@@ -358,8 +358,9 @@ def deck(devices):
     add("")
     add("* drivers")
     fingers = {13: 8, 12: 4, 11: 2}
+    add("xden en en_int enb_int vdd_d 0 dacdrv_enable")
     for k in range(13, -1, -1):
-        add(f"xd{k} dac{k} en bp_p{k} bp_n{k} vref_d vdd_d 0 dacdrv fingers={fingers.get(k, 1)}")
+        add(f"xd{k} dac{k} en_int enb_int bp_p{k} bp_n{k} vref_d vdd_d 0 dacdrv fingers={fingers.get(k, 1)}")
     add("")
     add("* array and strobed comparator, the sampler's load")
     add(".include ../design/comparator.sp")

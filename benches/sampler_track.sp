@@ -63,20 +63,21 @@ xsamp vinp vinn top_p top_n bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p
 + bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_n7 bp_n8 bp_n9 bp_n10 bp_n11 bp_n12 bp_n13 samp samp_top vref_s vdd_s 0 sampler
 
 * drivers
-xd13 dac13 en bp_p13 bp_n13 vref_d vdd_d 0 dacdrv fingers=8
-xd12 dac12 en bp_p12 bp_n12 vref_d vdd_d 0 dacdrv fingers=4
-xd11 dac11 en bp_p11 bp_n11 vref_d vdd_d 0 dacdrv fingers=2
-xd10 dac10 en bp_p10 bp_n10 vref_d vdd_d 0 dacdrv fingers=1
-xd9 dac9 en bp_p9 bp_n9 vref_d vdd_d 0 dacdrv fingers=1
-xd8 dac8 en bp_p8 bp_n8 vref_d vdd_d 0 dacdrv fingers=1
-xd7 dac7 en bp_p7 bp_n7 vref_d vdd_d 0 dacdrv fingers=1
-xd6 dac6 en bp_p6 bp_n6 vref_d vdd_d 0 dacdrv fingers=1
-xd5 dac5 en bp_p5 bp_n5 vref_d vdd_d 0 dacdrv fingers=1
-xd4 dac4 en bp_p4 bp_n4 vref_d vdd_d 0 dacdrv fingers=1
-xd3 dac3 en bp_p3 bp_n3 vref_d vdd_d 0 dacdrv fingers=1
-xd2 dac2 en bp_p2 bp_n2 vref_d vdd_d 0 dacdrv fingers=1
-xd1 dac1 en bp_p1 bp_n1 vref_d vdd_d 0 dacdrv fingers=1
-xd0 dac0 en bp_p0 bp_n0 vref_d vdd_d 0 dacdrv fingers=1
+xden en en_int enb_int vdd_d 0 dacdrv_enable
+xd13 dac13 en_int enb_int bp_p13 bp_n13 vref_d vdd_d 0 dacdrv fingers=8
+xd12 dac12 en_int enb_int bp_p12 bp_n12 vref_d vdd_d 0 dacdrv fingers=4
+xd11 dac11 en_int enb_int bp_p11 bp_n11 vref_d vdd_d 0 dacdrv fingers=2
+xd10 dac10 en_int enb_int bp_p10 bp_n10 vref_d vdd_d 0 dacdrv fingers=1
+xd9 dac9 en_int enb_int bp_p9 bp_n9 vref_d vdd_d 0 dacdrv fingers=1
+xd8 dac8 en_int enb_int bp_p8 bp_n8 vref_d vdd_d 0 dacdrv fingers=1
+xd7 dac7 en_int enb_int bp_p7 bp_n7 vref_d vdd_d 0 dacdrv fingers=1
+xd6 dac6 en_int enb_int bp_p6 bp_n6 vref_d vdd_d 0 dacdrv fingers=1
+xd5 dac5 en_int enb_int bp_p5 bp_n5 vref_d vdd_d 0 dacdrv fingers=1
+xd4 dac4 en_int enb_int bp_p4 bp_n4 vref_d vdd_d 0 dacdrv fingers=1
+xd3 dac3 en_int enb_int bp_p3 bp_n3 vref_d vdd_d 0 dacdrv fingers=1
+xd2 dac2 en_int enb_int bp_p2 bp_n2 vref_d vdd_d 0 dacdrv fingers=1
+xd1 dac1 en_int enb_int bp_p1 bp_n1 vref_d vdd_d 0 dacdrv fingers=1
+xd0 dac0 en_int enb_int bp_p0 bp_n0 vref_d vdd_d 0 dacdrv fingers=1
 
 * array and comparator, the sampler's load
 .include ../design/comparator.sp

@@ -3,46 +3,21 @@
 * fingers sets the final stage, each finger a 0.5u NMOS and a 1u PMOS (l=0.13u).
 * At tt two fingers (1u/2u) settle 2 pF to 0.5 mV in about 24 ns rising (sizing/switch.py, driver table).
 * Use 8 for c13, 4 for c12, 2 for c11 and 1 for c10 and below.
-.subckt dacdrv in en outp outn vref vdd vss fingers=1
+.subckt dacdrv in en_int enb_int outp outn vref vdd vss fingers=1
 
-* input and enable inverters
-* Both are the same size so that en and the bit, which change at the same clock edge, are squared up at the same moment.
 xinb_n inb in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinb_p inb in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xenb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xenb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * bit delay
-* The pre-drivers see the bit late, so a bit that falls with en reaches them only after the internal enable
-* has dropped (about 30 ps of margin, disable_before_bit_ns in dacdrv_settle). The long channel sets the delay.
-xbit_delay_n bit_delay inb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xbit_delay_p bit_delay inb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+* The pre-drivers see the bit late, so a bit that falls with en reaches them only after the shared enable
+* (design/dacdrv_enable.sp) has dropped (disable_before_bit_ns in dacdrv_settle). The long channel sets the delay.
+xbit_delay_n bit_delay inb vss vss sg13_lv_nmos w=0.5u l=1u ng=1
+xbit_delay_p bit_delay inb vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 * 1u/2u to drive four pre-driver gates (4.5u)
 xbitb_n bitb bit_delay vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xbitb_p bitb bit_delay vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xbit_n bit bitb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xbit_p bit bitb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-
-* enable delay
-* Two long-channel stages make en_late trail en by more than the bit path (about 0.1 ns, enable_after_bit_ns).
-xen_delay_n en_delay enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xen_delay_p en_delay enb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xenb_delay_n enb_delay en_delay vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xenb_delay_p enb_delay en_delay vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xen_late_n en_late enb_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xen_late_p en_late enb_delay vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-
-* internal enable
-* en_int = and(en, en_late) rises only after the new bit has reached every pre-driver, and falls one gate
-* after en. en enters the nand directly so that turning off waits for no delay stage. The NMOS enable
-* (enb_int) leads the PMOS enable by one gate at turn-on, which the top plates see at the first trial.
-* 1u in series, 1u/2u inverter, each drives four pre-driver gates (4u and 5u)
-xenb_int_n1 enb_int en enb_int_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xenb_int_n2 enb_int_mid en_late vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xenb_int_p1 enb_int en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xenb_int_p2 enb_int en_late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xen_int_n en_int enb_int vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xen_int_p en_int enb_int vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * outp pre-drivers
 * pgate_p = nand(bit, en_int) keeps the PMOS gate at vdd while disabled; vdd above vref only turns it harder off

@@ -7,22 +7,23 @@ xsampler vinp vinn top_p top_n bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 b
 xarray top_p top_n bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p8 bp_p9 bp_p10 bp_p11 bp_p12 bp_p13
 + bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_n7 bp_n8 bp_n9 bp_n10 bp_n11 bp_n12 bp_n13 vss cdac
 
-* drivers
+* drivers and their shared enable
+xdrv_enable drv_en en_int enb_int vdd vss dacdrv_enable
 * Eight fingers settle c13 to 0.5 mV in 6.6 ns at tt, so the fingers halve with the plate down to c10.
-xdrv13 dac13 drv_en bp_p13 bp_n13 vref vdd vss dacdrv fingers=8
-xdrv12 dac12 drv_en bp_p12 bp_n12 vref vdd vss dacdrv fingers=4
-xdrv11 dac11 drv_en bp_p11 bp_n11 vref vdd vss dacdrv fingers=2
-xdrv10 dac10 drv_en bp_p10 bp_n10 vref vdd vss dacdrv fingers=1
-xdrv9 dac9 drv_en bp_p9 bp_n9 vref vdd vss dacdrv fingers=1
-xdrv8 dac8 drv_en bp_p8 bp_n8 vref vdd vss dacdrv fingers=1
-xdrv7 dac7 drv_en bp_p7 bp_n7 vref vdd vss dacdrv fingers=1
-xdrv6 dac6 drv_en bp_p6 bp_n6 vref vdd vss dacdrv fingers=1
-xdrv5 dac5 drv_en bp_p5 bp_n5 vref vdd vss dacdrv fingers=1
-xdrv4 dac4 drv_en bp_p4 bp_n4 vref vdd vss dacdrv fingers=1
-xdrv3 dac3 drv_en bp_p3 bp_n3 vref vdd vss dacdrv fingers=1
-xdrv2 dac2 drv_en bp_p2 bp_n2 vref vdd vss dacdrv fingers=1
-xdrv1 dac1 drv_en bp_p1 bp_n1 vref vdd vss dacdrv fingers=1
-xdrv0 dac0 drv_en bp_p0 bp_n0 vref vdd vss dacdrv fingers=1
+xdrv13 dac13 en_int enb_int bp_p13 bp_n13 vref vdd vss dacdrv fingers=8
+xdrv12 dac12 en_int enb_int bp_p12 bp_n12 vref vdd vss dacdrv fingers=4
+xdrv11 dac11 en_int enb_int bp_p11 bp_n11 vref vdd vss dacdrv fingers=2
+xdrv10 dac10 en_int enb_int bp_p10 bp_n10 vref vdd vss dacdrv fingers=1
+xdrv9 dac9 en_int enb_int bp_p9 bp_n9 vref vdd vss dacdrv fingers=1
+xdrv8 dac8 en_int enb_int bp_p8 bp_n8 vref vdd vss dacdrv fingers=1
+xdrv7 dac7 en_int enb_int bp_p7 bp_n7 vref vdd vss dacdrv fingers=1
+xdrv6 dac6 en_int enb_int bp_p6 bp_n6 vref vdd vss dacdrv fingers=1
+xdrv5 dac5 en_int enb_int bp_p5 bp_n5 vref vdd vss dacdrv fingers=1
+xdrv4 dac4 en_int enb_int bp_p4 bp_n4 vref vdd vss dacdrv fingers=1
+xdrv3 dac3 en_int enb_int bp_p3 bp_n3 vref vdd vss dacdrv fingers=1
+xdrv2 dac2 en_int enb_int bp_p2 bp_n2 vref vdd vss dacdrv fingers=1
+xdrv1 dac1 en_int enb_int bp_p1 bp_n1 vref vdd vss dacdrv fingers=1
+xdrv0 dac0 en_int enb_int bp_p0 bp_n0 vref vdd vss dacdrv fingers=1
 
 xcomp top_p top_n comp_clk comp compb vref vdd vss comparator
 .ends sar_afe

@@ -26,17 +26,19 @@ VCM comes from two 65 kΩ rhigh resistors on vref (7.7 µA at tt) with a 2 pF ca
 
 ## DAC driver
 
-One dacdrv drives a capacitor pair. Its pre-drivers run on vdd and form nand(bit, en_int) for each PMOS gate and nor(bit, not en_int) for each NMOS gate, so both final devices are off while the internal enable en_int is low. The final inverters run between vref and vss and drive outp to vref when in is high, outn to the complement. The final PMOS has its source and bulk on vref, and a gate high level of vdd only turns it harder off. The parameter `fingers` sets the final stage, one finger being a 0.5u NMOS and a 1u PMOS. The array uses 8 fingers for c13, 4 for c12, 2 for c11 and 1 for c10 to c0.
+One dacdrv drives a capacitor pair. Its pre-drivers run on vdd and form nand(bit, en_int) for each PMOS gate and nor(bit, enb_int) for each NMOS gate, so both final devices are off while the enable is low. The final inverters run between vref and vss and drive outp to vref when in is high, outn to the complement. The final PMOS has its source and bulk on vref, and a gate high level of vdd only turns it harder off. The parameter `fingers` sets the final stage, one finger being a 0.5u NMOS and a 1u PMOS. The array uses 8 fingers for c13, 4 for c12, 2 for c11 and 1 for c10 to c0.
 
-The controller changes en and a bit on the same clock edge, at the first trial (en and dac13 rise) and at the end of the conversion (en and every bit fall). The driver therefore orders them itself. en and in pass through two equal inverters, so both are squared up at the same moment, and the bit then goes through three more stages, one of them long-channel, before it reaches the pre-drivers. en_int is and(en, en_late), where en_late trails en by two long-channel stages. At turn-on en_int rises about 0.1 ns after the new bit has reached both pre-drivers, and at turn-off it falls two gates after en, about 30 ps before the falling bit arrives. The NMOS enable leads the PMOS enable by one gate at turn-on. The first driver had no such order and let every PMOS turn on about 0.1 ns before every NMOS, which pulled the c13 plate of side n up to 0.76 V at the first trial (see the failure note on DAC drivers pulling the wrong way at the first trial).
+The controller changes en and a bit on the same clock edge, at the first trial (en and dac13 rise) and at the end of the conversion (en and every bit fall), so the drivers order them themselves. One dacdrv_enable (design/dacdrv_enable.sp) serves all fourteen drivers. It forms enb_int = nand(en, en_late), where en_late trails en by two 1 um stages, and en_int one inverter later, so the NMOS enable leads the PMOS enable by one gate. Each driver passes its bit through an inverter and three more stages, one of them 1 um long. At turn-on the enable therefore rises after the new bit has reached the pre-drivers (0.58 ns at tt), and at turn-off it falls before the falling bit arrives (0.17 ns). The first driver had no such order and let every PMOS turn on about 0.1 ns before every NMOS, which pulled the c13 plate of side n up to 0.76 V at the first trial (see the failure note on DAC drivers pulling the wrong way at the first trial). The order was first built inside every driver, and the shared enable replaced that copy fourteen times over: it saves 182 transistors, which had made the whole-converter run about half as long again.
 
 | Port | Direction | Function |
 |---|---|---|
 | in | input | Bit, vdd logic |
-| en | input | Drivers on while high, high impedance while low |
+| en_int, enb_int | input | Shared enable and its complement, from dacdrv_enable |
 | outp, outn | output | Bottom plates of the p and n banks |
 | vref | supply | Final stage rail |
 | vdd, vss | supply | |
+
+dacdrv_enable has the ports en (the controller's drv_en), en_int, enb_int, vdd and vss.
 
 ## Results
 

@@ -13,3 +13,5 @@ The race inside one driver is the smaller part. Alone on its array, the old c13 
 The driver now squares up en and the bit with two equal inverters, delays the bit by three more stages, and builds its own enable, en_int = and(en, en_late), where en_late trails en by two long-channel stages. At turn-on en_int rises 0.11 ns after the bit has reached both pre-drivers, and at turn-off it falls 30 ps before the bit changes them (enable_after_bit_ns and disable_before_bit_ns in dacdrv_settle, tt). The NMOS enable leads the PMOS enable by one gate.
 
 In sampler_frames at tt, bp_n13 now peaks at 0.34 V, top_n no longer overshoots its final 1.07 V, and xtop_short is at 1.208 V. Side p is not fixed. The other drivers' NMOS now turn on first, bp_p13 dips from 0.89 V to 0.11 V and top_p to −0.35 V (−0.30 V before), and at ss_cold xtop_short still reaches 1.312 V at this edge. An enable that turns the PMOS and NMOS of all drivers on at the same moment, or a slower turn-on of every final stage, would be the next step.
+
+The order was first built inside every driver (42 transistors a driver). That made the whole converter 84% drivers by transistor count, and a conv_dc run took over 32 minutes in a CI run, against about 20 before. The enable is now one block for all fourteen drivers (design/dacdrv_enable.sp), sized for their load, and each driver keeps only its bit delay. The margins grew with it, 0.58 ns at turn-on and 0.17 ns at turn-off (dacdrv_settle, tt), because the delay stages are now 1 um long.
