@@ -117,18 +117,17 @@ with the current sampler and drivers.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| max_terminal_v (V) | 1.229 | 1.312 | 1.339 | 1.32 (plan) |
-| device of max_terminal_v | xboot_top.xmpg_hold | xtop_short | xmbottom of side n | |
-| moment | start of tracking, frame 1 | falling edge of 5, frame 1, + 1.7 ns | end of tracking, frame 1 | |
-| max_switch_v, plate switches (V) | 1.165 | 1.213 | 1.314 | |
-| max_boot_v, their bootstraps (V) | 1.218 | 1.131 | 1.339 | |
-| max_top_boot_v (V) | 1.229 | 1.165 | 1.326 | |
-| max_top_switch_v (V) | 1.208 | 1.312 | 1.238 | |
-| max_buffer_v, control logic (V) | 1.214 | 1.113 | 1.329 | |
-| max_input_logic_v, vdd logic against the input (V) | 1.274 | 1.165 | 1.386 | |
-| input_min_v (V) | −0.064 | −0.069 | −0.056 | |
+| max_terminal_v (V) | 1.230 | 1.174 | 1.342 | 1.32 (plan) |
+| device of max_terminal_v | xboot_top.xmpg_hold | xboot_top.xmpg_hold | xmbottom of side n | |
+| moment (us) | 10.470, start of tracking, frame 1 | 20.470, start of tracking, frame 2 | 12.192, end of tracking, frame 1 | |
+| max_switch_v, plate switches (V) | 1.151 | 1.159 | 1.313 | |
+| max_boot_v, their bootstraps (V) | 1.217 | 1.129 | 1.342 | |
+| max_top_boot_v (V) | 1.230 | 1.174 | 1.326 | |
+| max_top_switch_v (V) | 1.141 | 1.056 | 1.225 | |
+| max_buffer_v, control logic (V) | 1.215 | 1.116 | 1.329 | |
+| max_input_logic_v, vdd logic against the input (V) | 1.273 | 1.174 | 1.386 | |
+| input_min_v (V) | −0.063 | −0.069 | −0.056 | |
 | max_bulk_v, gate to bulk (V) | 2.19 | 2.08 | 2.29 | |
-| top_cm_error_mv, worst frame | 9.7 | 35.9 (frame 0), 18.7 from frame 1 | 0.69 | 25 |
 | bottom_open_ns, bottom after top switches | 7.53 | 12.4 | 4.55 | |
 
 The three attempts at this figure are recorded in the failure note on plate switches overstressed
@@ -137,8 +136,9 @@ tt, 1.217 V at ss_cold and 1.515 V at ff_hot, in xs1 of side n at the start of t
 resistors brought every plate switch within 1.32 V, and the top-plate shorting switch became the
 worst pair (1.537, 1.458 and 1.541 V) at the first trial, where all fourteen drivers turned their
 PMOS on about 0.1 ns before their NMOS and the c13 plates followed the top plates the wrong way.
-The drivers now enable their NMOS first and their PMOS one gate later (see the failure note on the
-drivers' enable order), which leaves 1.312 V at ss_cold from the p side's first-trial pull. At
+The drivers now enable their NMOS first and their PMOS one gate later, from one enable shared by
+all fourteen (see the failure note on DAC drivers pulling the wrong way at the first trial), which
+brings the top-plate switches to 1.225 V or less at every corner. At
 ff_hot, vdd is itself 1.32 V, and every device that holds the full supply reads 1.320 V plus 1 to
 10 mV at its switching edges.
 
@@ -158,13 +158,11 @@ first divider (limit 50 uW). With the gate resistors, `signoff sim signoff/adc.t
 
 ## Open points
 
-max_terminal_v in sampler_frames is within the plan's 1.32 V at tt and ss_cold and over it at ff_hot, so the stress figure is not a row of the sign-off yet. Three cases are left, none of them in the plate switches at the start of tracking any more.
+max_terminal_v in sampler_frames is within the plan's 1.32 V at tt and ss_cold and over it at ff_hot, so the stress figure is not a row of the sign-off yet. Two cases are left, none of them in the plate switches at the start of tracking or in the top-plate switches at the first trial any more.
 
-The first is the p side's pull at the first trial of each conversion, which leaves the top-plate shorting switch at 1.312 V at ss_cold, 8 mV under the limit. Turning every driver's final devices on at the same moment, or slowing every final stage's turn-on, would reduce it further.
+The first is the input range. With the input common mode at 0.45 V, vinn reaches −0.05 V at full scale, and the four bootstrap devices that hold vdd logic against the input see vdd less the input, 1.386 V at ff_hot and 1.273 V at tt (max_input_logic_v). This is inherent in a bootstrap run from vdd logic with an input that may go below vss. Stacking every such device and limiting the gate drive of those that turn on against the input would remove it, at the cost of four more devices a bootstrap and new transients to check. It is not done.
 
-The second is the input range. With the input common mode at 0.45 V, vinn reaches −0.05 V at full scale, and the four bootstrap devices that hold vdd logic against the input see vdd less the input, 1.386 V at ff_hot and 1.273 V at tt (max_input_logic_v). This is inherent in a bootstrap run from vdd logic with an input that may go below vss. Stacking every such device and limiting the gate drive of those that turn on against the input would remove it, at the cost of four more devices a bootstrap and new transients to check. It is not done.
-
-The third is the supply. At ff_hot vdd is 1.32 V, and every inverter and every bootstrap device that holds the full supply reads 1.320 V plus 1 to 10 mV at its switching edges (max_buffer_v 1.329 V). The limit leaves no room for these edges at the top of the supply range. The largest of the sampler's own pairs at ff_hot, xmbottom of side n at 1.339 V, comes from the input range too. boost now carries only the bootstrap's own gates, so it sits 1.31 V above the input while tracking at ff_hot. When tracking ends in frame 1, xmcharge_n pulls the capacitor's bottom plate from the input at −0.05 V up to vss while xmtop still connects the capacitor to boost, and boost rises by the same 50 mV for about 0.5 ns. With the input at or above vss this edge can only lower boost.
+The second is the supply. At ff_hot vdd is 1.32 V, and every inverter and every bootstrap device that holds the full supply reads 1.320 V plus 1 to 10 mV at its switching edges (max_buffer_v 1.329 V). The limit leaves no room for these edges at the top of the supply range. The largest of the sampler's own pairs at ff_hot, xmbottom of side n at 1.339 V, comes from the input range too. boost now carries only the bootstrap's own gates, so it sits 1.31 V above the input while tracking at ff_hot. When tracking ends in frame 1, xmcharge_n pulls the capacitor's bottom plate from the input at −0.05 V up to vss while xmtop still connects the capacitor to boost, and boost rises by the same 50 mV for about 0.5 ns. With the input at or above vss this edge can only lower boost.
 
 The frame after power-up no longer stresses the top-plate switches. On a two-frame deck at ff_hot that starts with the five-frame bench's first frame (−1 V at 0.5 V), no top-plate switch pair is over 1.24 V, where the five-frame run gave 1.40 V.
 
