@@ -64,3 +64,5 @@ A copy of the tt deck that also saved bp_p13 and bp_n13 (not committed) gave the
 | top_n | 0.474 | 1.308 | 1.073 | 1.072 |
 | bp_p13 | 0.888 | 0.171 | 0.106 | 1.000 |
 | top_p | 0.433 | −0.300 | −0.354 | 0.011 |
+
+The enable of attempt 3 was then moved out of the fourteen drivers into one shared dacdrv_enable, with 1 um delay stages, to cut the whole converter's simulation time. The same command then gave max_terminal_v of 1.230 V at tt (xboot_top.xmpg_hold at the start of tracking), 1.174 V at ss_cold (the same device) and 1.342 V at ff_hot (xmbottom of side n, the input-range case), with max_top_switch_v at 1.141, 1.056 and 1.225 V. The first-trial pull no longer sets the figure at any corner. What is left at ff_hot is the input below vss and the 1.32 V supply itself, and the figure stays on the pending list.
