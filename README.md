@@ -36,34 +36,35 @@ Method for SAR Analog-to-Digital Converters Based on All Digital Dithering", sec
 
 ## Results
 
-All figures below come from one `signoff run signoff/adc.toml` on the schematic with estimated
-wire loads (no block is drawn yet), at tt (1.2 V, 25 C), ss_cold (1.08 V, -40 C, slow passives)
-and ff_hot (1.32 V, 105 C, fast passives). The model rows are not measured yet, because the
-model is not built. signoff/pending lists every open item with its reason.
+The figures below come from one `signoff run` of each configuration in a CI run of .ci/run on a
+clean clone (exit 0; signoff/adc.toml SIGNOFF OPEN with every failure on the pending list,
+signoff/cdac.toml SIGNOFF PASS). The array is simulated from its extracted layout; the sampler,
+drivers and comparator are schematics with estimated wire loads. Corners are tt (1.2 V, 25 C),
+ss_cold (1.08 V, -40 C, slow passives), ff_hot (1.32 V, 105 C, fast passives) and ff_hot at
+1.08 V. The model rows are not measured yet, because the model is not built. signoff/pending
+lists every open item with its reason.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
-|---|---|---|---|---|---|---|
-| dc_code_error (eight DC inputs, endpoint fit) | 3 LSB | 0.713 | 0.713 | 0.663 | schematic | met on the schematic, the extracted array is pending |
-| dc_code_error_tt (main function) | 3 LSB | 0.713 | | | schematic | met |
-| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.539, 0.713, 0.292 | | | schematic | met |
-| power, analog blocks and reference | 50 uW | 16.3 | (7.1) | (30.6) | schematic | met |
-| comp_decision_time at 1 mV | 20 ns | 0.745 | 1.328 | 0.491 | schematic | met |
-| comp_noise, estimate from .noise | 300 uV | 104.6 | 74.6 | 153.9 | schematic | met |
-| ctrl_reset, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | met |
-| inl, dnl, missing_codes, sndr, model_agreement | | | | | model | pending |
-| ctrl_bench, ctrl_route, ctrl_setup_slack, ctrl_hold_slack | | | | | | pending |
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot, 1.08 V | Source | Status |
+|---|---|---|---|---|---|---|---|
+| dc_code_error (eight DC inputs, endpoint fit) | 3 LSB | 0.888 | 0.888 | 0.713 | 0.713 | extracted array | met |
+| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.292, 0.539, 0.888 | | | | extracted array | met |
+| array_code_error (array alone, signoff/cdac.toml) | 3 LSB | 0.888 | 0.888 | 0.888 | | extracted array | met |
+| power, analog blocks and reference | 50 uW | 22.3 | (14.4) | (41.2) | (32.5) | extracted array | met |
+| top_plate_common_mode, worst sampled frame | 25 mV | 0.46 | 1.81 | 0.16 | 0.19 | extracted array | met (plan limit) |
+| comp_decision_time at 1 mV | 20 ns | 0.653 | 1.110 | 0.454 | 0.652 | schematic | met |
+| comp_noise, estimate from .noise, worst of 0.42 to 0.58 V | 300 uV | 110.9 | 85.7 | 161.9 | 174.9 | schematic | met |
+| ctrl_reset, unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | met |
+| inl, dnl, missing_codes, sndr, model_agreement | | | | | | model | pending |
+| ctrl_bench, ctrl_route, ctrl_setup_slack, ctrl_hold_slack | | | | | | | pending |
 
-Power is a row at tt only; the other corners are printed by the same run for reference.
-The whole converter converts the eight DC inputs at tt as follows (conv_dc at tt, same run).
-
-| Input (V, differential) | -0.9 | -0.6 | -0.35 | -0.1 | 0.15 | 0.4 | 0.65 | 0.88 |
-|---|---|---|---|---|---|---|---|---|
-| Ideal code | 51.2 | 204.8 | 332.8 | 460.8 | 588.8 | 716.8 | 844.8 | 962.6 |
-| Code | 51 | 205 | 333 | 461 | 589 | 717 | 845 | 962 |
+Power is a row at tt only; the other corners are printed by the same run for reference. The top plates sampled within 25 mV of vref/2 from the first conversion after
+reset at every corner (top_cm_settle_frames 0). Figures of the blocks' own benches, which no row
+uses and CI does not run, are in doc/frontend.md, and the crossed corners in doc/crossings.md.
 
 The array check (`python3 sizing/array_check.py`, from the drawn plate sizes) gives a smallest
 redundancy margin of 7.6% over both calibration steps and, with exact weights, DNL of -0.23/+0.20
-LSB and INL of 0.16 LSB in step 1.
+LSB and INL of 0.16 LSB in step 1. On the extracted array, with the wiring between each
+capacitor's own plates added, the margin is 14.3% (doc/layout.md).
 
 ## Using it
 

@@ -42,26 +42,43 @@ top plate furthest below vss.
 
 ## Run time
 
-One frame takes about a minute of CPU at tt. The tt run of conv_dc simulates 96 us (9.6 frames
-with reset and the last code) in 9 min 35 s with four runs at once on 8 cores (`signoff sim
-signoff/adc.toml conv_dc --corner tt`). The whole `signoff run signoff/adc.toml`, with six
-converter runs, took 11 min 15 s. The bench has `minutes = 40`.
+A conv_dc run simulates 96 us (9.6 frames with reset and the last code). In the last CI run on a
+clean clone the seven converter runs (three corners, ff_hot at 1.08 V and three mismatch samples)
+ran at once, beside two to four conv_dc runs of `make crossings`, so eleven simulations shared the
+eight cores for most of it, and the whole .ci/run took 2152 s, of which 2101 s were the sign-off's
+benches. Alone, a run is estimated at 25 to 27 minutes from that, which is not well inside the 30
+minutes that CI aims at. Two things made it slower than the 10 minutes of the first converter:
+the extracted array, about 10% (conv_dc at ss_cold took 1189 s extracted against 1088 s on the
+schematic, each beside other runs), and the drivers, whose transistor count grew with the enable
+ordering. Moving the ordering into one shared enable took 182 transistors out again. The bench
+has `minutes = 40`.
 
 Two settings keep it there. The transient runs with a 10 ns step, which caps the step at 10 ns
 instead of 1 ns. XSPICE drops trtol to 1 in a deck with code models, and `set xtrtol=7` takes it
 back to the default. On a one-frame deck at tt the two together cut the run from 189 s to 119 s,
 and the code of that frame (628 at 0.227 V) was the same as with trtol 1 and a 1 ns step.
 
+vdd and vref ramp up from zero in 100 ns at the start of the run, as at power-up, because one
+mismatch sample lost its operating point with them up (see the failure note on the operating point
+lost in a mismatch sample).
+
 ## Results
 
-From `signoff run signoff/adc.toml` on the schematic:
+From the CI run of `signoff run signoff/adc.toml`, with the array from its extracted layout and
+the other blocks as schematics:
 
-| Figure | tt | ss_cold | ff_hot | Mismatch at tt, three seeds |
-|---|---|---|---|---|
-| code_error_lsb | 0.713 | 0.713 | 0.663 | 0.539, 0.713, 0.292 |
-| power_uw | 16.3 | 7.1 | 30.6 | 15.9 to 16.8 |
+| Figure | tt | ss_cold | ff_hot | ff_hot, 1.08 V | Mismatch at tt, three seeds |
+|---|---|---|---|---|---|
+| code_error_lsb | 0.888 | 0.888 | 0.713 | 0.713 | 0.292, 0.539, 0.888 |
+| power_uw | 22.3 | 14.4 | 41.2 | 32.5 | 22.0 to 22.3 |
+| top_cm_error_mv | 0.46 | 1.81 | 0.16 | 0.19 | 3.61, 5.92, 7.49 |
+| top_cm_settle_frames | 0 | 0 | 0 | 0 | 0 |
+| top_cm_strobe_min_v, top_cm_strobe_max_v | 0.480, 0.499 | 0.489, 0.498 | 0.466, 0.499 | 0.465, 0.499 | 0.475 to 0.506 |
+| top_min_v, top_max_v | -0.120, 0.952 | -0.072, 0.956 | -0.082, 0.947 | 0.013, 0.946 | -0.127 to 0.960 |
 
-Power spreads with the preamplifier's tail current, which follows the rhigh bias resistor. An
-ideal converter with exact rounding reads 0.29 LSB on these inputs. At tt the transistor codes
-equal the rounded ideal codes except at +0.88 V, where the converter gives 962 for an ideal
-962.6, and that endpoint tilts the fit line to give 0.71 LSB.
+The comparator's benches step their input common mode over 0.42 to 0.58 V, which covers the range
+at the strobes above and the 50 mV either way that the input common mode adds.
+
+In that run the tt codes of -0.9 to +0.88 V are 51, 204, 333, 460, 589, 717, 845 and 963, for
+ideal codes of 51.2, 204.8, 332.8, 460.8, 588.8, 716.8, 844.8 and 962.6. An ideal converter with
+exact rounding reads 0.29 LSB on these inputs.
