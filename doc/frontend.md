@@ -61,13 +61,13 @@ resistors, run on the same day.
 | top_p_min in the frame (V) | -0.342 | -0.277 | -0.378 | -0.366 | -0.284 | -0.405 | |
 | sampler static current from vref (uA) | 7.65 | 5.30 | 12.27 | 7.65 | 5.29 | 12.27 | |
 | sampler static current from vdd (uA) | 0.0008 | 0.00003 | 0.088 | 0.0007 | 0.00004 | 0.082 | |
-| settle_ns, c13 driver to 0.5 mV | 6.50 | 8.49 | 4.79 | 6.19 (first driver) | 8.07 (first driver) | 4.54 (first driver) | 100 |
-| c13 driver static current from vdd (nA) | 1.56 | 0.28 | 128 | 0.70 (first driver) | 0.23 (first driver) | 54 (first driver) | |
-| c13 driver static current from vref (nA) | 0.13 | −0.01 | 12.2 | 0.13 (first driver) | −0.01 (first driver) | 12.2 (first driver) | |
-| wrong_way_on_mv, one c13 driver, en and bit rising together | 0.93 | 0.74 | 1.45 | 0.87 (first driver) | | 1.31 (first driver) | |
-| wrong_way_off_mv, en and bit falling together | 0.032 | 0.053 | 0.020 | 0.057 (first driver) | | 4.6 (first driver) | |
-| enable_after_bit_ns, turn-on | 0.106 | 0.117 | 0.111 | | | | |
-| disable_before_bit_ns, turn-off | 0.028 | 0.030 | 0.030 | | | | |
+| settle_ns, c13 driver to 0.5 mV | 8.29 | 10.61 | 6.26 | 6.19 (first driver) | 8.07 (first driver) | 4.54 (first driver) | 100 |
+| static current from vdd (nA), c13 driver with the shared enable and thirteen load drivers | 14.9 | 1.12 | 1145 | 0.70 (first driver alone) | 0.23 (first driver alone) | 54 (first driver alone) | |
+| static current from vref (nA), the same | 0.35 | 0.013 | 32.1 | 0.13 (first driver alone) | −0.01 (first driver alone) | 12.2 (first driver alone) | |
+| wrong_way_on_mv, one c13 driver, en and bit rising together | 0.78 | 0.64 | 1.19 | 0.87 (first driver) | | 1.31 (first driver) | |
+| wrong_way_off_mv, en and bit falling together | 0.036 | 0.060 | 0.021 | 0.057 (first driver) | | 4.6 (first driver) | |
+| enable_after_bit_ns, turn-on | 0.581 | 0.658 | 0.555 | | | | |
+| disable_before_bit_ns, turn-off | 0.169 | 0.179 | 0.165 | | | | |
 
 The gate resistor adds its own capacitance to the switch gates (about 17 fF by the droop), so the
 drive at the end of tracking is about 22 mV lower at tt and 26 mV lower at ff_hot. track_tau_ns
@@ -77,7 +77,7 @@ shows. The previous version of this table gave 1.233 V at tt there for the same 
 have not found which later change moved it. Static power at tt is about 7.7 uW for the sampler, almost
 all of it the VCM divider, and the resistors add none.
 
-The dacdrv_settle rows are from the current driver, with the first driver's figures in the columns after them (same command, schematic, run on the same day). The "no resistor" headings belong to the sampler rows only. The bench now also runs a second c13 driver whose en and bit rise together at 100 ns and fall together at 400 ns, from released plates at 0.5 V, and prints the wrong-way pull of its plates at each edge and the order of the internal enable against the bit. On its own, one driver pulls less than 2 mV the wrong way with either design. The first trial in sampler_frames, where all fourteen drivers turn on against each other, is what the new order changes (see the failure note). The new delay stages raise the c13 driver's static current from vdd to 128 nA at ff_hot, about 1 uA for the fourteen drivers.
+The dacdrv_settle rows are from the current drivers with their shared enable (`signoff sim signoff/adc.toml dacdrv_settle --corner C --samples 0`, schematic drivers on the extracted array), with the first driver's figures in the columns after them. The bench now hangs the c13 driver and thirteen load drivers on one dacdrv_enable, so its static current is that of the whole set. The "no resistor" headings belong to the sampler rows only. The bench now also runs a second c13 driver whose en and bit rise together at 100 ns and fall together at 400 ns, from released plates at 0.5 V, and prints the wrong-way pull of its plates at each edge and the order of the internal enable against the bit. On its own, one driver pulls less than 2 mV the wrong way with either design. The first trial in sampler_frames, where all fourteen drivers turn on against each other, is what the new order changes (see the failure note). The new delay stages raise the c13 driver's static current from vdd to 128 nA at ff_hot, about 1 uA for the fourteen drivers.
 
 ### Terminal stress and top-plate common mode
 
