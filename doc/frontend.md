@@ -77,7 +77,7 @@ shows. The previous version of this table gave 1.233 V at tt there for the same 
 have not found which later change moved it. Static power at tt is about 7.7 uW for the sampler, almost
 all of it the VCM divider, and the resistors add none.
 
-The dacdrv_settle rows are from the current drivers with their shared enable (`signoff sim signoff/adc.toml dacdrv_settle --corner C --samples 0`, schematic drivers on the extracted array), with the first driver's figures in the columns after them. The bench now hangs the c13 driver and thirteen load drivers on one dacdrv_enable, so its static current is that of the whole set. The "no resistor" headings belong to the sampler rows only. The bench now also runs a second c13 driver whose en and bit rise together at 100 ns and fall together at 400 ns, from released plates at 0.5 V, and prints the wrong-way pull of its plates at each edge and the order of the internal enable against the bit. On its own, one driver pulls less than 2 mV the wrong way with either design. The first trial in sampler_frames, where all fourteen drivers turn on against each other, is what the new order changes (see the failure note). The new delay stages raise the c13 driver's static current from vdd to 128 nA at ff_hot, about 1 uA for the fourteen drivers.
+The dacdrv_settle rows are from the current drivers with their shared enable (`signoff sim signoff/adc.toml dacdrv_settle --corner C --samples 0`, schematic drivers on the extracted array), with the first driver's figures in the columns after them. The bench now hangs the c13 driver and thirteen load drivers on one dacdrv_enable, so its static current is that of the whole set. The "no resistor" headings belong to the sampler rows only. The bench now also runs a second c13 driver whose en and bit rise together at 100 ns and fall together at 400 ns, from released plates at 0.5 V, and prints the wrong-way pull of its plates at each edge and the order of the internal enable against the bit. On its own, one driver pulls less than 2 mV the wrong way with either design. The first trial in sampler_frames, where all fourteen drivers turn on against each other, is what the new order changes (see the failure note). With the shared enable the c13 driver, the enable and the thirteen load drivers draw 1.15 uA from vdd together at ff_hot.
 
 ### Terminal stress and top-plate common mode
 
