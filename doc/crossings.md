@@ -81,3 +81,24 @@ conv_cm_low and conv_cm_high run conv_dc with the input common mode at 0.45 and 
 -1.0 and +1.0 V converted after the eight DC inputs. They print the top plates' lowest and highest
 voltage while converting (top_min_v, top_max_v), where the first trial of a full-scale input takes a
 top plate furthest below vss.
+
+| Figure (ff_hot) | conv_cm_low, 0.45 V | conv_cm_high, 0.55 V |
+|---|---|---|
+| code_error_lsb, eight DC inputs | 0.713 | 0.713 |
+| code of -1.0 V (ideal 0) | 0 | 1 |
+| code of +1.0 V (ideal 1023, clamped) | 1023 | 1019 |
+| top_min_v, top_max_v (V) | -0.089, 1.051 | -0.173, 0.955 |
+| top_cm_strobe_min_v, top_cm_strobe_max_v (V) | 0.507, 0.547 | 0.418, 0.451 |
+| top_cm_error_mv, top_cm_settle_frames | 0.16, 0 | 0.15, 0 |
+| power_uw | 41.4 | 40.9 |
+
+The eight DC inputs convert as at the 0.5 V common mode. With a 0.55 V common mode the first
+trial of a full-scale input takes a top plate to -0.173 V at 105 C, which forward-biases the
+top-plate switches' junctions, and the full-scale codes come out short: +1.0 V converts to 1019
+and -1.0 V to 1. At 0.45 V the same inputs give 0 and 1023. This is the charge loss that the
+second review predicted (V2). It is not mended and stands on the pending list. The 0.55 V run also
+puts the top plates' common mode at the strobes down to 0.418 V, 2 mV under the lowest common
+mode that the comparator's benches step through (0.42 V), which is listed too.
+
+conv_cm_low and conv_cm_high at ss_cold were started by `make crossings` and had not finished when
+these figures were written; they are listed on the pending list.
