@@ -148,6 +148,7 @@ conv_dc decks of the first converter.
      - With a 0.55 V input common mode the first trial takes top_p below vss at full scale,
        which forward-biases the top-plate switches' junctions when hot.
      - Charge loss at full scale, hot
-     - Checked in the crossing runs at full scale with 0.45 and 0.55 V of input common mode.
+     - Checked in the crossing runs at full scale with 0.45 and 0.55 V of input common mode. At
+       ff_hot and 0.55 V a top plate reaches -0.173 V and +1.0 V converts to 1019 (pending).
      - make crossings (doc/crossings.md)
 

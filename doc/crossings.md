@@ -93,10 +93,11 @@ top plate furthest below vss.
 | power_uw | 41.4 | 40.9 |
 
 The eight DC inputs convert as at the 0.5 V common mode. With a 0.55 V common mode the first
-trial of a full-scale input takes a top plate to -0.173 V at 105 C, which forward-biases the
-top-plate switches' junctions, and the full-scale codes come out short: +1.0 V converts to 1019
-and -1.0 V to 1. At 0.45 V the same inputs give 0 and 1023. This is the charge loss that the
-second review predicted (V2). It is not mended and stands on the pending list. The 0.55 V run also
+trial of a full-scale input takes a top plate to -0.173 V at 105 C, and the full-scale codes come
+out short: +1.0 V converts to 1019 and -1.0 V to 1. At 0.45 V the same inputs give 0 and 1023.
+This matches the charge loss through the top-plate switches' junctions that the second review
+predicted (V2), but no further run isolated the cause. It is not mended and stands on the pending
+list. The 0.55 V run also
 puts the top plates' common mode at the strobes down to 0.418 V, 2 mV under the lowest common
 mode that the comparator's benches step through (0.42 V), which is listed too.
 
