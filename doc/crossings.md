@@ -101,5 +101,14 @@ list. The 0.55 V run also
 puts the top plates' common mode at the strobes down to 0.418 V, 2 mV under the lowest common
 mode that the comparator's benches step through (0.42 V), which is listed too.
 
-conv_cm_low and conv_cm_high at ss_cold were started by `make crossings` and had not finished when
-these figures were written; they are listed on the pending list.
+At ss_cold both common modes convert every input as at 0.5 V, full scale included, so the loss
+at 0.55 V shows only hot.
+
+| Figure (ss_cold) | conv_cm_low, 0.45 V | conv_cm_high, 0.55 V |
+|---|---|---|
+| code_error_lsb, eight DC inputs | 0.888 | 0.888 |
+| codes of -1.0 V and +1.0 V | 0, 1023 | 0, 1023 |
+| top_min_v, top_max_v (V) | -0.079, 1.062 | -0.163, 0.966 |
+| top_cm_strobe_min_v, top_cm_strobe_max_v (V) | 0.534, 0.547 | 0.441, 0.452 |
+| top_cm_error_mv, top_cm_settle_frames | 2.73, 0 | 1.31, 0 |
+| power_uw | 14.5 | 14.3 |
