@@ -27,6 +27,21 @@ xmp q p vdd vdd sg13_lv_pmos w=2u l=0.13u
 """
 
 
+
+def run_watch_deck(folder, title, sources, devices):
+    """Runs the watch and worst-pair lines on source-driven devices and returns ngspice's output."""
+    lines = [f"{title} test"]
+    lines += [f"v{node} {node} 0 {wave}" for node, wave in sources.items()]
+    lines += frames.watch_lines(devices)
+    lines += [".control", "tran 1n 1u"]
+    lines += frames.worst_lines(devices, "from=10n to=1u")
+    lines += [".endc", ".end"]
+    deck = folder / f"{title.replace(' ', '_')}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
 def test_flatten_maps_ports_and_names_inner_nodes():
     devices = frames.flatten(frames.read_subcircuits(NETLIST), "outer", ["n1", "n2", "vdd_s", "0"], "xdut")
     assert devices == [
@@ -106,18 +121,7 @@ def run_picker(tmp_path, order):
         # xtop_b: drain 1.2 V over its source at 700 ns, gate to bulk 1.8 V at 600 ns
         "db": "pwl(0 0 600n 0 700n 1.2 800n 0)", "gb": "pwl(0 0 500n 0 600n 1.8 650n 0)", "sb": "pwl(0 0 1u 0)",
     }
-    devices = [devices[k] for k in order]
-    lines = ["picker test"]
-    lines += [f"v{node} {node} 0 {wave}" for node, wave in sources.items()]
-    lines += frames.watch_lines(devices)
-    lines += [".control", "tran 1n 1u"]
-    lines += frames.worst_lines(devices, "from=10n to=1u")
-    lines += [".endc", ".end"]
-    deck = tmp_path / "picker.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return done.stdout
+    return run_watch_deck(tmp_path, "picker", sources, [devices[k] for k in order])
 
 
 def figure(text, name):
@@ -199,18 +203,7 @@ def run_input_picker(tmp_path, order):
         ("xsamp.xside_n.xboot.xmpg_off", "sg13_lv_pmos", ["vi", "gl", "gl", "gl"]),
     ]
     sources = {"dp": "pwl(0 0 600n 0 700n 1.25 800n 0)", "gl": "dc 1.2", "vi": "pwl(0 0.2 200n 0.2 300n -0.1 400n 0.2)"}
-    devices = [devices[k] for k in order]
-    lines = ["input picker test"]
-    lines += [f"v{node} {node} 0 {wave}" for node, wave in sources.items()]
-    lines += frames.watch_lines(devices)
-    lines += [".control", "tran 1n 1u"]
-    lines += frames.worst_lines(devices, "from=10n to=1u")
-    lines += [".endc", ".end"]
-    deck = tmp_path / "input.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return done.stdout
+    return run_watch_deck(tmp_path, "input picker", sources, [devices[k] for k in order])
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
