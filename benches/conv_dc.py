@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import waveform  # noqa: E402
 from measure.endpoint import endpoint_error  # noqa: E402
+from measure.agreement import largest_difference  # noqa: E402
 
 PERIOD = 312.5e-9
 FRAME = 32
@@ -59,11 +60,33 @@ def parent_text(path):
     return "\n".join(line for line in path.read_text().splitlines() if not re.match(r"(?i)\s*\.inc", line))
 
 
-def deck(header, cells, levels, stop, common_mode):
-    controls = ["samp", "samp_top", "comp_clk", "drv_en"] + [f"dac{k}" for k in range(13, -1, -1)]
-    observed = ["valid"] + [f"code{k}" for k in range(9, -1, -1)]
+CONTROLS = ["samp", "samp_top", "comp_clk", "drv_en"] + [f"dac{k}" for k in range(13, -1, -1)]
+OBSERVED = ["valid"] + [f"code{k}" for k in range(9, -1, -1)]
+
+
+def cosim_controller():
+    """The controller through d_cosim, with bridges and its cells' output resistance."""
+    return [
+        "* controller",
+        ".model to_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=0.1n fall_delay=0.1n)",
+        ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n)",
+        '.model controller d_cosim(simulation="./controller.so" delay=0.2n)',
+        "aclk [clk rst_n cal_en comp] [clk_d rst_d cal_d comp_d] to_logic",
+        "actrl [clk_d rst_d cal_d comp_d] [" + " ".join(f"{name}_d" for name in CONTROLS + OBSERVED) + "] controller",
+        "aout [" + " ".join(f"{name}_d" for name in CONTROLS) + "] [" + " ".join(f"{name}_o" for name in CONTROLS) + "] to_analog",
+        "* output resistance of the controller's cells (estimate)",
+        *[f"r{name} {name}_o {name} 500" for name in CONTROLS],
+        "aobs [" + " ".join(f"{name}_d" for name in OBSERVED) + "] [" + " ".join(OBSERVED) + "] to_analog",
+    ]
+
+
+def deck(header, cells, input_p, input_n, controller, analysis, title="conv_dc: whole converter with the controller in the loop",
+         clock=True):
+    """The converter's deck. Decks that must draw the same mismatch as conv_dc are built here too,
+    because ngspice draws it in the order of the netlist. A deck without the controller holds
+    the clock low, because its edges cost the solver some sixty time points a clock."""
     lines = [
-        "* conv_dc: whole converter with the controller in the loop",
+        f"* {title}",
         f'.include "{header}"',
         f'.include "{cells}"',
         *map(parent_text, PARENTS),
@@ -76,7 +99,7 @@ def deck(header, cells, levels, stop, common_mode):
         "vref vref_source 0 pwl(0 0 100n {vref})",
         "rref vref_source vref 10",
         "* clock, reset and calibration enable through 50 ohm with 1 ns edges",
-        "vclk clk_source 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})",
+        "vclk clk_source 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})" if clock else "vclk clk_source 0 0",
         "rclk clk_source clk 50",
         "cclk clk 0 5f",
         f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})",
@@ -86,35 +109,36 @@ def deck(header, cells, levels, stop, common_mode):
         "rcal cal_source cal_en 50",
         "ccal cal_en 0 5f",
         "* differential input through 1 kohm a side",
-        f"vinp inp_source 0 pwl({input_pwl(levels, +1, common_mode)})",
-        f"vinn inn_source 0 pwl({input_pwl(levels, -1, common_mode)})",
+        f"vinp inp_source 0 pwl({input_p})",
+        f"vinn inn_source 0 pwl({input_n})",
         "rinp inp_source vinp 1k",
         "rinn inn_source vinn 1k",
-        "* controller",
-        ".model to_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=0.1n fall_delay=0.1n)",
-        ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n)",
-        '.model controller d_cosim(simulation="./controller.so" delay=0.2n)',
-        "aclk [clk rst_n cal_en comp] [clk_d rst_d cal_d comp_d] to_logic",
-        "actrl [clk_d rst_d cal_d comp_d] [" + " ".join(f"{name}_d" for name in controls + observed) + "] controller",
-        "aout [" + " ".join(f"{name}_d" for name in controls) + "] [" + " ".join(f"{name}_o" for name in controls) + "] to_analog",
-        "* output resistance of the controller's cells (estimate)",
-        *[f"r{name} {name}_o {name} 500" for name in controls],
-        "aobs [" + " ".join(f"{name}_d" for name in observed) + "] [" + " ".join(observed) + "] to_analog",
+        *controller,
         "* analog blocks",
         "xafe vinp vinn samp samp_top drv_en " + " ".join(f"dac{k}" for k in range(14)) + " comp_clk comp compb vref vdd 0 sar_afe",
         ".control",
         "* XSPICE drops trtol to 1 in a mixed deck, which doubles the run time for no change in the codes.",
         "set xtrtol=7",
-        "save " + " ".join(f"v({name})" for name in observed + PROBES) + " vsup#branch vref#branch",
-        f"tran 10n {stop:.4e}",
-        "wrdata conv_dc.txt " + " ".join(f"v({name})" for name in observed + PROBES) + " vsup#branch vref#branch",
+        *analysis,
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def converter_deck(header, cells, levels, stop, common_mode):
+    vectors = " ".join(f"v({name})" for name in OBSERVED + PROBES) + " vsup#branch vref#branch"
+    analysis = [f"save {vectors}", f"tran 10n {stop:.4e}", f"wrdata conv_dc.txt {vectors}"]
+    return deck(header, cells, input_pwl(levels, +1, common_mode), input_pwl(levels, -1, common_mode),
+                cosim_controller(), analysis)
+
+
 def main():
+    # The model's parameter decks are built from this file's deck, so they are imported here.
+    sys.path.insert(0, str(ROOT / "model"))
+    import params
+    import simulate
+
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--common-mode", type=float, default=0.5, help="input common mode in V")
     parser.add_argument("--full-scale", action="store_true", help="convert -1.0 V and +1.0 V after the eight DC inputs")
@@ -130,12 +154,18 @@ def main():
     levels = [SETTLING_INPUT] + INPUTS + (FULL_SCALE_INPUTS if args.full_scale else [])
     frames = len(levels)
     stop = code_time(frames - 1) + 2 * PERIOD
-    netlist = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], levels, stop, args.common_mode)
+    header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    netlist = converter_deck(header, cells, levels, stop, args.common_mode)
     (folder / "conv_dc.sp").write_text(netlist)
+
+    # The model's parameters come from the same netlist with sources in place of the controller,
+    # run beside the converter, so that both draw the same mismatch.
+    started = params.start(folder / "model", header, cells, vdd, vref, args.common_mode)
     with open(folder / "conv_dc.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "conv_dc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0 or not (folder / "conv_dc.txt").is_file():
         raise SystemExit(f"ngspice failed with exit code {done.returncode}; see {folder}/conv_dc.log")
+    found = params.finish(started)
 
     data = waveform.read_columns(folder / "conv_dc.txt", SAVED)
     time = data["time"]
@@ -164,9 +194,15 @@ def main():
     lowest = min(waveform.extremes(time, data[name], converting)[0] for name in ("top_p", "top_n"))
     highest = max(waveform.extremes(time, data[name], converting)[1] for name in ("top_p", "top_n"))
 
-    for frame, (vin, code) in enumerate(zip(levels, codes)):
+    # the model on the same inputs
+    model_codes = simulate.convert(folder / "model", found, [vin * 512 / vref for vin in levels])
+    print(f"* model parameters: offset {found['offset_lsb']:+.3f} LSB, weights c13..c0 "
+          + " ".join(f"{w:.3f}" for w in found["weights"][::-1]))
+
+    for frame, (vin, code, model_code) in enumerate(zip(levels, codes, model_codes)):
         ideal = vin / (2 * vref) * 1024 + 512
-        print(f"input {vin:+.3f} V  code {code:4d}  ideal {ideal:7.1f}  top plates sampled at {sampled[frame]:.4f} V")
+        print(f"input {vin:+.3f} V  code {code:4d}  model {model_code:4d}  ideal {ideal:7.1f}  "
+              f"top plates sampled at {sampled[frame]:.4f} V")
     error = endpoint_error(INPUTS, codes[1:len(INPUTS) + 1])
     start, stop_window = sample_time(1) - 5.5 * PERIOD, sample_time(len(INPUTS) + 1) - 5.5 * PERIOD
     power = waveform.average_power(time, [(vdd, data["isup"]), (vref, data["iref"])], start, stop_window)
@@ -179,6 +215,8 @@ def main():
     print(f"top_cm_strobe_max_v = {decided.max():.4f}")
     print(f"top_min_v = {lowest:.4f}")
     print(f"top_max_v = {highest:.4f}")
+    print(f"model_diff_lsb = {largest_difference(codes[1:len(INPUTS) + 1], model_codes[1:len(INPUTS) + 1])}")
+    print(f"model_settling_diff_lsb = {largest_difference(codes[:1], model_codes[:1])}")
 
 
 if __name__ == "__main__":

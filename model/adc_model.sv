@@ -70,7 +70,7 @@ module adc_model (
 
   sampler_model sampler (.samp_top, .vin, .fit0, .fit1, .fit2, .fit3, .track0, .track1, .track2, .held);
   array_model array (.dac, .weight(true_weight), .level);
-  comparator_model comparator (.strobe(comp_clk), .level, .held, .offset, .noise_rms, .seed, .reseed(start), .comp);
+  comparator_model comparator (.strobe(comp_clk), .level, .held, .offset, .noise_rms, .seed, .reseed(!rst_n), .comp);
 
   // Stimulus
   // The sine's phase is accumulated modulo one cycle so that it keeps its precision over
@@ -117,38 +117,42 @@ module adc_model (
   end
 
   // Record
-  // The first two codes after a start belong to samples taken before it and are not captured.
+  // Each code is matched to the sample it came from, so a record holds exactly the codes of
+  // the samples taken after its start.
   logic [9:0]  codes [RECORD_LENGTH];
   logic [9:0]  exact_codes [RECORD_LENGTH];
   int unsigned hits [1024];
   int unsigned exact_hits [1024];
-  int          valid_count = 0;
-  int          captured = 0;
+  int          held_index = -1;
+  int          result_index = -1;
+  int          counted = 0;
 
   always @(posedge start) begin
-    done        = 1'b0;
-    valid_count = 0;
-    captured    = 0;
+    done         = 1'b0;
+    counted      = 0;
+    held_index   = -1;
+    result_index = -1;
     for (int i = 0; i < 1024; i++) begin
       hits[i]       = 0;
       exact_hits[i] = 0;
     end
   end
 
+  always @(negedge samp_top) held_index = sample_count - 1;
+
+  always @(posedge samp) result_index = held_index;
+
   always @(posedge clk) begin
-    if (valid && !done) begin
-      valid_count++;
-      if (valid_count > 2) begin
-        if (capture == CODES && captured < RECORD_LENGTH) begin
-          codes[captured]       = code;
-          exact_codes[captured] = exact_code;
-          captured++;
-        end else if (capture == HISTOGRAM) begin
-          hits[code]++;
-          exact_hits[exact_code]++;
-        end
+    if (valid && !done && result_index >= 0) begin
+      if (capture == CODES && counted < RECORD_LENGTH) begin
+        codes[counted]       = code;
+        exact_codes[counted] = exact_code;
+      end else if (capture == HISTOGRAM) begin
+        hits[code]++;
+        exact_hits[exact_code]++;
       end
-      if (valid_count >= frames) done = 1'b1;
+      counted++;
+      if (counted >= frames) done = 1'b1;
     end
   end
 

@@ -73,7 +73,7 @@ async def run_record(dut, record):
         await RisingEdge(dut.done)
     result = {"name": record["name"], "seconds": round(time.perf_counter() - began, 2)}
     if record.get("capture") == "codes":
-        count = min(int(record["frames"]) - 2, 65536)
+        count = min(int(record["frames"]), 65536)
         result["codes"] = [int(v) for v in await read_back(dut, "code", count)]
         result["exact_codes"] = [int(v) for v in await read_back(dut, "exact_code", count)]
     elif record.get("capture") == "histogram":

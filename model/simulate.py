@@ -3,21 +3,38 @@
 import json
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from cocotb_tools.runner import get_runner
+from cocotb_tools.runner import Verilator
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "sar_ctrl.sv", *(ROOT / "model" / name for name in
            ("sampler_model.sv", "array_model.sv", "comparator_model.sv", "adc_model.sv"))]
 
 
-def build(folder, rtl=None):
-    """Verilates the model; rtl replaces the controller's source (a patched copy in a fault run)."""
-    sources = [Path(rtl) if rtl else SOURCES[0], *SOURCES[1:]]
-    runner = get_runner("verilator")
+CONTROL = ROOT / "model" / "adc_model.vlt"
+
+
+class TopLevelVerilator(Verilator):
+    """cocotb's Verilator runner with only the top level public.
+
+    The stock runner makes every signal public, which keeps Verilator from optimising the
+    controller and halves the model's speed. cocotb only touches the top level's ports.
+    """
+
+    def _build_command(self):
+        commands = super()._build_command()
+        verilate = [arg for arg in commands[0] if arg != "--public-flat-rw"]
+        first_source = verilate.index(str(SOURCES[1]))
+        commands[0] = verilate[:first_source] + [str(CONTROL)] + verilate[first_source:]
+        return commands
+
+
+def build(folder):
+    runner = TopLevelVerilator()
     runner.build(
-        sources=sources,
+        sources=SOURCES,
         includes=[ROOT / "rtl"],
         hdl_toplevel="adc_model",
         build_dir=Path(folder),
@@ -25,19 +42,20 @@ def build(folder, rtl=None):
         timescale=("1ns", "1ps"),
         log_file=Path(folder) / "build.log",
     )
-    return runner
 
 
-def run(runner, folder, job):
+def run(built, folder, job):
+    """Runs a job's records with the model built in the folder built, and returns their results."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "job.json").write_text(json.dumps(job))
     result = folder / "result.json"
     result.unlink(missing_ok=True)
-    runner.test(
+    TopLevelVerilator().test(
         test_module="records",
         hdl_toplevel="adc_model",
-        test_dir=ROOT / "model",
-        build_dir=folder,
+        test_dir=folder,
+        build_dir=Path(built),
         extra_env={"MODEL_JOB": str(folder / "job.json"), "MODEL_RESULT": str(result),
                    "PYTHONPATH": str(ROOT / "model") + os.pathsep + os.environ.get("PYTHONPATH", "")},
         log_file=folder / "records.log",
@@ -47,3 +65,23 @@ def run(runner, folder, job):
         sys.stdout.write((folder / "records.log").read_text()[-3000:])
         raise SystemExit(f"the model wrote no results; see {folder}/records.log")
     return json.loads(result.read_text())
+
+
+def run_each(built, folder, runs, workers):
+    """Runs every run of a list in a process of its own, at most workers at once."""
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(run, built, Path(folder) / entry["name"], {"runs": [entry]}) for entry in runs]
+        return [outcome for job in jobs for outcome in job.result()]
+
+
+def convert(folder, found, levels_lsb):
+    """Codes of the model for a list of inputs, one conversion each, weights at reset and no noise."""
+    if len(levels_lsb) > 16:
+        raise ValueError("the model's input list holds 16 levels")
+    build(Path(folder) / "verilator")
+    padded = list(levels_lsb) + [0.0] * (16 - len(levels_lsb))
+    entry = {"name": "levels", "params": dict(found, noise_lsb=0.0),
+             "records": [{"name": "levels", "stimulus": "list", "levels": padded, "frames": len(levels_lsb),
+                          "capture": "codes", "cal_en": 0, "seed": 1}]}
+    outcome = run(Path(folder) / "verilator", Path(folder) / "levels", {"runs": [entry]})
+    return outcome[0]["records"][0]["codes"]

@@ -1,0 +1,265 @@
+"""Block parameters of the model, measured on the analog top with sources in place of the controller."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import conv_dc  # noqa: E402
+from measure import waveform  # noqa: E402
+
+PERIOD = conv_dc.PERIOD
+PLATES = 14
+EDGE = 0.3e-9
+BEFORE = 2e-9
+STATIC_INPUTS = [-0.9, -0.45, 0.0, 0.45, 0.9]
+STEP_INPUTS = [(-0.9, 0.9), (0.9, -0.9)]
+STAIRCASE_VOLTS = [0.4e-3 * k for k in range(-20, 21)]
+PROBES = ["xafe.top_p", "xafe.top_n"]
+COMPARATOR_PROBES = ["comp"]
+
+
+def nominal_weights(path=ROOT / "rtl" / "sar_weights.svh"):
+    """The controller's reset weights in LSB."""
+    found = dict(re.findall(r"^\s*(\d+): nominal_weight = 26'd(\d+);", Path(path).read_text(), re.M))
+    if sorted(int(k) for k in found) != list(range(PLATES)):
+        raise ValueError(f"{path}: expected the weights of c0 to c13")
+    return np.array([int(found[str(k)]) / 65536 for k in range(PLATES)])
+
+
+def search(level, weights):
+    """DAC bits that a pass with c0 forward leaves for an input level in LSB."""
+    bits = 1
+    for k in range(PLATES - 1, 0, -1):
+        trial = bits | 1 << k
+        if level_of(trial, weights) <= level:
+            bits = trial
+    return bits
+
+
+def level_of(bits, weights):
+    return sum(w if bits >> k & 1 else -w for k, w in enumerate(weights))
+
+
+class Timeline:
+    """Control lines as the controller would drive them, one state a moment, written as PWL sources."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.events = [(0.0, {"samp": 1, "samp_top": 1, "comp_clk": 0, "drv_en": 0, "dac": 0})]
+        self.input = [(0.0, 0.0)]
+        self.reads = []
+
+    def set(self, time, **changes):
+        state = dict(self.events[-1][1])
+        state.update(changes)
+        self.events.append((time, state))
+
+    def step_input(self, time, volts):
+        self.input += [(time, self.input[-1][1]), (time + 10e-9, volts)]
+
+    def read(self, time, tag):
+        self.reads.append((time - BEFORE, tag))
+
+    def line(self, name):
+        def value(state):
+            if name.startswith("dac"):
+                return state["dac"] >> int(name[3:]) & 1
+            return state[name]
+        points, level = [], value(self.events[0][1])
+        points.append((0.0, level))
+        for time, state in self.events[1:]:
+            new = value(state)
+            if new != level:
+                points += [(time, level), (time + EDGE, new)]
+                level = new
+        return " ".join(f"{t:.5e} {v * self.vdd:.4f}" for t, v in points)
+
+    def input_pwl(self, sign, common_mode):
+        return " ".join(f"{t:.5e} {common_mode + sign * v / 2:.6f}" for t, v in self.input)
+
+
+def edge(number):
+    """Rising edge n of frame 0, as in conv_dc; half numbers are falling edges."""
+    return conv_dc.edge(0, number)
+
+
+def schedule(vdd, vref, weights):
+    """Frame 0 holds 0 V and measures every bit's top-plate step. Each later frame samples one input
+    and reads the top plates half a clock after the DAC takes that input's code."""
+    plan = Timeline(vdd)
+    base = search(0.0, weights)
+    plan.base = base
+    plan.set(edge(5), samp_top=0)
+    plan.set(edge(5.5), samp=0, drv_en=1, dac=base)
+    clock = 6.0
+    plan.read(edge(clock), ("base", None))
+    for k in range(PLATES):
+        plan.set(edge(clock), dac=base ^ 1 << k)
+        plan.read(edge(clock + 0.5), ("flip", k))
+        plan.set(edge(clock + 0.5), dac=base)
+        plan.read(edge(clock + 1), ("base", None))
+        clock += 1
+
+    clock += 0.5
+
+    # sampled inputs, each after the previous one's code
+    points = [(x, previous) for previous, x in zip([0.0] + STATIC_INPUTS, STATIC_INPUTS)] + STEP_INPUTS
+    for x, previous in points:
+        start = edge(clock)
+        plan.set(start, samp=1, samp_top=1, drv_en=0, dac=0)
+        plan.step_input(start + 0.75 * PERIOD, x)
+        plan.set(start + 5.5 * PERIOD, samp_top=0)
+        plan.set(start + 6 * PERIOD, samp=0, drv_en=1, dac=search(x * 512 / vref, weights))
+        plan.read(start + 6.5 * PERIOD, ("sample", (x, previous, search(x * 512 / vref, weights))))
+        clock += 7
+    return plan, edge(clock) + 2 * PERIOD
+
+
+def comparator_schedule(vdd, vref, weights):
+    """The top plates forced about vref/2 and the comparator strobed on every rising edge, up a
+    staircase of differential levels and back down, with the rest of the converter idle."""
+    plan = Timeline(vdd)
+    plan.base = search(0.0, weights)
+    plan.set(edge(4), samp_top=0)
+    plan.set(edge(4.5), samp=0, drv_en=1, dac=plan.base)
+    forced = [(0.0, 0.0)]
+    clock = 6.0
+    for level in STAIRCASE_VOLTS + STAIRCASE_VOLTS[::-1]:
+        forced += [(edge(clock - 0.5), forced[-1][1]), (edge(clock - 0.5) + 1e-9, level)]
+        plan.set(edge(clock), comp_clk=1)
+        plan.read(edge(clock + 0.5), ("decision", level))
+        plan.set(edge(clock + 0.5), comp_clk=0)
+        clock += 1
+    plan.forced = forced
+    return plan, edge(clock) + PERIOD
+
+
+def build_deck(header, cells, vdd, vref, common_mode=0.5, weights=None, comparator=False):
+    weights = nominal_weights() if weights is None else weights
+    plan, stop = (comparator_schedule if comparator else schedule)(vdd, vref, weights)
+    controller = ["* sources in place of the controller, through its cells' output resistance"]
+    for name in conv_dc.CONTROLS:
+        controller.append(f"v{name} {name}_o 0 pwl({plan.line(name)})")
+    controller += [f"r{name} {name}_o {name} 500" for name in conv_dc.CONTROLS]
+    probes = COMPARATOR_PROBES if comparator else PROBES
+    if comparator:
+        # ngspice names a flattened node by its instance path, so these sources reach the top
+        # plates inside sar_afe. They draw no mismatch, so the draws stay those of conv_dc.
+        controller += [
+            "* top plates forced about vref/2",
+            f"vforcep xafe.top_p 0 pwl({' '.join(f'{t:.5e} {vref / 2 + v / 2:.6f}' for t, v in plan.forced)})",
+            f"vforcen xafe.top_n 0 pwl({' '.join(f'{t:.5e} {vref / 2 - v / 2:.6f}' for t, v in plan.forced)})",
+        ]
+    name = "model_comparator" if comparator else "model_params"
+    vectors = " ".join(f"v({probe})" for probe in probes)
+    analysis = [f"save {vectors}", f"tran 10n {stop:.4e}", f"wrdata {name}.txt {vectors}"]
+    title = f"{name}: {'comparator threshold' if comparator else 'block parameters'} of the model from the analog top"
+    text = conv_dc.deck(header, cells, plan.input_pwl(+1, common_mode), plan.input_pwl(-1, common_mode),
+                        controller, analysis, title=title, clock=False)
+    return text, plan
+
+
+def measure(time, top_p, top_n, reads, base_bits, vref):
+    """Weights in LSB (each bit's top-plate step over the input's step) and the sampler's cubic in
+    u = x / 512 LSB with its tracking residue, from the top plates at the planned reads."""
+    difference = top_p - top_n
+    at = {}
+    for when, tag in reads:
+        at.setdefault(tag[0], []).append((tag[1], float(np.interp(when, time, difference))))
+
+    # bit steps, each against the mean of the base reads around it
+    bases = [value for _, value in at["base"]]
+    steps = np.zeros(PLATES)
+    for (k, value), before, after in zip(at["flip"], bases[:-1], bases[1:]):
+        steps[k] = value - (before + after) / 2
+    # A bit raised lifts top_p and lowers top_n, so the step's sign must follow the bit's base value.
+    steps *= np.array([-1.0 if base_bits >> k & 1 else 1.0 for k in range(PLATES)])
+    if np.any(steps <= 0):
+        wrong = [k for k in range(PLATES) if steps[k] <= 0]
+        raise ValueError(f"bits {wrong} moved the top plates the wrong way or not at all")
+
+    # sampler: H = (top-plate level of the code) - (top plates), a cubic in the input
+    def dac_level(bits):
+        return sum(s / 2 if bits >> k & 1 else -s / 2 for k, s in enumerate(steps))
+
+    samples = [(x, previous, dac_level(bits) - value) for (x, previous, bits), value in at["sample"]]
+    static, stepped = samples[:len(STATIC_INPUTS)], samples[len(STATIC_INPUTS):]
+    static_by_x = {x: (previous, h) for x, previous, h in static}
+    residue_at = []
+    for x, previous, h in stepped:
+        previous_static, h_static = static_by_x[x]
+        residue_at.append((x, (h - h_static) / (previous - previous_static)))
+    residue_volts = np.polyfit([x for x, _ in residue_at], [r for _, r in residue_at], 1)
+    settled = [h - np.polyval(residue_volts, x) * (previous - x) for x, previous, h in static]
+    c3, c2, c1, c0 = np.polyfit([x for x, _, _ in static], settled, 3)
+    if c1 <= 0:
+        raise ValueError(f"the sampled level falls with the input (gain {c1:.4g})")
+    per_lsb = c1 * 2 * vref / 1024
+    return {
+        "weights": [float(s / 2 / per_lsb) for s in steps],
+        "fit": [float(c0 / (c1 * vref)), 1.0, float(c2 * vref / c1), float(c3 * vref ** 2 / c1)],
+        "track": [float(residue_volts[1] / c1), float(residue_volts[0] * vref / c1), 0.0],
+        "top_volts_per_lsb": float(per_lsb),
+    }
+
+
+def threshold(time, comp, reads, vdd):
+    """Comparator threshold in top-plate volts (comp is high above it), from a staircase up and down.
+
+    Each direction gives the midpoint between its highest level read 0 and its lowest read 1,
+    and the threshold is their mean. Returns the threshold and the gap between the two directions.
+    """
+    decisions = [(level, float(np.interp(when, time, comp)) > vdd / 2) for when, (_, level) in reads]
+    half = len(decisions) // 2
+    middles = []
+    for sweep in (decisions[:half], decisions[half:]):
+        lows = [level for level, high in sweep if not high]
+        highs = [level for level, high in sweep if high]
+        if not lows or not highs:
+            raise ValueError(f"the comparator read {'1' if not lows else '0'} on every step of the staircase")
+        if max(lows) > min(highs):
+            raise ValueError("the comparator's decisions do not rise with the level")
+        middles.append((max(lows) + min(highs)) / 2)
+    return sum(middles) / 2, middles[1] - middles[0]
+
+
+def start(folder, header, cells, vdd, vref, common_mode=0.5):
+    """Starts both decks in the background, so that they can run beside the converter's own deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = {"folder": folder, "vdd": vdd, "vref": vref, "runs": {}}
+    for name, comparator in (("model_params", False), ("model_comparator", True)):
+        text, plan = build_deck(header, cells, vdd, vref, common_mode, comparator=comparator)
+        (folder / f"{name}.sp").write_text(text)
+        log = open(folder / f"{name}.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        started["runs"][name] = (process, log, plan)
+    return started
+
+
+def finish(started):
+    folder, data = started["folder"], {}
+    for name, (process, log, plan) in started["runs"].items():
+        code = process.wait()
+        log.close()
+        if code != 0 or not (folder / f"{name}.txt").is_file():
+            raise SystemExit(f"ngspice failed with exit code {code}; see {folder}/{name}.log")
+        data[name] = (waveform.read_columns(folder / f"{name}.txt", COMPARATOR_PROBES if name == "model_comparator" else PROBES), plan)
+    waves, plan = data["model_params"]
+    found = measure(waves["time"], waves["xafe.top_p"], waves["xafe.top_n"], plan.reads, plan.base, started["vref"])
+    waves, plan = data["model_comparator"]
+    volts, hysteresis = threshold(waves["time"], waves["comp"], plan.reads, started["vdd"])
+    found["offset_lsb"] = float(-volts / found["top_volts_per_lsb"])
+    found["hysteresis_lsb"] = float(hysteresis / found["top_volts_per_lsb"])
+    return found
+
+
+def run(folder, header, cells, vdd, vref, common_mode=0.5):
+    return finish(start(folder, header, cells, vdd, vref, common_mode))

@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+
+from model import params
+
+VDD, VREF = 1.2, 1.0
+GAIN = 0.9  # top-plate volts per volt of input
+PER_LSB = GAIN * 2 * VREF / 1024
+
+
+def synthetic(weights, cubic=(2e-3, GAIN, -0.01, 0.02), residue=(1e-3, 2e-3), flip_sign=1.0):
+    plan, _ = params.schedule(VDD, VREF, params.nominal_weights())
+    steps = 2 * np.asarray(weights) * PER_LSB * flip_sign
+
+    def dac(bits):
+        return sum(s / 2 if bits >> k & 1 else -s / 2 for k, s in enumerate(steps))
+
+    def held(x, previous):
+        return np.polyval(cubic[::-1], x) + (residue[0] + residue[1] * x) * (previous - x)
+
+    rows = []
+    for when, (kind, what) in plan.reads:
+        if kind == "base":
+            level = dac(plan.base) - held(0.0, 0.0)
+        elif kind == "flip":
+            level = dac(plan.base ^ 1 << what) - held(0.0, 0.0)
+        else:
+            x, previous, bits = what
+            level = dac(bits) - held(x, previous)
+        rows.append((when, level))
+    time, level = np.array(rows).T
+    return plan, time, 0.5 + level / 2, 0.5 - level / 2
+
+
+def measured(**kwargs):
+    weights = kwargs.pop("weights", params.nominal_weights() * np.linspace(0.97, 1.03, 14))
+    plan, time, top_p, top_n = synthetic(weights, **kwargs)
+    return weights, params.measure(time, top_p, top_n, plan.reads, plan.base, VREF)
+
+
+def test_weights_come_back_in_lsb():
+    weights, found = measured()
+    assert found["weights"] == pytest.approx(list(weights), rel=1e-6)
+    assert found["top_volts_per_lsb"] == pytest.approx(PER_LSB, rel=1e-6)
+
+
+def test_sampler_fit_and_residue():
+    _, found = measured()
+    assert found["fit"] == pytest.approx([2e-3 / GAIN, 1.0, -0.01 / GAIN, 0.02 / GAIN], rel=1e-6, abs=1e-9)
+    assert found["track"][:2] == pytest.approx([1e-3 / GAIN, 2e-3 / GAIN], rel=1e-6)
+
+
+def test_bits_moving_the_wrong_way_fail():
+    with pytest.raises(ValueError, match="wrong way"):
+        measured(flip_sign=-1.0)
+
+
+def staircase(threshold, hysteresis=0.0):
+    plan, _ = params.comparator_schedule(VDD, VREF, params.nominal_weights())
+    half = len(plan.reads) // 2
+    time = np.array([when for when, _ in plan.reads])
+    comp = np.array([VDD if level > threshold + (hysteresis / 2 if index < half else -hysteresis / 2) else 0.0
+                     for index, (_, (_, level)) in enumerate(plan.reads)])
+    return time, comp, plan.reads
+
+
+def test_threshold_sign_and_size():
+    found, gap = params.threshold(*staircase(1.3e-3), VDD)
+    assert found == pytest.approx(1.3e-3, abs=0.2e-3)
+    found, gap = params.threshold(*staircase(-2.1e-3), VDD)
+    assert found == pytest.approx(-2.1e-3, abs=0.2e-3)
+
+
+def test_hysteresis_is_split_between_the_sweeps():
+    found, gap = params.threshold(*staircase(0.5e-3, hysteresis=1.6e-3), VDD)
+    assert found == pytest.approx(0.5e-3, abs=0.2e-3)
+    assert gap == pytest.approx(-1.6e-3, abs=0.4e-3)
+
+
+def test_threshold_outside_the_staircase_fails():
+    with pytest.raises(ValueError, match="every step"):
+        params.threshold(*staircase(20e-3), VDD)
+    with pytest.raises(ValueError, match="every step"):
+        params.threshold(*staircase(-20e-3), VDD)
+
+
+def test_decisions_out_of_order_fail():
+    time, comp, reads = staircase(0.0)
+    comp = comp.copy()
+    comp[2] = VDD
+    with pytest.raises(ValueError, match="do not rise"):
+        params.threshold(time, comp, reads, VDD)
+
+
+def test_search_lands_within_the_lowest_weight():
+    weights = params.nominal_weights()
+    for level in (-300.7, -0.2, 0.0, 123.4, 450.0):
+        bits = params.search(level, weights)
+        assert bits & 1
+        assert abs(params.level_of(bits, weights) - level) < 2 * weights[1]
