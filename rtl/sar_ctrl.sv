@@ -3,11 +3,13 @@
 // capacitor forward and pass B with it reversed, searching thirteen capacitors in each pass.
 // During the next frame we weigh both decision vectors one capacitor a clock, output their mean
 // as the code, and with cal_en high take an LMS step on the weights and rescale them to 512 LSB.
+// The step size falls from 2^-4 to 2^-6 to 2^-8 as c11, c12 and c13 collect informative frames,
+// those in which the capacitor is the most significant one that differs between the passes.
 `timescale 1ns / 1ps
 
 module sar_ctrl #(
-  parameter int unsigned MU4_FRAMES = 100_000,
-  parameter int unsigned MU6_FRAMES = 100_000
+  parameter int unsigned MU6_INFORMED = 15,
+  parameter int unsigned MU8_INFORMED = 30
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -24,8 +26,7 @@ module sar_ctrl #(
 
   `include "sar_weights.svh"
 
-  localparam int unsigned MU_FRAMES = MU4_FRAMES + MU6_FRAMES;
-  localparam int COUNT_BITS = $clog2(MU_FRAMES + 1);
+  localparam int COUNT_BITS = $clog2(MU8_INFORMED + 1);
   localparam logic [13:0] TOP_TRIAL = 14'b10_0000_0000_0000;
   localparam logic [13:0] STEP1_SEARCH = 14'b11_1111_1111_1110;
   localparam logic [13:0] STEP2_SEARCH = 14'b11_1111_1111_1101;
@@ -183,22 +184,44 @@ module sar_ctrl #(
         difference <= difference - weight_signed;
     end
 
+  // Informative frames of c11 to c13
+  // Only the most significant differing capacitor is informed, because the capacitors below it
+  // toggle too and the error then measures their sum against it, which trains none of them alone.
+  // The counts saturate at MU8_INFORMED, so the step size never rises again before a reset.
+  logic [COUNT_BITS-1:0] informed [3];
+  logic [COUNT_BITS-1:0] fewest_informed;
+  logic [2:0]            differ, informs;
+
+  assign differ  = (result_a[13:11] ^ result_b[13:11]) & update_mask[13:11];
+  assign informs = differ[2] ? 3'b100 : differ[1] ? 3'b010 : differ[0] ? 3'b001 : 3'b000;
+
+  always_comb begin
+    fewest_informed = informed[0];
+    for (int i = 1; i < 3; i++)
+      if (informed[i] < fewest_informed) fewest_informed = informed[i];
+  end
+
   // Step size
-  logic [COUNT_BITS-1:0] cal_frames;
-  logic signed [29:0]    error, mu_step, rounded_code, shifted_4, shifted_6, shifted_8;
+  // mu_shift holds the step size of the frame being updated, chosen from the counts before that
+  // frame, so a frame that brings the smallest count to a threshold still takes the old step. The
+  // error is steady from rising edge 14 to the end of the update, so mu_step needs no register.
+  logic signed [29:0] error, mu_step, rounded_code, shifted_4, shifted_6, shifted_8;
+  logic [3:0]         mu_shift;
 
   assign error        = (30'(difference) - signed'({4'd0, dither_weight})) <<< 1;
   assign shifted_4    = (error + 30'sd8) >>> 4;
   assign shifted_6    = (error + 30'sd32) >>> 6;
   assign shifted_8    = (error + 30'sd128) >>> 8;
+  assign mu_step      = mu_shift == 4'd8 ? shifted_8 : mu_shift == 4'd6 ? shifted_6 : shifted_4;
   assign rounded_code = ((30'(half_sum) + 30'sd32768) >>> 16) + 30'sd512;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      cal_frames <= '0;
-      mu_step    <= '0;
-      code       <= '0;
-      valid      <= 1'b0;
+      for (int i = 0; i < 3; i++)
+        informed[i] <= '0;
+      mu_shift <= 4'd4;
+      code     <= '0;
+      valid    <= 1'b0;
     end else if (cycle == 5'd14) begin
       valid <= result_ready;
       if (rounded_code < 30'sd0)
@@ -207,14 +230,16 @@ module sar_ctrl #(
         code <= 10'd1023;
       else
         code <= rounded_code[9:0];
-      if (32'(cal_frames) < MU4_FRAMES)
-        mu_step <= shifted_4;
-      else if (32'(cal_frames) < MU_FRAMES)
-        mu_step <= shifted_6;
+      if (32'(fewest_informed) < MU6_INFORMED)
+        mu_shift <= 4'd4;
+      else if (32'(fewest_informed) < MU8_INFORMED)
+        mu_shift <= 4'd6;
       else
-        mu_step <= shifted_8;
-      if (result_ready && result_cal && 32'(cal_frames) < MU_FRAMES)
-        cal_frames <= cal_frames + 1'b1;
+        mu_shift <= 4'd8;
+      if (result_ready && result_cal)
+        for (int i = 0; i < 3; i++)
+          if (informs[i] && 32'(informed[i]) < MU8_INFORMED)
+            informed[i] <= informed[i] + 1'b1;
     end else begin
       valid <= 1'b0;
     end

@@ -4,8 +4,6 @@
 module sar_ctrl_tb;
 
   parameter int CAL_FRAMES = 60_000;
-  parameter int MU4_FRAMES = 20_000;
-  parameter int MU6_FRAMES = 20_000;
   parameter real IMPROVEMENT = 4.0;
 
   localparam real PERIOD = 312.5;
@@ -19,7 +17,7 @@ module sar_ctrl_tb;
   logic [13:0] dac;
   logic [9:0]  code;
 
-  sar_ctrl #(.MU4_FRAMES(MU4_FRAMES), .MU6_FRAMES(MU6_FRAMES)) dut (.*);
+  sar_ctrl dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -177,7 +175,8 @@ module sar_ctrl_tb;
     initial_error = 0.0;
     final_error = 0.0;
     total = 0.0;
-    $display("calibration after %0d frames (mu 2^-4 for %0d, 2^-6 for %0d, then 2^-8)", CAL_FRAMES, MU4_FRAMES, MU6_FRAMES);
+    $display("calibration after %0d frames, mu 2^-%0d, informative frames of c11 to c13 %0d %0d %0d",
+             CAL_FRAMES, dut.mu_shift, dut.informed[0], dut.informed[1], dut.informed[2]);
     $display("  weight      true   nominal    learnt  error before  error after");
     for (int i = 0; i < 14; i++) begin
       error_before = nominal_lsb(i) - true_weight[i];
