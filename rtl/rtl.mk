@@ -5,7 +5,7 @@ COSIM_DIR   := build/cosim
 RTL_BUILD   := build/rtl
 RTL_SOURCES := $(RTL_DIR)/sar_ctrl.sv $(RTL_DIR)/sar_weights.svh
 
-.PHONY: cosim rtl-lint rtl-test rtl-synth ctrl-reset
+.PHONY: cosim rtl-lint rtl-test rtl-synth ctrl-reset ctrl-bench
 
 cosim: $(COSIM_DIR)/sar_ctrl_cosim.so
 
@@ -46,3 +46,19 @@ rtl-synth:
 	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/yosys.log \
 		-p "read_slang $(RTL_DIR)/sar_ctrl.sv; synth -top sar_ctrl; stat"
 	grep -E '^ +[0-9]+ +cells' $(RTL_BUILD)/yosys.log | tail -1
+
+# Controller testbench around the real-number blocks, the ctrl_bench bench of signoff/adc.toml
+CTRL_BENCH := build/ctrl_bench
+CTRL_BENCH_SOURCES := $(RTL_SOURCES) model/sampler_model.sv model/array_model.sv \
+	model/comparator_model.sv model/ctrl_bench.sv
+
+ctrl-bench: $(CTRL_BENCH)/Vctrl_bench
+	@start=$$(date +%s); $(CTRL_BENCH)/Vctrl_bench +verilator+quiet; status=$$?; \
+		echo "run time $$(($$(date +%s) - start)) s"; exit $$status
+
+$(CTRL_BENCH)/Vctrl_bench: $(CTRL_BENCH_SOURCES)
+	rm -rf $(CTRL_BENCH)
+	mkdir -p $(CTRL_BENCH)
+	verilator --binary --timing --build-jobs 1 -O3 -I$(RTL_DIR) \
+		--top-module ctrl_bench --Mdir $(CTRL_BENCH) $(filter %.sv,$^) > $(CTRL_BENCH)/build.log 2>&1 \
+		|| { cat $(CTRL_BENCH)/build.log; exit 1; }
