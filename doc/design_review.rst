@@ -109,7 +109,7 @@ conv_dc decks of the first converter.
        at its floor when a sine starts, and c12 and c13 stay up to 1 LSB off (SNDR 47 to 54 dB).
      - Misses SNDR, INL and DNL after a quiet start
      - The step size follows informative frames (R1).
-     - Model quiet-start record and controller bench, pending with the model
+     - ctrl_bench quiet start (c11 to c13 within 0.15 LSB). Model quiet-start record pending
    * - S2
      - Tracking starts with the plates where pass B left them, and the shared boosted gate rises
        to vin + vdd above plates near vss. The same happened at the falling edge of 5, where the
@@ -127,7 +127,7 @@ conv_dc decks of the first converter.
      - Misses SNDR, INL, DNL and missing codes after a quiet start
      - Count informative frames per capacitor and step one step size when the smallest count of
        c11 to c13 passes 15 and then 30.
-     - Model rows and the eight-seed make target, pending with the model
+     - ctrl_bench (step size against its own counts, every frame). Model rows pending
    * - R2
      - ngspice draws mismatch from one seeded stream in netlist order, so a comparator deck of the
        model's own draws another offset than conv_dc with the same seed.

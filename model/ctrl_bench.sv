@@ -315,9 +315,9 @@ module ctrl_bench;
         @(posedge valid);
         if (code != expected[k]) ok = 1'b0;
       end
-      seen = {seen, $sformatf(" %0.0f LSB gives %0d", inputs[k], code)};
+      seen = {seen, seen.len() > 0 ? ", " : "", $sformatf("%0.0f LSB gives %0d", inputs[k], code)};
     end
-    report({"codes clamp at 0 and 1023 beyond full scale, ", when}, ok, seen.substr(1, seen.len() - 1));
+    report({"codes clamp at 0 and 1023 beyond full scale, ", when}, ok, seen);
   endtask
 
   // Held weights and step-1 frames with cal_en low
