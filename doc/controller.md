@@ -111,6 +111,6 @@ These are checked in particular sequences.
 | Quiet start, schedule | μ reaches 2^-8 only after c11, c12 and c13 have each been informed 30 times |
 | Quiet start, weights | c11 to c13 end within 0.15 LSB of the true weights scaled to 512 LSB. An upper weight's error leaves twice its size as DNL at its threshold, so this holds that DNL to the 0.3 LSB aimed at after calibration |
 
-`signoff sim signoff/adc.toml ctrl_bench --corner tt` gave `failures = 0` in 26 s of simulation on one core, plus about 20 s to build. The float loop stayed within 2.53 ulp over 607,090 compared frames, and no code was off. In the step-size case μ fell to 2^-6 at calibrating frame 235 and to 2^-8 at frame 396. In the quiet start the informative counts of c11, c12 and c13 were 0, 0 and 1990 after the quiet part (μ still 2^-4) and 234, 97 and 2035 at the end. μ fell to 2^-8 at calibrating frame 388,996, with counts of 67, 30 and 2004. The learnt c11, c12 and c13 ended 0.027, 0.031 and 0.125 LSB from the true weights. All these figures come from the RTL with the real-number blocks, not from transistors.
+`signoff sim signoff/adc.toml ctrl_bench --corner tt` gave `failures = 0` in 26 to 31 s of simulation on one core, plus about 20 s to build. The float loop stayed within 2.53 ulp over 607,090 compared frames, and no code was off. In the step-size case μ fell to 2^-6 at calibrating frame 235 and to 2^-8 at frame 396. In the quiet start the informative counts of c11, c12 and c13 were 0, 0 and 1990 after the quiet part (μ still 2^-4) and 234, 97 and 2035 at the end. μ fell to 2^-8 at calibrating frame 388,996, with counts of 67, 30 and 2004. The learnt c11, c12 and c13 ended 0.027, 0.031 and 0.125 LSB from the true weights. All these figures come from the RTL with the real-number blocks, not from transistors.
 
 The planted fault tests/faults/lms_sign_inverted.patch inverts the sign of the LMS update. On a scratch copy ctrl_bench then reported `failures = 3` (float loop, codes and quiet-start weights), and tests/test_ctrl_bench.py checks that the patched controller lints and fails the bench. A scratch copy with the step and the rescaling product truncated instead of rounded still passed the float-loop check, because each frame stays within one frame's rounding, but failed the quiet-start weights with c13 1.05 LSB off.
