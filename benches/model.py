@@ -149,7 +149,7 @@ def main():
     print("* weights c13..c0 (LSB, input-referred): " + " ".join(f"{w:.4f}" for w in found["weights"][::-1]))
     print(f"* sampler fit 512 x ({' '.join(f'{v:+.3e}' for v in found['fit'])}) in u = x / 512, "
           f"tracking residue {found['track'][0]:.2e} {found['track'][1]:+.2e} u")
-    print(f"* comparator offset {found['offset_lsb']:+.3f} LSB (hysteresis {found['hysteresis_lsb']:+.3f} LSB), "
+    print(f"* comparator offset {found['offset_lsb']:+.3f} LSB (staircase step {found['staircase_lsb']:.2f} LSB), "
           f"noise {noise_volts * 1e6:.1f} uV = {found['noise_lsb']:.4f} LSB rms (estimate from .noise)")
 
     # records

@@ -18,9 +18,12 @@ PERIOD = conv_dc.PERIOD
 PLATES = 14
 EDGE = 0.3e-9
 BEFORE = 2e-9
-STATIC_INPUTS = [-0.9, -0.45, 0.0, 0.45, 0.9]
-STEP_INPUTS = [(-0.9, 0.9), (0.9, -0.9)]
-STAIRCASE_VOLTS = [0.4e-3 * k for k in range(-20, 21)]
+# Inputs in LSB at which every capacitor finds a pair of codes within an LSB of balance, spread
+# over full scale for the sampler's fit. c10 pairs near -434, c8 near 416, c12 near -218, c11 near 110 and
+# c13 near -8 (tests/test_model_params.py checks that each finds one).
+STATIC_LSB = [-434.0, -218.0, -8.0, 110.0, 416.0]
+STEP_LSB = [(-434.0, 416.0), (416.0, -434.0)]
+STAIRCASE_VOLTS = [0.5e-3 * k for k in range(-12, 13)]
 PROBES = ["xafe.top_p", "xafe.top_n"]
 COMPARATOR_PROBES = ["comp"]
 
@@ -90,48 +93,89 @@ def edge(number):
     return conv_dc.edge(0, number)
 
 
+def swap(k, weights):
+    """Lower capacitors whose sum comes closest to c_k, so that raising c_k and dropping them moves
+    the top plates by a small fraction of an LSB."""
+    remaining, lower = weights[k], []
+    for j in range(k - 1, -1, -1):
+        if weights[j] <= remaining + 0.05:
+            lower.append(j)
+            remaining -= weights[j]
+    return lower
+
+
+def balanced_pair(k, weights, level):
+    """Two codes about a level that differ by c_k raised and its swap dropped, and how far the
+    farther of them is from the level."""
+    lower = swap(k, weights)
+    free = [j for j in range(PLATES) if j != k and j not in lower]
+    fixed = sum(1 << j for j in lower)
+    combos = np.arange(1 << len(free))
+    chosen = np.zeros_like(combos)
+    for position, j in enumerate(free):
+        chosen |= ((combos >> position) & 1) << j
+    bases = chosen | fixed
+    flips = (bases | 1 << k) & ~fixed
+    sign = lambda codes: np.array([(codes >> j & 1) * 2 - 1 for j in range(PLATES)])
+    distance = np.maximum(np.abs(weights @ sign(bases) - level), np.abs(weights @ sign(flips) - level))
+    best = int(np.argmin(distance))
+    return int(bases[best]), int(flips[best]), lower, float(distance[best])
+
+
 def schedule(vdd, vref, weights):
-    """Frame 0 holds 0 V and measures every bit's top-plate step. Each later frame samples one input
-    and reads the top plates half a clock after the DAC takes that input's code."""
+    """After a first frame, each frame samples one input and reads the top plates half a clock after
+    the DAC takes that input's code. The first five frames then measure some of the capacitors' top-plate steps, each
+    against the lower ones that it swaps with and about that frame's balance point, so that the
+    top plates stay near balance as they are when the comparator decides. Every capacitor is
+    measured in the frame where its pair sits closest to balance."""
     plan = Timeline(vdd)
-    base = search(0.0, weights)
-    plan.base = base
-    plan.set(edge(5), samp_top=0)
-    plan.set(edge(5.5), samp=0, drv_en=1, dac=base)
-    clock = 6.0
-    plan.read(edge(clock), ("base", None))
+    levels = STATIC_LSB
+    plan.pairs = []
     for k in range(PLATES):
-        plan.set(edge(clock), dac=base ^ 1 << k)
-        plan.read(edge(clock + 0.5), ("flip", k))
-        plan.set(edge(clock + 0.5), dac=base)
-        plan.read(edge(clock + 1), ("base", None))
-        clock += 1
+        options = [balanced_pair(k, weights, level) + (frame,) for frame, level in enumerate(levels)]
+        plan.pairs.append(min(options, key=lambda option: option[3]))
 
-    clock += 0.5
+    inputs = [level * vref / 512 for level in STATIC_LSB]
+    points = [(x, previous) for previous, x in zip([0.0] + inputs, inputs)]
+    points += [(x * vref / 512, previous * vref / 512) for x, previous in STEP_LSB]
 
-    # sampled inputs, each after the previous one's code
-    points = [(x, previous) for previous, x in zip([0.0] + STATIC_INPUTS, STATIC_INPUTS)] + STEP_INPUTS
-    for x, previous in points:
+    # The first frame after power-up tracks with the bootstrap capacitors still empty, so it
+    # only sets up the previous code of the first point and is not read.
+    start = edge(-0.5)
+    plan.set(start + 5.5 * PERIOD, samp_top=0)
+    plan.set(start + 6 * PERIOD, samp=0, drv_en=1, dac=search(0.0, weights))
+    clock = 6.5
+    for frame, (x, previous) in enumerate(points):
         start = edge(clock)
+        code = search(x * 512 / vref, weights)
         plan.set(start, samp=1, samp_top=1, drv_en=0, dac=0)
         plan.step_input(start + 0.75 * PERIOD, x)
         plan.set(start + 5.5 * PERIOD, samp_top=0)
-        plan.set(start + 6 * PERIOD, samp=0, drv_en=1, dac=search(x * 512 / vref, weights))
-        plan.read(start + 6.5 * PERIOD, ("sample", (x, previous, search(x * 512 / vref, weights))))
-        clock += 7
+        plan.set(start + 6 * PERIOD, samp=0, drv_en=1, dac=code)
+        plan.read(start + 6.5 * PERIOD, ("sample", (x, previous, code)))
+        moment = start + 6.5 * PERIOD
+        for k, (base, flip, _, _, measured_in) in enumerate(plan.pairs):
+            if measured_in != frame or frame >= len(STATIC_LSB):
+                continue
+            plan.set(moment, dac=base)
+            plan.read(moment + PERIOD / 2, ("base", k))
+            plan.set(moment + PERIOD / 2, dac=flip)
+            plan.read(moment + PERIOD, ("flip", k))
+            moment += PERIOD
+        clock += 7 + round((moment - start - 6.5 * PERIOD) / PERIOD)
     return plan, edge(clock) + 2 * PERIOD
 
 
 def comparator_schedule(vdd, vref, weights):
     """The top plates forced about vref/2 and the comparator strobed on every rising edge, up a
-    staircase of differential levels and back down, with the rest of the converter idle."""
+    staircase of differential levels, with the rest of the converter idle."""
     plan = Timeline(vdd)
     plan.base = search(0.0, weights)
     plan.set(edge(4), samp_top=0)
     plan.set(edge(4.5), samp=0, drv_en=1, dac=plan.base)
     forced = [(0.0, 0.0)]
     clock = 6.0
-    for level in STAIRCASE_VOLTS + STAIRCASE_VOLTS[::-1]:
+    for level in STAIRCASE_VOLTS:
         forced += [(edge(clock - 0.5), forced[-1][1]), (edge(clock - 0.5) + 1e-9, level)]
         plan.set(edge(clock), comp_clk=1)
         plan.read(edge(clock + 0.5), ("decision", level))
@@ -159,14 +203,15 @@ def build_deck(header, cells, vdd, vref, common_mode=0.5, weights=None, comparat
         ]
     name = "model_comparator" if comparator else "model_params"
     vectors = " ".join(f"v({probe})" for probe in probes)
-    analysis = [f"save {vectors}", f"tran 10n {stop:.4e}", f"wrdata {name}.txt {vectors}"]
+    # While the plates track, only the largest step bounds the solver, so it may reach 50 ns.
+    analysis = [f"save {vectors}", f"tran 10n {stop:.4e} 0 50n", f"wrdata {name}.txt {vectors}"]
     title = f"{name}: {'comparator threshold' if comparator else 'block parameters'} of the model from the analog top"
     text = conv_dc.deck(header, cells, plan.input_pwl(+1, common_mode), plan.input_pwl(-1, common_mode),
                         controller, analysis, title=title, clock=False)
     return text, plan
 
 
-def measure(time, top_p, top_n, reads, base_bits, vref):
+def measure(time, top_p, top_n, reads, pairs, vref):
     """Weights in LSB (each bit's top-plate step over the input's step) and the sampler's cubic in
     u = x / 512 LSB with its tracking residue, from the top plates at the planned reads."""
     difference = top_p - top_n
@@ -174,23 +219,21 @@ def measure(time, top_p, top_n, reads, base_bits, vref):
     for when, tag in reads:
         at.setdefault(tag[0], []).append((tag[1], float(np.interp(when, time, difference))))
 
-    # bit steps, each against the mean of the base reads around it
-    bases = [value for _, value in at["base"]]
+    # steps from c0 up: raising c_k lifts top_p and lowers top_n by s_k, less the swap's steps
+    base = dict(at["base"])
+    flip = dict(at["flip"])
     steps = np.zeros(PLATES)
-    for (k, value), before, after in zip(at["flip"], bases[:-1], bases[1:]):
-        steps[k] = value - (before + after) / 2
-    # A bit raised lifts top_p and lowers top_n, so the step's sign must follow the bit's base value.
-    steps *= np.array([-1.0 if base_bits >> k & 1 else 1.0 for k in range(PLATES)])
-    if np.any(steps <= 0):
-        wrong = [k for k in range(PLATES) if steps[k] <= 0]
-        raise ValueError(f"bits {wrong} moved the top plates the wrong way or not at all")
+    for k, (_, _, lower, _, _) in enumerate(pairs):
+        steps[k] = flip[k] - base[k] + sum(steps[j] for j in lower)
+        if steps[k] <= 0:
+            raise ValueError(f"c{k} moved the top plates the wrong way or not at all ({steps[k]:.3g} V)")
 
     # sampler: H = (top-plate level of the code) - (top plates), a cubic in the input
     def dac_level(bits):
         return sum(s / 2 if bits >> k & 1 else -s / 2 for k, s in enumerate(steps))
 
     samples = [(x, previous, dac_level(bits) - value) for (x, previous, bits), value in at["sample"]]
-    static, stepped = samples[:len(STATIC_INPUTS)], samples[len(STATIC_INPUTS):]
+    static, stepped = samples[:len(STATIC_LSB)], samples[len(STATIC_LSB):]
     static_by_x = {x: (previous, h) for x, previous, h in static}
     residue_at = []
     for x, previous, h in stepped:
@@ -211,23 +254,16 @@ def measure(time, top_p, top_n, reads, base_bits, vref):
 
 
 def threshold(time, comp, reads, vdd):
-    """Comparator threshold in top-plate volts (comp is high above it), from a staircase up and down.
-
-    Each direction gives the midpoint between its highest level read 0 and its lowest read 1,
-    and the threshold is their mean. Returns the threshold and the gap between the two directions.
-    """
+    """Comparator threshold in top-plate volts (comp is high above it), midway between the highest
+    level of the staircase read 0 and the lowest read 1."""
     decisions = [(level, float(np.interp(when, time, comp)) > vdd / 2) for when, (_, level) in reads]
-    half = len(decisions) // 2
-    middles = []
-    for sweep in (decisions[:half], decisions[half:]):
-        lows = [level for level, high in sweep if not high]
-        highs = [level for level, high in sweep if high]
-        if not lows or not highs:
-            raise ValueError(f"the comparator read {'1' if not lows else '0'} on every step of the staircase")
-        if max(lows) > min(highs):
-            raise ValueError("the comparator's decisions do not rise with the level")
-        middles.append((max(lows) + min(highs)) / 2)
-    return sum(middles) / 2, middles[1] - middles[0]
+    lows = [level for level, high in decisions if not high]
+    highs = [level for level, high in decisions if high]
+    if not lows or not highs:
+        raise ValueError(f"the comparator read {'1' if not lows else '0'} on every step of the staircase")
+    if max(lows) > min(highs):
+        raise ValueError("the comparator's decisions do not rise with the level")
+    return (max(lows) + min(highs)) / 2
 
 
 def start(folder, header, cells, vdd, vref, common_mode=0.5):
@@ -253,11 +289,11 @@ def finish(started):
             raise SystemExit(f"ngspice failed with exit code {code}; see {folder}/{name}.log")
         data[name] = (waveform.read_columns(folder / f"{name}.txt", COMPARATOR_PROBES if name == "model_comparator" else PROBES), plan)
     waves, plan = data["model_params"]
-    found = measure(waves["time"], waves["xafe.top_p"], waves["xafe.top_n"], plan.reads, plan.base, started["vref"])
+    found = measure(waves["time"], waves["xafe.top_p"], waves["xafe.top_n"], plan.reads, plan.pairs, started["vref"])
     waves, plan = data["model_comparator"]
-    volts, hysteresis = threshold(waves["time"], waves["comp"], plan.reads, started["vdd"])
+    volts = threshold(waves["time"], waves["comp"], plan.reads, started["vdd"])
     found["offset_lsb"] = float(-volts / found["top_volts_per_lsb"])
-    found["hysteresis_lsb"] = float(hysteresis / found["top_volts_per_lsb"])
+    found["staircase_lsb"] = float((STAIRCASE_VOLTS[1] - STAIRCASE_VOLTS[0]) / found["top_volts_per_lsb"])
     return found
 
 

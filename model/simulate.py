@@ -15,6 +15,9 @@ SOURCES = [ROOT / "rtl" / "sar_ctrl.sv", *(ROOT / "model" / name for name in
 
 CONTROL = ROOT / "model" / "adc_model.vlt"
 
+# cocotb hands our sys.path to the simulator, which imports the records module from it.
+sys.path.insert(0, str(ROOT / "model"))
+
 
 class TopLevelVerilator(Verilator):
     """cocotb's Verilator runner with only the top level public.
@@ -54,10 +57,10 @@ def run(built, folder, job):
     TopLevelVerilator().test(
         test_module="records",
         hdl_toplevel="adc_model",
+        hdl_toplevel_lang="verilog",
         test_dir=folder,
         build_dir=Path(built),
-        extra_env={"MODEL_JOB": str(folder / "job.json"), "MODEL_RESULT": str(result),
-                   "PYTHONPATH": str(ROOT / "model") + os.pathsep + os.environ.get("PYTHONPATH", "")},
+        extra_env={"MODEL_JOB": str(folder / "job.json"), "MODEL_RESULT": str(result)},
         log_file=folder / "records.log",
         results_xml=str(folder / "results.xml"),
     )

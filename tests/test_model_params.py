@@ -18,12 +18,19 @@ def synthetic(weights, cubic=(2e-3, GAIN, -0.01, 0.02), residue=(1e-3, 2e-3), fl
     def held(x, previous):
         return np.polyval(cubic[::-1], x) + (residue[0] + residue[1] * x) * (previous - x)
 
+    inputs = [level * VREF / 512 for level in params.STATIC_LSB]
+    previous_inputs = [0.0] + inputs[:-1]
+
+    def frame_held(k):
+        frame = plan.pairs[k][4]
+        return held(inputs[frame], previous_inputs[frame])
+
     rows = []
     for when, (kind, what) in plan.reads:
         if kind == "base":
-            level = dac(plan.base) - held(0.0, 0.0)
+            level = dac(plan.pairs[what][0]) - frame_held(what)
         elif kind == "flip":
-            level = dac(plan.base ^ 1 << what) - held(0.0, 0.0)
+            level = dac(plan.pairs[what][1]) - frame_held(what)
         else:
             x, previous, bits = what
             level = dac(bits) - held(x, previous)
@@ -35,7 +42,7 @@ def synthetic(weights, cubic=(2e-3, GAIN, -0.01, 0.02), residue=(1e-3, 2e-3), fl
 def measured(**kwargs):
     weights = kwargs.pop("weights", params.nominal_weights() * np.linspace(0.97, 1.03, 14))
     plan, time, top_p, top_n = synthetic(weights, **kwargs)
-    return weights, params.measure(time, top_p, top_n, plan.reads, plan.base, VREF)
+    return weights, params.measure(time, top_p, top_n, plan.reads, plan.pairs, VREF)
 
 
 def test_weights_come_back_in_lsb():
@@ -55,26 +62,16 @@ def test_bits_moving_the_wrong_way_fail():
         measured(flip_sign=-1.0)
 
 
-def staircase(threshold, hysteresis=0.0):
+def staircase(threshold):
     plan, _ = params.comparator_schedule(VDD, VREF, params.nominal_weights())
-    half = len(plan.reads) // 2
     time = np.array([when for when, _ in plan.reads])
-    comp = np.array([VDD if level > threshold + (hysteresis / 2 if index < half else -hysteresis / 2) else 0.0
-                     for index, (_, (_, level)) in enumerate(plan.reads)])
+    comp = np.array([VDD if level > threshold else 0.0 for _, (_, level) in plan.reads])
     return time, comp, plan.reads
 
 
 def test_threshold_sign_and_size():
-    found, gap = params.threshold(*staircase(1.3e-3), VDD)
-    assert found == pytest.approx(1.3e-3, abs=0.2e-3)
-    found, gap = params.threshold(*staircase(-2.1e-3), VDD)
-    assert found == pytest.approx(-2.1e-3, abs=0.2e-3)
-
-
-def test_hysteresis_is_split_between_the_sweeps():
-    found, gap = params.threshold(*staircase(0.5e-3, hysteresis=1.6e-3), VDD)
-    assert found == pytest.approx(0.5e-3, abs=0.2e-3)
-    assert gap == pytest.approx(-1.6e-3, abs=0.4e-3)
+    assert params.threshold(*staircase(1.3e-3), VDD) == pytest.approx(1.3e-3, abs=0.26e-3)
+    assert params.threshold(*staircase(-2.1e-3), VDD) == pytest.approx(-2.1e-3, abs=0.26e-3)
 
 
 def test_threshold_outside_the_staircase_fails():
@@ -90,6 +87,17 @@ def test_decisions_out_of_order_fail():
     comp[2] = VDD
     with pytest.raises(ValueError, match="do not rise"):
         params.threshold(time, comp, reads, VDD)
+
+
+def test_swaps_keep_the_top_plates_near_balance():
+    weights = params.nominal_weights()
+    plan, _ = params.schedule(VDD, VREF, weights)
+    for k, (base, flip, lower, distance, frame) in enumerate(plan.pairs):
+        assert not base >> k & 1 and flip >> k & 1
+        assert all(base >> j & 1 and not flip >> j & 1 for j in lower)
+        level = params.STATIC_LSB[frame]
+        assert abs(params.level_of(base, weights) - level) < 1.0
+        assert abs(params.level_of(flip, weights) - level) < 1.0
 
 
 def test_search_lands_within_the_lowest_weight():
