@@ -165,7 +165,7 @@ def main():
         done = subprocess.run(["ngspice", "-b", "conv_dc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0 or not (folder / "conv_dc.txt").is_file():
         raise SystemExit(f"ngspice failed with exit code {done.returncode}; see {folder}/conv_dc.log")
-    found = params.finish(started)
+    block = params.finish(started)
 
     data = waveform.read_columns(folder / "conv_dc.txt", SAVED)
     time = data["time"]
@@ -195,9 +195,9 @@ def main():
     highest = max(waveform.extremes(time, data[name], converting)[1] for name in ("top_p", "top_n"))
 
     # the model on the same inputs
-    model_codes = simulate.convert(folder / "model", found, [vin * 512 / vref for vin in levels])
-    print(f"* model parameters: offset {found['offset_lsb']:+.3f} LSB, weights c13..c0 "
-          + " ".join(f"{w:.3f}" for w in found["weights"][::-1]))
+    model_codes = simulate.convert(folder / "model", block, [vin * 512 / vref for vin in levels])
+    print(f"* model parameters: offset {block['offset_lsb']:+.3f} LSB, weights c13..c0 "
+          + " ".join(f"{w:.3f}" for w in block["weights"][::-1]))
 
     for frame, (vin, code, model_code) in enumerate(zip(levels, codes, model_codes)):
         ideal = vin / (2 * vref) * 1024 + 512
