@@ -128,7 +128,7 @@ def deck(header, cells, input_p, input_n, controller, analysis, title="conv_dc: 
 
 def converter_deck(header, cells, levels, stop, common_mode):
     vectors = " ".join(f"v({name})" for name in OBSERVED + PROBES) + " vsup#branch vref#branch"
-    analysis = [f"save {vectors}", f"tran 10n {stop:.4e}", f"wrdata conv_dc.txt {vectors}"]
+    analysis = [f"save {vectors}", f"tran 10n {stop:.4e} 0 50n", f"wrdata conv_dc.txt {vectors}"]
     return deck(header, cells, input_pwl(levels, +1, common_mode), input_pwl(levels, -1, common_mode),
                 cosim_controller(), analysis)
 
@@ -158,14 +158,15 @@ def main():
     netlist = converter_deck(header, cells, levels, stop, args.common_mode)
     (folder / "conv_dc.sp").write_text(netlist)
 
-    # The model's parameters come from the same netlist with sources in place of the controller,
-    # run beside the converter, so that both draw the same mismatch.
-    started = params.start(folder / "model", header, cells, vdd, vref, args.common_mode)
     with open(folder / "conv_dc.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "conv_dc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0 or not (folder / "conv_dc.txt").is_file():
         raise SystemExit(f"ngspice failed with exit code {done.returncode}; see {folder}/conv_dc.log")
-    block = params.finish(started)
+
+    # The model's parameters come from the same netlist with sources in place of the controller,
+    # so that they draw the same mismatch. They run after the converter's own deck, because the
+    # sign-off gives each bench one core.
+    block = params.finish(params.start(folder / "model", header, cells, vdd, vref, args.common_mode))
 
     data = waveform.read_columns(folder / "conv_dc.txt", SAVED)
     time = data["time"]

@@ -131,7 +131,7 @@ def report(name, results):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=int, nargs="+", default=list(CI_SEEDS), help="weight-mismatch seeds")
-    parser.add_argument("--workers", type=int, default=3, help="model runs at once, one core each")
+    parser.add_argument("--workers", type=int, default=1, help="model runs at once, one core each")
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]

@@ -23,7 +23,9 @@ BEFORE = 2e-9
 # c13 near -8 (tests/test_model_params.py checks that each finds one).
 STATIC_LSB = [-434.0, -218.0, -8.0, 110.0, 416.0]
 STEP_LSB = [(-434.0, 416.0), (416.0, -434.0)]
-STAIRCASE_VOLTS = [0.5e-3 * k for k in range(-12, 13)]
+# 0.5 mV steps within +-2 mV, where the nominal and most mismatched comparators decide, and 1 mV
+# steps out to +-6 mV
+STAIRCASE_VOLTS = [1e-3 * level for level in (-6, -5, -4, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3, 4, 5, 6)]
 PROBES = ["xafe.top_p", "xafe.top_n"]
 COMPARATOR_PROBES = ["comp"]
 
@@ -253,6 +255,15 @@ def measure(time, top_p, top_n, reads, pairs, vref):
     }
 
 
+def step_at(volts):
+    """Width of the staircase step that holds a threshold."""
+    above = [level for level in STAIRCASE_VOLTS if level >= volts]
+    below = [level for level in STAIRCASE_VOLTS if level < volts]
+    if not above or not below:
+        return float("nan")
+    return min(above) - max(below)
+
+
 def threshold(time, comp, reads, vdd):
     """Comparator threshold in top-plate volts (comp is high above it), midway between the highest
     level of the staircase read 0 and the lowest read 1."""
@@ -293,7 +304,7 @@ def finish(started):
     waves, plan = data["model_comparator"]
     volts = threshold(waves["time"], waves["comp"], plan.reads, started["vdd"])
     found["offset_lsb"] = float(-volts / found["top_volts_per_lsb"])
-    found["staircase_lsb"] = float((STAIRCASE_VOLTS[1] - STAIRCASE_VOLTS[0]) / found["top_volts_per_lsb"])
+    found["staircase_lsb"] = float(step_at(volts) / found["top_volts_per_lsb"])
     return found
 
 

@@ -70,8 +70,11 @@ def staircase(threshold):
 
 
 def test_threshold_sign_and_size():
+    # half a step: 0.25 mV within +-2 mV, 0.5 mV beyond
     assert params.threshold(*staircase(1.3e-3), VDD) == pytest.approx(1.3e-3, abs=0.26e-3)
-    assert params.threshold(*staircase(-2.1e-3), VDD) == pytest.approx(-2.1e-3, abs=0.26e-3)
+    assert params.threshold(*staircase(-0.7e-3), VDD) == pytest.approx(-0.7e-3, abs=0.26e-3)
+    assert params.threshold(*staircase(-2.1e-3), VDD) == pytest.approx(-2.1e-3, abs=0.51e-3)
+    assert params.step_at(-2.1e-3) == pytest.approx(1e-3)
 
 
 def test_threshold_outside_the_staircase_fails():

@@ -1,0 +1,96 @@
+# rasdithersar: 10-bit 100 kS/s calibrated SAR ADC on IHP SG13G2
+
+rasdithersar is a fully differential successive-approximation ADC for a sensor channel, with 10 bits at 100 kS/s from a 3.2 MHz clock. It runs from 1.08 V to 1.32 V and from -40 °C to 105 °C with a 1.0 V reference. Its capacitor array is sub-binary (radix about 1.87), so mismatch leaves overlaps in the transfer curve instead of gaps, and a background calibration in the controller learns the weight of every capacitor while it converts. Each sample is converted twice, with the smallest capacitor switched forward and then reverse, and the difference of the two results trains the weights (Rahbar and Farshidi, "A New Calibration Method for SAR Analog-to-Digital Converters Based on All Digital Dithering", section 3).
+
+## Block diagram
+
+```
+ vinp, vinn ──► sampler ──────────────► bottom plates bp_p[13:0], bp_n[13:0]
+               (bootstrapped NMOS,        ▲                 │
+                top plates to VCM)        │ dacdrv x14      │ cdac: 2 x 14 cap_cmim banks
+                                          │ (tri-state,     │
+                                          │  vref final)    ▼ top_p, top_n
+                                          │            preamp ─► latch (StrongARM + SR)
+                                          │                             │ comp
+ clk, rst_n, cal_en ──► sar_ctrl (SAR, dither, LMS, rescale) ◄──────────┘
+                          │
+                          └──► code[9:0], valid
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | input | Differential input, common mode 0.5 V ± 50 mV, full scale ±1.0 V differential, driven through at most 1 kohm a side |
+| vref | input | 1.0 V reference (DAC levels, bias, VCM divider) |
+| vdd, vss | supply | 1.08 V to 1.32 V, analog blocks and controller |
+| clk | input | 3.2 MHz, 50% duty |
+| rst_n | input | Asynchronous reset, active low, held across one rising and one falling clock edge |
+| cal_en | input | 1: background calibration. 0: the weights are held and only step-1 frames run |
+| code[9:0] | output | Output code, offset binary, clamped at 0 and 1023 |
+| valid | output | One-clock pulse when a new code is ready |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 1.08 | 1.2 | 1.32 | V |
+| vref | | 1.0 | | V |
+| Temperature | -40 | 25 | 105 | °C |
+| Clock | | 3.2 | | MHz |
+| Conversion rate | | 100 | | kS/s |
+| Input common mode | 0.45 | 0.5 | 0.55 | V |
+| Input, differential | -1.0 | | 1.0 | V |
+
+## Operation
+
+A conversion takes 32 clocks. The inputs are tracked for 5.5 clocks, from the falling edge of clock 31 to the rising edge of clock 5, and then held on the bottom plates. The controller searches thirteen capacitors twice, once with the dither capacitor forward and once reversed, and outputs the mean of the two results as the code. The code of a sample is valid from rising edge 15 of the next frame, one clock long, so the latency is 42 clocks (13.1 us) from the sampling instant.
+
+With cal_en high one frame in four learns the dither capacitor's own weight, and every frame takes an LMS step on the weights and rescales them to full scale. The step size starts at 2^-4 and falls to 2^-6 and 2^-8 once each of the three largest capacitors has been informed 15 and then 30 times. A frame informs a capacitor when it is the most significant one whose decisions differ between the two conversions.
+
+## Start-up after reset
+
+rst_n loads the nominal weights, the step size 2^-4 and zero informative counts. The first frame after reset starts tracking at once. The top plates sampled within 25 mV of vref/2 from the first conversion after reset at every corner, in conv_dc (the settling frame counts, top_cm_settle_frames = 0). The first code is valid about 46 clocks (14.5 us) after rst_n rises. The weights learn over the following conversions, and the learning curve below shows that the largest weights settle within the 300,000 conversions of the calibration record on a -1 dBFS sine. An input that crosses few capacitor thresholds, such as a DC level, trains few weights, and the step size stays large until the three largest capacitors have been informed.
+
+## Results
+
+Every row of the specification at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (RESULTS_RUN). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
+
+RESULTS_TABLE
+
+## Curves
+
+All four come from the model run at tt of the sign-off above (RESULTS_RUN), made by `make datasheet` (doc/plots.py) from its model_results.json, for the seed with the lowest SNDR.
+
+![Output spectrum after calibration](datasheet/spectrum.png)
+
+![INL and DNL after calibration, weights frozen](datasheet/linearity.png)
+
+![Upper weights learning after a quiet start](datasheet/learning.png)
+
+![The drawn array, both banks](../layout/cdac.png)
+
+## Power
+
+POWER_TABLE
+
+## Area
+
+The drawn array (both banks, with their dummy rings) measures 354.1 x 122.3 um, 43,318 um2 (doc/layout.md). The sampler, drivers and comparator are not drawn yet.
+
+## Planted faults
+
+The sign-off runs each of these on a copy of the project and must see the named row fail.
+
+| Fault | Kind | Caught by |
+|---|---|---|
+| preamp_load_tenth: the preamplifier's load resistors at a tenth of their value | circuit | comp_noise |
+| bootstrap_cap_tenth: the bootstrap capacitor of each sampler side ten times too small | circuit, carried by the model | sndr_low_overdrive, the model's SNDR at ss_cold |
+| c11_unit_on_c10: one unit of c11 wired to c10 in the layout script | layout | LVS of signoff/cdac.toml |
+| lms_sign_inverted: the sign of the LMS update inverted | logic | ctrl_bench |
+
+FAULT_NOTES
+
+## Limits not met
+
+LIMITS_NOT_MET
