@@ -9,6 +9,7 @@ all: deps sizing generated cosim layout
 
 include rtl/rtl.mk
 include crossings/crossings.mk
+include flow/flow.mk
 
 # Python packages, pinned
 deps: build/deps.done
