@@ -1,0 +1,15 @@
+# Controller synthesis that did not finish, and power from guessed activity
+
+The first run of the controller through the stock flow stopped in synthesis. Yosys's generic abc
+pass, which the flow runs before mapping to the kit's cells, was still working on the 10,500
+gates of the controller after more than ten minutes, both with the flow's speed script and with
+its area script, because both run the same generic pass first. Most of the logic is the weight
+update's two multipliers, on which that pass's equivalence sweeps are slow. The flow now passes
+-noabc to `synth`, so the netlist goes straight to the Liberty mapping, which takes about ten
+seconds and gives 12,301 cells (0.145 mm2) before placement.
+
+The first power estimate read a VCD of the RTL. OpenSTA matched only the 33 port pins to it and
+propagated default activity through the other 39,275 pins, which gave 1.89 mW after clock tree
+synthesis. The testbench now runs on the routed netlist with the kit's cell models, every pin of
+the netlist is annotated, and the same stage gave 0.32 mW. flow/ctrl_flow.py fails when fewer than
+95% of the pins are annotated.

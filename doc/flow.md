@@ -1,0 +1,73 @@
+# Controller through the stock OpenROAD flow
+
+The controller (rtl/sar_ctrl.sv) is taken from RTL to a routed database with the stock OpenROAD flow on the ihp-sg13g2 platform, at the converter's 3.2 MHz clock. `make ctrl-flow` runs flow/ctrl_flow.py, which is also the ctrl_flow bench of signoff/adc.toml. The script runs the flow in a fresh build/ctrl_flow/orfs on two threads, times the routed database with OpenSTA at the slow and fast corners, estimates power from a simulation of the routed netlist, and prints four figures.
+
+| Figure | Meaning |
+|---|---|
+| route_violations | Violations the detailed router leaves, from its log and checked against its DRC report |
+| setup_slack_ns | Worst setup or recovery slack over the slow and fast corners |
+| hold_slack_ns | Worst hold or removal slack over the slow and fast corners |
+| power_uw | Total power at the typical library (1.2 V, 25 C) with simulated activity |
+
+The RTL is read as it stands when the script runs, so a change to the controller needs no change here. The script stops at 6_final.odb and the GDS that `make finish` writes on the way. The flow's own `make lvs` fails as installed and is not run.
+
+## Settings
+
+The settings are in flow/config.mk, the constraints in flow/ctrl.sdc.
+
+| Setting | Value | Reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | The RTL is SystemVerilog with casts and an included function |
+| SYNTH_ARGS | -noabc | Yosys's generic abc pass ran for more than ten minutes on the update's multipliers without finishing |
+| ABC_AREA | 1 | The period leaves 90 ns of slack or more, so cells are mapped for area |
+| CORNERS | slow fast | sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C, so the flow repairs both |
+| HOLD_SLACK_MARGIN | 0.2 ns | Hold is repaired with some room at the fast corner |
+| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.45 | Cells spread evenly over the core |
+| CELL_PAD_IN_SITES_* | 1 | A free site beside each cell eases pin access on Metal2 |
+| CTS_CLUSTER_SIZE | 8 | Liberty limits every driver to a fanout of 8, clock buffers included |
+| CTS_BUF_DISTANCE | 100 um | The tree's root needs it on this platform |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | The SDC is read again with the built tree before timing repair |
+| MAKE_TRACKS | 0.48 um in x, 0.42 um in y, Metal1 to Metal5 | The platform's own tracks miss the cells' grid |
+| FASTROUTE_TCL | adjustment 0.3 on Metal2 to Metal5 | With the tracks above, known on this platform to shorten detailed routing |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | No decap cells in the fill |
+
+The flow unsets SDC_FILE before the clock tree step, so post_cts.tcl finds the constraints under CTRL_SDC.
+
+## Constraints
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | 312.5 ns period | 3.2 MHz |
+| comp | input delay 40 ns max, 0 min | The comparator settles 40 ns after the rising edge at worst, and may move right after it |
+| rst_n, cal_en | input delay 62.5 ns max (20% of the period), 0 min | Quasi-static |
+| all outputs | output delay 50 ns max, 0 min, 10 fF load | The DAC drivers and plates settle in about 10 ns, and the margin covers the wiring to the array |
+| every input | driven by sg13g2_buf_4 | |
+
+A 5% derate is set in the SDC (set_timing_derate -early 0.95 and -late 1.05), so the flow repairs against it too. comp_clk (clk and drv_en) and samp_top (samp and top_track) are gated outputs, not clocks of any flop in the controller, so they get output delays like the other outputs. Every decision is captured on the falling edge, so comp has 116 ns (half a period less its 40 ns) to reach its flops.
+
+## Timing and power
+
+flow/ctrl_sta.tcl reads 6_final.odb, the Liberty files of both corners and the parasitics that the flow's final step extracts (6_final.spef), with the clock propagated. It prints the worst slack of each corner and check type, and the full worst paths go to build/ctrl_flow/timing.log.
+
+For power, flow/ctrl_activity_tb.sv runs the controller with cal_en high for 64 frames against a behavioural array and comparator. The array has a few percent of mismatch on each weight, the input is a slow sine of 450 LSB, and the comparator answers 40 ns after each strobe with 0.15 LSB rms of noise from a fixed seed. We simulate the routed netlist (6_final.v with the kit's cell models) rather than the RTL, because a VCD of the RTL matched only the 33 port pins of the netlist, and OpenSTA then guessed the activity of the other 39,000 pins and reported 1.9 mW. With the netlist's own VCD every pin but the ties is annotated, and the script fails below 95%. Power is taken with the typical library, at 1.2 V and 25 C.
+
+## Results
+
+The figures below come from `signoff sim signoff/adc.toml ctrl_flow --corner tt` (the same as `make ctrl-flow`), on the routed layout with the flow's own extraction. The bench has no analog corner, so the corner named is only the one signoff files the figures under.
+
+| Figure | Value | Worst path |
+|---|---|---|
+| route_violations | 0 | 2780 after the router's first pass, 0 after its fifth |
+| setup_slack_ns | 88.56 | rst_n to the recovery check of a falling-edge flop (bits_a[6]), slow corner |
+| hold_slack_ns | 0.188 | cal_frames[13] to itself, fast corner |
+| power_uw | 327.2 | 121 uW in the flops, 137 uW in the clock tree, 68 uW in the logic |
+
+The design has 12,301 cells and 0.145 mm2 after synthesis, on a die of 637 um by 637 um. The 650 flops, and the 364 of them that hold the weights in particular, set both the area and the power. Every flop is clocked on every edge, although the weights change only in 14 clocks of a calibrating frame. This is the controller's largest power by far, about fifteen times the 22 uW of the analog blocks at tt, and clock gating of the weight registers in the RTL would remove most of it. Timing closes with a wide margin, and the only near miss is hold at the fast corner, which the flow repaired to its 0.2 ns margin before routing (258 hold buffers).
+
+The run takes about 23 minutes on two threads, of which the detailed router takes 17.
+
+## Not done
+
+- LVS and DRC of the GDS, because the flow's `make lvs` fails as installed. The routed database's only check is the detailed router's own.
+- Timing at the typical library, and power at the slow and fast corners.
+- Timing with signoff's own extraction and SDC checks. The controller has no configuration of kind block, so these figures come from the flow's extraction and OpenSTA alone.
