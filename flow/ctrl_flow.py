@@ -109,8 +109,10 @@ def run_flow(work):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")
+    # A parallel make above us must not hand its job slots to the flow
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
-         f"NUM_CORES={THREADS}", "finish"], BUILD / "flow.log")
+         f"NUM_CORES={THREADS}", "finish"], BUILD / "flow.log", env=env)
     return Path(flow_home) / "platforms" / PLATFORM
 
 

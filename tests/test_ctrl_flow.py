@@ -118,3 +118,10 @@ def test_missing_annotation_fails():
     text = case("ctrl_flow_power.log").replace("unannotated", "left")
     with pytest.raises(FlowError, match="annotation"):
         ctrl_flow.annotated_fraction(text)
+
+
+# Flow results
+
+def test_missing_flow_results_fail(tmp_path):
+    with pytest.raises(FlowError, match="left no 6_final.odb"):
+        ctrl_flow.measure(tmp_path, tmp_path)
