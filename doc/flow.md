@@ -62,9 +62,9 @@ The figures below come from `signoff sim signoff/adc.toml ctrl_flow --corner tt`
 | hold_slack_ns | 0.188 | cal_frames[13] to itself, fast corner |
 | power_uw | 327.2 | 121 uW in the flops, 137 uW in the clock tree, 68 uW in the logic |
 
-The design has 12,301 cells and 0.145 mm2 after synthesis, on a die of 637 um by 637 um. The 650 flops, and the 364 of them that hold the weights in particular, set both the area and the power. Every flop is clocked on every edge, although the weights change only in 14 clocks of a calibrating frame. This is the controller's largest power by far, about fifteen times the 22 uW of the analog blocks at tt, and clock gating of the weight registers in the RTL would remove most of it. Timing closes with a wide margin, and the only near miss is hold at the fast corner, which the flow repaired to its 0.2 ns margin before routing (258 hold buffers).
+The design has 12,301 cells and 0.145 mm2 after synthesis, on a die of 637 um by 637 um. The 650 flops, and the 364 of them that hold the weights in particular, set both the area and the power. Every flop is clocked on every edge, although the weights change only in 14 clocks of a calibrating frame. This is the controller's largest power by far, about fifteen times the 22 uW of the analog blocks at tt, and clock gating of the weight registers in the RTL would remove most of it. Timing closes with a wide margin, and the only near miss is hold at the fast corner, which the flow repaired to its 0.2 ns margin before routing (223 hold buffers).
 
-The run takes about 23 minutes on two threads, of which the detailed router takes 17.
+The run takes about 24 minutes on two threads, 16 of them in the detailed router, which is far longer than we aimed for. The controller is large for its job, and with two threads the router works through it at about five minutes a pass.
 
 ## Not done
 
