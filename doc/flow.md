@@ -49,7 +49,7 @@ A 5% derate is set in the SDC (set_timing_derate -early 0.95 and -late 1.05), so
 
 flow/ctrl_sta.tcl reads 6_final.odb, the Liberty files of both corners and the parasitics that the flow's final step extracts (6_final.spef), with the clock propagated. It prints the worst slack of each corner and check type, and the full worst paths go to build/ctrl_flow/timing.log.
 
-For power, flow/ctrl_activity_tb.sv runs the controller with cal_en high for 64 frames against a behavioural array and comparator. The array has a few percent of mismatch on each weight, the input is a slow sine of 450 LSB, and the comparator answers 40 ns after each strobe with 0.15 LSB rms of noise from a fixed seed. We simulate the routed netlist (6_final.v with the kit's cell models) rather than the RTL, because a VCD of the RTL matched only the 33 port pins of the netlist, and OpenSTA then guessed the activity of the other 39,000 pins and reported 1.9 mW. With the netlist's own VCD every pin but the ties is annotated, and the script fails below 95%. Power is taken with the typical library, at 1.2 V and 25 C.
+For power, flow/ctrl_activity_tb.sv runs the controller with cal_en high for 64 frames against a behavioural array and comparator. The array has a few percent of mismatch on each weight, the input is a slow sine of 450 LSB, and the comparator answers 40 ns after each strobe with 0.15 LSB rms of noise from a fixed seed. We simulate the routed netlist (6_final.v with the kit's cell models) rather than the RTL, because a VCD of the RTL matched only the 33 port pins of the netlist, and OpenSTA then guessed the activity of the other 39,000 pins and reported 1.9 mW. With the netlist's own VCD all 39,308 pins are annotated, and the script fails below 95%. Power is taken with the typical library, at 1.2 V and 25 C.
 
 ## Results
 
@@ -62,7 +62,7 @@ The figures below come from `signoff sim signoff/adc.toml ctrl_flow --corner tt`
 | hold_slack_ns | 0.188 | cal_frames[13] to itself, fast corner |
 | power_uw | 327.2 | 121 uW in the flops, 137 uW in the clock tree, 68 uW in the logic |
 
-The design has 12,301 cells and 0.145 mm2 after synthesis, on a die of 637 um by 637 um. The 650 flops, and the 364 of them that hold the weights in particular, set both the area and the power. Every flop is clocked on every edge, although the weights change only in 14 clocks of a calibrating frame. This is the controller's largest power by far, about fifteen times the 22 uW of the analog blocks at tt, and clock gating of the weight registers in the RTL would remove most of it. Timing closes with a wide margin, and the only near miss is hold at the fast corner, which the flow repaired to its 0.2 ns margin before routing (223 hold buffers).
+The design has 12,301 cells and 0.145 mm2 after synthesis, on a die of 637 um by 637 um. The 650 flops, and the 364 of them that hold the weights in particular, set both the area and the power. Every flop is clocked on every edge, although the weights change only in 14 clocks of a calibrating frame. The controller therefore draws about fifteen times the 22 uW of the analog blocks at tt. Clock gating of the weight registers in the RTL would remove most of it. Timing closes with a wide margin, and the only near miss is hold at the fast corner, which the flow repaired to its 0.2 ns margin before routing (223 hold buffers) and which ends at 0.188 ns after it.
 
 The run takes about 24 minutes on two threads, 16 of them in the detailed router, which is far longer than we aimed for. The controller is large for its job, and with two threads the router works through it at about five minutes a pass.
 
