@@ -142,6 +142,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--common-mode", type=float, default=0.5, help="input common mode in V")
     parser.add_argument("--full-scale", action="store_true", help="convert -1.0 V and +1.0 V after the eight DC inputs")
+    parser.add_argument("--no-model", action="store_true", help="leave out the model's parameter decks and codes")
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
@@ -166,7 +167,7 @@ def main():
     # The model's parameters come from the same netlist with sources in place of the controller,
     # so that they draw the same mismatch. They run after the converter's own deck, because the
     # sign-off gives each bench one core.
-    block = params.finish(params.start(folder / "model", header, cells, vdd, vref, args.common_mode))
+    block = None if args.no_model else params.finish(params.start(folder / "model", header, cells, vdd, vref, args.common_mode))
 
     data = waveform.read_columns(folder / "conv_dc.txt", SAVED)
     time = data["time"]
@@ -196,14 +197,17 @@ def main():
     highest = max(waveform.extremes(time, data[name], converting)[1] for name in ("top_p", "top_n"))
 
     # the model on the same inputs
-    model_codes = simulate.convert(folder / "model", block, [vin * 512 / vref for vin in levels])
-    print(f"* model parameters: offset {block['offset_lsb']:+.3f} LSB, weights c13..c0 "
-          + " ".join(f"{w:.3f}" for w in block["weights"][::-1]))
+    if block:
+        model_codes = simulate.convert(folder / "model", block, [vin * 512 / vref for vin in levels])
+        print(f"* model parameters: offset {block['offset_lsb']:+.3f} LSB, weights c13..c0 "
+              + " ".join(f"{w:.3f}" for w in block["weights"][::-1]))
+    else:
+        model_codes = [None] * len(levels)
 
     for frame, (vin, code, model_code) in enumerate(zip(levels, codes, model_codes)):
         ideal = vin / (2 * vref) * 1024 + 512
-        print(f"input {vin:+.3f} V  code {code:4d}  model {model_code:4d}  ideal {ideal:7.1f}  "
-              f"top plates sampled at {sampled[frame]:.4f} V")
+        model_text = f"  model {model_code:4d}" if block else ""
+        print(f"input {vin:+.3f} V  code {code:4d}{model_text}  ideal {ideal:7.1f}  top plates sampled at {sampled[frame]:.4f} V")
     error = endpoint_error(INPUTS, codes[1:len(INPUTS) + 1])
     start, stop_window = sample_time(1) - 5.5 * PERIOD, sample_time(len(INPUTS) + 1) - 5.5 * PERIOD
     power = waveform.average_power(time, [(vdd, data["isup"]), (vref, data["iref"])], start, stop_window)
@@ -216,8 +220,9 @@ def main():
     print(f"top_cm_strobe_max_v = {decided.max():.4f}")
     print(f"top_min_v = {lowest:.4f}")
     print(f"top_max_v = {highest:.4f}")
-    print(f"model_diff_lsb = {largest_difference(codes[1:len(INPUTS) + 1], model_codes[1:len(INPUTS) + 1])}")
-    print(f"model_settling_diff_lsb = {largest_difference(codes[:1], model_codes[:1])}")
+    if block:
+        print(f"model_diff_lsb = {largest_difference(codes[1:len(INPUTS) + 1], model_codes[1:len(INPUTS) + 1])}")
+        print(f"model_settling_diff_lsb = {largest_difference(codes[:1], model_codes[:1])}")
 
 
 if __name__ == "__main__":

@@ -28,7 +28,7 @@ TONE = 0.48903772  # cycles a conversion, about 48.9 kHz, with no short repeat o
 CALIBRATION = 300_000
 TRACE_CHUNKS = 30
 SNDR_RECORD = 8192
-RAMP_RECORD = 65536
+RAMP_RECORD = 81920
 QUIET_AMPLITUDE = 10.0
 QUIET_TONE = 1 / 2999.0
 COMPARATOR = [ROOT / "design" / "comparator.sp"]
@@ -67,7 +67,8 @@ def c13_threshold(weights):
 
 def records(weights, seed, quiet):
     amplitude = 512 * 10 ** (FULL_SCALE_DB / 20)
-    span = sum(weights) + 8
+    # A quarter beyond full scale, so that a compressing sampler still reaches both end codes
+    span = 1.25 * sum(weights) + 8
     sine = {"stimulus": "sine", "amplitude": amplitude, "frequency": TONE, "seed": seed}
     plan = []
     if quiet:
@@ -88,12 +89,8 @@ def records(weights, seed, quiet):
 def figures(outcome):
     by_name = {record["name"]: record for record in outcome["records"]}
     sndr, ramp = by_name["sndr"], by_name["ramp"]
-    inl, dnl, missing = linearity(ramp["hits"])
-    exact_inl, exact_dnl, exact_missing = linearity(ramp["exact_hits"])
-    return {
-        "sndr_db": sndr_db(sndr["codes"]), "inl_lsb": inl, "dnl_lsb": dnl, "missing_codes": missing,
-        "exact_sndr_db": sndr_db(sndr["exact_codes"]), "exact_inl_lsb": exact_inl, "exact_dnl_lsb": exact_dnl,
-        "exact_missing_codes": exact_missing,
+    found = {
+        "sndr_db": sndr_db(sndr["codes"]), "exact_sndr_db": sndr_db(sndr["exact_codes"]),
         "learnt": ramp["weights"], "updates": ramp["updates"], "informative": ramp["informative"],
         "true": outcome["true_weights"],
         "trace": [by_name[f"calibration_{k}"]["weights"] for k in range(TRACE_CHUNKS)],
@@ -101,6 +98,14 @@ def figures(outcome):
         "seconds": {name: round(sum(r["seconds"] for r in outcome["records"] if r["name"].startswith(name)), 1)
                     for name in ("quiet", "calibration", "sndr", "ramp")},
     }
+    # A ramp that misses an end code leaves INL and DNL undefined, so they are not printed and
+    # their rows fail for want of a value.
+    try:
+        found["inl_lsb"], found["dnl_lsb"], found["missing_codes"] = linearity(ramp["hits"])
+        found["exact_inl_lsb"], found["exact_dnl_lsb"], found["exact_missing_codes"] = linearity(ramp["exact_hits"])
+    except ValueError as error:
+        found["ramp_error"] = str(error)
+    return found
 
 
 def worst(results, key, pick):
@@ -111,9 +116,13 @@ def report(name, results):
     for seed, found in results.items():
         true = np.asarray(found["true"])
         scaled = true * 512 / true.sum()
-        print(f"* {name} seed {seed}: SNDR {found['sndr_db']:.2f} dB, INL {found['inl_lsb']:.3f}, DNL {found['dnl_lsb']:.3f} LSB, "
-              f"{found['missing_codes']} missing; with exact weights {found['exact_sndr_db']:.2f} dB, "
-              f"{found['exact_inl_lsb']:.3f}, {found['exact_dnl_lsb']:.3f} LSB, {found['exact_missing_codes']} missing")
+        if "ramp_error" in found:
+            print(f"* {name} seed {seed}: SNDR {found['sndr_db']:.2f} dB, with exact weights {found['exact_sndr_db']:.2f} dB; "
+                  f"INL and DNL not measured: {found['ramp_error']}")
+        else:
+            print(f"* {name} seed {seed}: SNDR {found['sndr_db']:.2f} dB, INL {found['inl_lsb']:.3f}, DNL {found['dnl_lsb']:.3f} LSB, "
+                  f"{found['missing_codes']} missing; with exact weights {found['exact_sndr_db']:.2f} dB, "
+                  f"{found['exact_inl_lsb']:.3f}, {found['exact_dnl_lsb']:.3f} LSB, {found['exact_missing_codes']} missing")
         print(f"*   informative frames c13..c0: {' '.join(str(v) for v in found['informative'][::-1])}")
         print(f"*   updates c13..c0: {' '.join(str(v) for v in found['updates'][::-1])}")
         print(f"*   learnt less true (scaled to 512 LSB), c13..c0: "
@@ -123,6 +132,8 @@ def report(name, results):
     seeds = list(results)
     prefix = "" if name == "sine" else f"{name}_"
     print(f"{prefix}sndr_db = {min(results[s]['sndr_db'] for s in seeds):.2f}")
+    if any("ramp_error" in results[s] for s in seeds):
+        return
     print(f"{prefix}inl_lsb = {max(results[s]['inl_lsb'] for s in seeds):.3f}")
     print(f"{prefix}dnl_lsb = {max(results[s]['dnl_lsb'] for s in seeds):.3f}")
     print(f"{prefix}missing_codes = {max(results[s]['missing_codes'] for s in seeds)}")

@@ -35,6 +35,9 @@ class TopLevelVerilator(Verilator):
 
 
 def build(folder):
+    # Verilator's makefile compiles the model at -Os unless told otherwise; -O2 runs it about a
+    # third faster.
+    os.environ["OPT_FAST"] = "-O2"
     runner = TopLevelVerilator()
     runner.build(
         sources=SOURCES,

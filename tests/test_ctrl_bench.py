@@ -21,7 +21,7 @@ def verdicts(text):
 
 @pytest.fixture
 def copy(tmp_path):
-    for folder in ("rtl", "model", "crossings"):
+    for folder in ("rtl", "model", "crossings", "flow"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     shutil.copy(ROOT / "Makefile", tmp_path)
     return tmp_path

@@ -41,7 +41,7 @@ The model bench uses nominal weights as the controller's reset values and puts u
 | quiet start (quiet runs only) | 300,000 | ±10 LSB sine of 1/2999 cycle a conversion about c13's threshold, 2 W13 + W0 - sum W | informative counts |
 | calibration | 300,000 in 30 parts | -1 dBFS sine (456.3 LSB) at 0.48903772 cycles a conversion, about 48.9 kHz | weights every 10,000 conversions |
 | sndr | 8192 | the same sine, still calibrating | SNDR with a four-term Blackman-Harris window, since the tone is not coherent |
-| ramp | 65,536 | ramp from below 0 to above 1023, cal_en low so the weights are frozen | code histogram: INL against the line through its end transitions, DNL, missing codes |
+| ramp | 81,920 | ramp from 1.25 times full scale below to 1.25 times above, cal_en low so the weights are frozen | code histogram: INL against the line through its end transitions, DNL, missing codes |
 
 The sine's phase is carried from one part to the next, so it never repeats within the calibration. measure/converter.py computes SNDR, INL, DNL and missing codes and has its own tests (tests/test_converter.py).
 
@@ -51,7 +51,7 @@ conv_dc starts both parameter decks beside its own deck, then converts its settl
 
 ## Speed
 
-Verilator builds the model with only the top level public (model/adc_model.vlt), because cocotb's stock setting makes every signal public, which kept Verilator from optimising the controller and halved the speed. The calibration record runs at about 14,000 conversions a second on one core, and the six runs of the three seeds run one after another on one core, because the sign-off gives each bench one core. Each record's run time is printed.
+Verilator builds the model with only the top level public (model/adc_model.vlt), because cocotb's stock setting makes every signal public, which kept Verilator from optimising the controller and halved the speed. The calibration record runs at about 14,000 to 20,000 conversions a second on one core (C++ at -O2), and the six runs of the three seeds run one after another on one core, because the sign-off gives each bench one core. Each record's run time is printed.
 
 ## Running it
 
