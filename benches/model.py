@@ -31,7 +31,7 @@ SNDR_RECORD = 8192
 RAMP_RECORD = 81920
 QUIET_AMPLITUDE = 10.0
 QUIET_TONE = 1 / 2999.0
-COMPARATOR = [ROOT / "design" / "comparator.sp"]
+COMPARATOR = ROOT / "design" / "comparator.sp"
 
 
 # Comparator noise
@@ -39,7 +39,7 @@ def noise_deck(header, cells):
     """benches/comp_noise.sp on the sign-off's models and netlist."""
     text = (ROOT / "benches" / "comp_noise.sp").read_text()
     own = "\n".join(line for line in text.splitlines() if not re.match(r"(?i)\s*\.include", line))
-    parent = "\n".join(line for line in COMPARATOR[0].read_text().splitlines() if not re.match(r"(?i)\s*\.inc", line))
+    parent = "\n".join(line for line in COMPARATOR.read_text().splitlines() if not re.match(r"(?i)\s*\.inc", line))
     return f'* model: comparator noise\n.include "{header}"\n.include "{cells}"\n{parent}\n{own}'
 
 

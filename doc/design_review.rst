@@ -22,7 +22,9 @@ started, and the table shows where each fix is checked now.
      - Fourteen capacitors a bank and thirteen searched a pass (26 decisions, 5.5 clocks of
        tracking, still 32 clocks a sample). No limit moves.
      - ``sizing/array_check.py`` (exact-weight DNL -0.23/+0.20 LSB, INL 0.16 LSB in step 1).
-       Model rows pending.
+       The model with exact weights gives INL 0.26 to 0.35 LSB and DNL 0.30 to 0.41 LSB on the
+       extracted array at every corner (model bench, signoff run). After calibration INL reaches
+       0.52 LSB on one seed (pending, see L3).
    * - O2
      - Eight single conversions with an endpoint fit show up to 1.07 LSB from quantization alone
        on this array.
@@ -36,30 +38,35 @@ started, and the table shows where each fix is checked now.
      - Plates sized so that both searches are redundant: c_k at most 2 c_s plus the sum of c2 to
        c(k-1), for s = 0 and s = 1.
      - ``sizing/array_check.py`` prints both margins (smallest 7.6%); its tests fail on a gap.
-       The model's learnt w0 is pending.
+       The model prints the learnt w0 against the simulated one: it settles 10 to 23% low
+       (see L3).
    * - O4, L1, B2
      - Eight fractional bits with a truncated step and rescale drift the upper weights by up to
        36 LSB, with up to 227 missing codes.
      - Blocks calibration
      - Weights in 10.16 fixed point, round to nearest in the step and the rescale.
-     - ``tests/rtl`` (weights move towards the true ones). The comparison with a floating-point
-       loop in ctrl_bench is pending.
+     - ``tests/rtl`` (weights move towards the true ones) and ctrl_bench, whose floating-point
+       loop stays within 2.53 ulp of the RTL's weights over 607,090 frames.
    * - O5
      - A 1.14 um square c0 has 1.2996 um2, under the kit's 1.30 um2 minimum MIM area.
      - Fails DRC
      - c0 is drawn 1.14 x 1.15 um and its nominal weight uses the drawn size.
-     - ``sizing/array_check.py`` (weights from drawn sizes). cdac DRC pending with the layout.
+     - ``sizing/array_check.py`` (weights from drawn sizes) and the DRC of signoff/cdac.toml.
    * - L3
      - Quantization in the error term correlates with the bit differences when 2 w0 is about half
        a step, and leaves 0.44 mV of calibration residue.
      - Misses the INL row
      - The finer array of O1, step size stepped down from 2^-4 to 2^-8, 0.3 mV residue budgeted.
-     - Model rows, pending
+     - Model rows. The residue shows there: in a frame where only the last searched capacitor
+       differs between the passes, the error compares its weight with the dither's, and the
+       learnt w0 and w1 both settle near 0.15 LSB against 0.17 and 0.22 LSB. The worst seed's
+       INL after calibration is 0.52 LSB at tt (pending).
    * - L4
      - A 48.9 kHz calibration tone repeats every 1000 samples, so c10 and c11 are never updated.
      - Misses the SNDR row with that stimulus
      - Calibrate on a tone with an odd number of cycles in 8192 samples and print update counts.
-     - Model, pending
+     - The model calibrates on 0.48903772 cycles a conversion, whose phase never repeats in the
+       300,000 conversions, and prints update and informative counts for every capacitor
    * - B3
      - Ten whole-converter runs give 17 to 53 minutes of CI.
      - Misses the CI time aim
@@ -79,7 +86,7 @@ started, and the table shows where each fix is checked now.
      - Misses model_agreement
      - The model takes input-referred weights and refers only the comparator's offset and noise
        through the attenuation.
-     - conv_dc model_diff_lsb, pending with the model
+     - conv_dc model_diff_lsb, 0 or 1 LSB at every corner and mismatch sample
 
 Left open by the review and settled by the first benches: the bootstrapped switch's overdrive at
 ss_cold, the preamplifier pair at a 0.45 V input common mode, and the top-plate switch's
@@ -109,7 +116,8 @@ conv_dc decks of the first converter.
        at its floor when a sine starts, and c12 and c13 stay up to 1 LSB off (SNDR 47 to 54 dB).
      - Misses SNDR, INL and DNL after a quiet start
      - The step size follows informative frames (R1).
-     - ctrl_bench quiet start (c11 to c13 within 0.15 LSB). Model quiet-start record pending
+     - ctrl_bench quiet start (c11 to c13 within 0.15 LSB) and the model's quiet-start rows
+       (SNDR at least 60.0 dB, INL up to 0.54 LSB on one seed, pending)
    * - S2
      - Tracking starts with the plates where pass B left them, and the shared boosted gate rises
        to vin + vdd above plates near vss. The same happened at the falling edge of 5, where the
@@ -127,14 +135,15 @@ conv_dc decks of the first converter.
      - Misses SNDR, INL, DNL and missing codes after a quiet start
      - Count informative frames per capacitor and step one step size when the smallest count of
        c11 to c13 passes 15 and then 30.
-     - ctrl_bench (step size against its own counts, every frame). Model rows pending
+     - ctrl_bench (step size against its own counts, every frame) and the model's rows, which
+       print each seed's informative counts
    * - R2
      - ngspice draws mismatch from one seeded stream in netlist order, so a comparator deck of the
        model's own draws another offset than conv_dc with the same seed.
      - Misses model agreement on mismatch samples
      - The model's parameters for the comparison come from a deck with conv_dc's own netlist and
        bench elements in the same order.
-     - conv_dc model_diff_lsb, pending with the model
+     - conv_dc model_diff_lsb, 0 or 1 LSB at every corner and mismatch sample
    * - V1
      - The 2.6 Mohm VCM divider needed about 14 frames to pull the top plates back after each
        step of the input common mode and after power-up. They sampled at 0.73 V in the first

@@ -53,7 +53,7 @@ def nonlinearity(found, path, label):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 3.6), sharex=True)
     top.plot(codes, inl, linewidth=0.6)
     top.set_ylabel("INL (LSB)")
-    top.set_title(f"After calibration, {label}: INL {worst_inl:.2f}, DNL {worst_dnl:.2f} LSB, {missing} missing", fontsize=9)
+    top.set_title(f"{label}: INL {worst_inl:.2f} LSB, DNL {worst_dnl:.2f} LSB, {missing} missing", fontsize=9)
     bottom.plot(codes, dnl, linewidth=0.6)
     bottom.set_ylabel("DNL (LSB)")
     bottom.set_xlabel("Code")

@@ -80,6 +80,10 @@ the list of open items in signoff/pending, which CI prints.
 | `make -j4 test` | Runs the project's own tests and `signoff run` on every configuration in signoff/ |
 | `make layout` | Draws the array into build/layout/cdac.gds and renders layout/cdac.png |
 | `make crossings` | Runs each block's shortest bench at the crossed corners and the whole converter at the edges of the input common mode, outside CI (doc/crossings.md) |
+| `make ctrl-bench` | Runs the controller's self-checking testbench around the real-number blocks (doc/controller.md) |
+| `make ctrl-flow` | Runs the controller through the kit's stock OpenROAD flow and prints routing violations, slacks and power (doc/flow.md) |
+| `make model-seeds` | Runs the model on eight weight-mismatch seeds at tt, outside CI, and keeps the printout in doc/records/ (doc/model.md) |
+| `make datasheet` | Draws the datasheet's curves from the last sign-off's model run at tt (doc/datasheet.md) |
 
 `make convert CORNER=ss_cold` runs another corner. `.ci/run` installs what the tests need
 and calls `make -j4 test`. signoff/adc.toml holds the converter's rows and signoff/cdac.toml the
@@ -91,6 +95,8 @@ drawn array's own (DRC, LVS, extraction and array_code_error).
 |---|---|
 | design/ | One SPICE subcircuit a block, and the two parent subcircuits |
 | rtl/ | The controller, its d_cosim wrapper and the generated nominal weights |
+| model/ | The real-number model (SystemVerilog blocks, cocotb records, parameter decks), the controller's testbench and the eight-seed configuration |
+| flow/ | The controller's stock OpenROAD flow: configuration, constraints, timing and power scripts |
 | benches/ | ngspice decks and the whole-converter bench |
 | measure/ | Figure extraction used by the benches |
 | sizing/ | gm/ID, switch and delay tables, and the array check |

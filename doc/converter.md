@@ -35,6 +35,10 @@ must land in tracking), reads each code on its valid pulse, and prints the codes
 | top_cm_settle_frames | Frames after reset before every later sample is within 25 mV of vref/2 (0 when the settling frame already is) |
 | top_cm_strobe_min_v, top_cm_strobe_max_v | Range of the top plates' common mode at every comparator strobe, which the comparator's benches must cover |
 | top_min_v, top_max_v | Lowest and highest voltage of either top plate while converting |
+| model_diff_lsb | Largest difference between the model's codes and the transistor codes over the eight inputs, with the model's parameters from decks of this same netlist (doc/model.md) |
+| model_settling_diff_lsb | The same for the 0 V settling frame, which sits on a code edge and so checks the model's comparator offset |
+
+After its own deck, conv_dc runs the model's two parameter decks (model/params.py) on the same header and netlist, with PWL sources in place of the controller, and then converts its settling input and the eight inputs through the model. The sign-off gives each bench one core, so the decks run after the converter's deck and not beside it. The row dc_code_error_low_supply at ff, 1.08 V and 105 C reads the bench conv_dc_low_supply, the same script with `--no-model`, because no model row needs that run.
 
 The crossing runs (`make crossings`) use the same script with `--common-mode 0.45` or `0.55` and
 `--full-scale`, and report top_min_v there, where the first trial of a full-scale input takes a
@@ -53,8 +57,8 @@ schematic, each beside other runs), and the drivers, whose transistor count grew
 ordering. Moving the ordering into one shared enable took 182 transistors out again. The bench
 has `minutes = 40`.
 
-Two settings keep it there. The transient runs with a 10 ns step, which caps the step at 10 ns
-instead of 1 ns. XSPICE drops trtol to 1 in a deck with code models, and `set xtrtol=7` takes it
+Two settings keep it there. The transient runs with a 10 ns output step and a 50 ns largest step
+(the first run capped it at 1 ns, and one with a 10 ns cap took about 12% longer on a short deck). XSPICE drops trtol to 1 in a deck with code models, and `set xtrtol=7` takes it
 back to the default. On a one-frame deck at tt the two together cut the run from 189 s to 119 s,
 and the code of that frame (628 at 0.227 V) was the same as with trtol 1 and a 1 ns step.
 

@@ -72,7 +72,16 @@ All four come from the model run at tt of the sign-off above (RESULTS_RUN), made
 
 ## Power
 
-POWER_TABLE
+The analog blocks and the reference draw 22.3 uW at tt while converting (conv_dc, mean over the eight measured frames). Of this, 11.3 uW comes from vdd and 11.1 uW from vref. The VCM divider's two 65 kohm halves take 7.7 uW of the vref share by design, and the rest of vref is the charge that the drivers move on the array. The vdd share feeds the preamplifier and its bias, the latch, the drivers' pre-drivers and the sampler's bootstraps, which this run does not separate.
+
+| Supply | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| vdd | 11.3 uW | 5.5 uW | 25.6 uW | conv_dc, extracted array |
+| vref | 11.1 uW | 8.9 uW | 15.5 uW | conv_dc, extracted array |
+| Analog total | 22.3 uW | 14.4 uW | 41.2 uW | conv_dc, extracted array (limit 50 uW at tt) |
+| Controller | CTRL_POWER | | | ctrl_flow, routed netlist at the typical library, 3.2 MHz |
+
+The controller is logic and is not part of the analog figure. It clocks all of its 650 flip-flops in every cycle, including the 364 that hold the weights and change in only 14 clocks of a calibrating frame, so clock gating of the weight registers would remove most of its power.
 
 ## Area
 
@@ -89,8 +98,15 @@ The sign-off runs each of these on a copy of the project and must see the named 
 | c11_unit_on_c10: one unit of c11 wired to c10 in the layout script | layout | LVS of signoff/cdac.toml |
 | lms_sign_inverted: the sign of the LMS update inverted | logic | ctrl_bench |
 
-FAULT_NOTES
+The bootstrap fault leaves about 0.57 vdd of boost, which still tracks the input at tt and ff_hot (the model's sampler fit moved by under 0.1 LSB there). At ss_cold, with 1.08 V and cold thresholds, the sampler's third-order term grows to 42 LSB at full scale, and the model's SNDR there is the row that catches it.
 
 ## Limits not met
 
-LIMITS_NOT_MET
+signoff/pending lists every item that is not met, with its figure and reason. For a user of the IP the ones that matter are these.
+
+| Item | Figure | Limit |
+|---|---|---|
+| INL after calibration, worst of three weight-mismatch seeds (model) | INL_FIGURE | 0.5 LSB |
+| Thin-oxide stress in the sampler with the input 50 mV below vss (plan limit, schematic) | 1.342 V at ff_hot | 1.32 V |
+| Full scale with a 0.55 V input common mode at ff_hot (crossing run, extracted array) | +1.0 V gives 1019, -1.0 V gives 1 | 1023 and 0 |
+| Comparator noise budget of the plan at the hot corners (estimate from .noise, schematic) | 161.9 uV at ff_hot | 150 uV (the specification's 300 uV is met) |
