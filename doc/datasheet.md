@@ -56,7 +56,32 @@ rst_n loads the nominal weights, the step size 2^-4 and zero informative counts.
 
 Every row of the specification at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (RESULTS_RUN). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| dc_code_error, eight DC inputs, endpoint fit, nominal weights | 3 LSB | 0.888 | 0.888 | 0.713 | transistors, extracted array |
+| dc_code_error_low_supply, ff_hot at 1.08 V | 3 LSB | | | 0.713 | transistors, extracted array |
+| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.292, 0.539, 0.888 | | | transistors, extracted array |
+| array_code_error, array alone (signoff/cdac.toml) | 3 LSB | 0.888 | 0.888 | 0.888 | extracted array |
+| comp_decision_time at 1 mV (ff_hot at 1.08 V: 0.652) | 20 ns | 0.653 | 1.110 | 0.454 | schematic with wire loads |
+| comp_noise, worst of 0.42 to 0.58 V common mode (ff_hot at 1.08 V: 174.9) | 300 uV | 110.9 | 85.7 | 161.9 | estimate from .noise, schematic |
+| power, analog blocks and reference | 50 uW | 22.3 | (14.4) | (41.2) | transistors, extracted array |
+| top_plate_common_mode, worst sampled frame (plan limit) | 25 mV | 0.46 | 1.81 | 0.16 | transistors, extracted array |
+| sndr, -1 dBFS at 48.9 kHz after 300,000 conversions | at least 57 dB | 60.20 | 60.18 | 59.96 | model |
+| inl after calibration | 0.5 LSB | 0.448 | 0.476 | 0.434 | model |
+| dnl after calibration | 0.5 LSB | 0.335 | 0.415 | 0.367 | model |
+| missing_codes | 0 | 0 | 0 | 0 | model |
+| model_agreement, eight DC inputs (mismatch samples at tt: 1, 1, 0) | 1 LSB | 0 | 0 | 1 | model against transistors |
+| quiet_start_sndr | at least 57 dB | 60.06 | 60.21 | 60.03 | model |
+| quiet_start_inl | 0.5 LSB | 0.527 (not met) | 0.492 | 0.445 | model |
+| quiet_start_dnl | 0.5 LSB | 0.367 | 0.351 | 0.383 | model |
+| sndr_stretch, inl_stretch (stretch rows) | 60 dB, 0.3 LSB | 60.20, 0.448 | 60.18, 0.476 | 59.96, 0.434 | model |
+| ctrl_bench failures | 0 | 0 | | | RTL with real-number blocks |
+| ctrl_reset unknown outputs | 0 | 0 | | | RTL in Icarus |
+| ctrl_route, routing violations | 0 | CTRL_ROUTE | | | stock OpenROAD flow |
+| ctrl_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | CTRL_SETUP | | | stock OpenROAD flow |
+| ctrl_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | CTRL_HOLD | | | stock OpenROAD flow |
+
+Power is a row at tt only, and the figures in parentheses are printed by the same runs for reference. The model's figures are the worst of weight-mismatch seeds 1, 2 and 3. Eight seeds at tt (`make model-seeds`) gave SNDR 60.20 to 60.62 dB and INL 0.30 to 0.45 LSB from a normal start, and 60.06 to 60.71 dB and 0.33 to 0.53 LSB after a quiet start.
 
 ## Curves
 
@@ -106,7 +131,7 @@ signoff/pending lists every item that is not met, with its figure and reason. Fo
 
 | Item | Figure | Limit |
 |---|---|---|
-| INL after calibration, worst of three weight-mismatch seeds (model) | INL_FIGURE | 0.5 LSB |
+| INL after calibration following a quiet start, worst of three weight-mismatch seeds (model) | 0.527 LSB at tt after the quiet start, seed 3 of three (0.448 LSB from a normal start) | 0.5 LSB |
 | Thin-oxide stress in the sampler with the input 50 mV below vss (plan limit, schematic) | 1.342 V at ff_hot | 1.32 V |
 | Full scale with a 0.55 V input common mode at ff_hot (crossing run, extracted array) | +1.0 V gives 1019, -1.0 V gives 1 | 1023 and 0 |
 | Comparator noise budget of the plan at the hot corners (estimate from .noise, schematic) | 161.9 uV at ff_hot | 150 uV (the specification's 300 uV is met) |

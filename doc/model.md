@@ -53,6 +53,14 @@ conv_dc starts both parameter decks beside its own deck, then converts its settl
 
 Verilator builds the model with only the top level public (model/adc_model.vlt), because cocotb's stock setting makes every signal public, which kept Verilator from optimising the controller and halved the speed. The calibration record runs at about 14,000 to 20,000 conversions a second on one core (C++ at -O2), and the six runs of the three seeds run one after another on one core, because the sign-off gives each bench one core. Each record's run time is printed.
 
+## Calibration residue
+
+The model shows what the calibration leaves. With exact weights INL is 0.22 to 0.39 LSB on every seed at tt, and after calibration 0.30 to 0.45 LSB from a normal start and 0.33 to 0.53 LSB after a quiet start (eight seeds, doc/records/model_seeds_tt.txt). The learnt w0 and w1 both settle near 0.15 LSB, against simulated weights of about 0.17 and 0.22 LSB. In a step-1 frame in which only c1, the last capacitor searched, differs between the passes, the error is 2 w1 - 2 w0 whatever the input, so the loop pulls w1 towards w0, and in step 2 the same happens to w0 and w1 the other way round. The rescale then hands their deficit to the largest weights, and c12 and c13 end 0.05 to 0.18 LSB high, which puts steps into the INL at their thresholds. One seed of eight (seed 3) misses 0.5 LSB after the quiet start, 0.527 LSB at tt.
+
+As a trial, a scratch copy of the controller skipped the update in frames where only the last searched capacitor differs. w1 then settled closer (0.17 to 0.18 LSB), but w0 did not, and INL from a normal start was 0.34, 0.36 and 0.44 LSB on seeds 1 to 3, against 0.30, 0.37 and 0.45 LSB with the controller as it is, so the change was not taken.
+
+The INL figure also depends on the ramp. The same seeds gave 0.52 LSB at tt on seed 3 with an earlier ramp of 65,536 conversions that ended 8 LSB past full scale, and 0.45 LSB with the present one, because the comparator's noise moves each transition of the histogram by a few hits. A margin of under 0.1 LSB is therefore within the spread of the measurement.
+
 ## Running it
 
 | Command | What it does |
