@@ -11,10 +11,10 @@ export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)ctrl.sdc
 
-# Yosys's own generic abc pass ran for over ten minutes on the weight update's multipliers without
-# finishing, so it is skipped. The Liberty mapping that follows takes about ten seconds, and with
-# 312.5 ns to spare it maps for area.
-export SYNTH_ARGS = -noabc
+# Booth multipliers and ripple carries in place of the flow's Kogge-Stone adders, because with
+# 312.5 ns to spare only area counts. Yosys's generic abc pass then takes seconds, where it ran
+# for ten minutes on the plain multipliers.
+export SYNTH_OPERATIONS_ARGS = -booth -extra-map $(FLOW_DIR)lcu_ripple.v
 export ABC_AREA = 1
 
 # Timing corners
@@ -27,6 +27,7 @@ export TNS_END_PERCENT = 100
 # Floorplan and placement
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.45
+export GPL_TIMING_DRIVEN = 0
 
 # One free site beside every cell, because clustered cells left the detailed router with
 # thousands of Metal2 shorts to clean up
@@ -51,3 +52,10 @@ export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 
 # Fill without the platform's decap cells, the set that stays clean on this kit
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Work the figures do not use
+# The stage metrics and the final IR drop analysis are skipped. flow/ctrl_flow.py asks for
+# 6_final.v, so the GDS is never written.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

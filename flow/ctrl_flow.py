@@ -111,8 +111,10 @@ def run_flow(work):
         raise FlowError("FLOW_HOME is not set")
     # A parallel make above us must not hand its job slots to the flow
     env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    # The final netlist, database and parasitics, without the GDS that "finish" also writes
+    final = work / "results" / PLATFORM / DESIGN / "base" / "6_final.v"
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
-         f"NUM_CORES={THREADS}", "finish"], BUILD / "flow.log", env=env)
+         f"NUM_CORES={THREADS}", str(final)], BUILD / "flow.log", env=env)
     return Path(flow_home) / "platforms" / PLATFORM
 
 

@@ -248,10 +248,12 @@ module sar_ctrl #(
   // After the update the sum is weight_sum - mu_step * raised_count. We clamp the correction to
   // +-8 LSB to keep the multiplier small. A larger error, seen only early in calibration, is
   // then removed over several frames.
-  logic signed [29:0] updated_sum, sum_error;
+  logic signed [29:0] updated_sum, sum_error, step_total;
   logic signed [19:0] correction;
 
-  assign updated_sum = 30'(signed'(weight_sum) - mu_step * 30'(raised_count));
+  // raised_count stays within -13 to 13, so a 30 by 5 product is enough
+  assign step_total  = mu_step * raised_count;
+  assign updated_sum = 30'(signed'(weight_sum) - step_total);
   assign sum_error   = FULL_SCALE - updated_sum;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -267,9 +269,10 @@ module sar_ctrl #(
     end
 
   // Update and rescale
+  // The clamped weight is below 2^26 and the correction within 2^19, so the product fits in 46 bits.
   logic signed [29:0] moved, scaled;
-  logic signed [26:0] moved_clamped;
-  logic signed [46:0] product;
+  logic [25:0]        moved_clamped;
+  logic signed [45:0] product;
   logic [25:0]        new_weight;
 
   always_comb begin
@@ -281,11 +284,11 @@ module sar_ctrl #(
     if (moved < 30'sd0)
       moved_clamped = '0;
     else if (moved > 30'sd67108863)
-      moved_clamped = 27'sd67108863;
+      moved_clamped = '1;
     else
-      moved_clamped = 27'(moved);
-    product = moved_clamped * correction;
-    scaled  = 30'(moved_clamped) + 30'((product + 47'sd16777216) >>> 25);
+      moved_clamped = 26'(moved);
+    product = signed'({1'b0, moved_clamped}) * correction;
+    scaled  = signed'({4'd0, moved_clamped}) + 30'((product + 46'sd16777216) >>> 25);
     if (scaled < 30'sd0)
       new_weight = '0;
     else if (scaled > 30'sd67108863)
