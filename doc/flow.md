@@ -9,7 +9,7 @@ The controller (rtl/sar_ctrl.sv) is taken from RTL to a routed database with the
 | hold_slack_ns | Worst hold or removal slack over the slow and fast corners |
 | power_uw | Total power at the typical library (1.2 V, 25 C) with simulated activity |
 
-The RTL is read as it stands when the script runs, so a change to the controller needs no change here. The script stops at 6_final.odb and the GDS that `make finish` writes on the way. The flow's own `make lvs` fails as installed and is not run.
+The RTL is read as it stands when the script runs, so a change to the controller needs no change here. The script asks the flow for 6_final.v rather than `finish`, so it stops at the final database, netlist and parasitics and never writes the GDS. The flow's own `make lvs` fails as installed and is not run.
 
 ## Settings
 
@@ -18,18 +18,21 @@ The settings are in flow/config.mk, the constraints in flow/ctrl.sdc.
 | Setting | Value | Reason |
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | The RTL is SystemVerilog with casts and an included function |
-| SYNTH_ARGS | -noabc | Yosys's generic abc pass ran for more than ten minutes on the update's multipliers without finishing |
+| SYNTH_OPERATIONS_ARGS | -booth, flow/lcu_ripple.v | Booth multipliers and ripple carries in place of the flow's Kogge-Stone adders, because only area counts at this clock. Yosys's generic abc pass then takes seconds, where it took ten minutes before, so -noabc is no longer passed |
 | ABC_AREA | 1 | The period leaves 90 ns of slack or more, so cells are mapped for area |
 | CORNERS | slow fast | sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C, so the flow repairs both |
 | HOLD_SLACK_MARGIN | 0.2 ns | Hold is repaired with some room at the fast corner |
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.45 | Cells spread evenly over the core |
+| GPL_TIMING_DRIVEN | 0 | The period leaves ample slack, and timing-driven placement took two thirds of the placement time |
 | CELL_PAD_IN_SITES_* | 1 | A free site beside each cell eases pin access on Metal2 |
 | CTS_CLUSTER_SIZE | 8 | Liberty limits every driver to a fanout of 8, clock buffers included |
 | CTS_BUF_DISTANCE | 100 um | The tree's root needs it on this platform |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | The SDC is read again with the built tree before timing repair |
 | MAKE_TRACKS | 0.48 um in x, 0.42 um in y, Metal1 to Metal5 | The platform's own tracks miss the cells' grid |
-| FASTROUTE_TCL | adjustment 0.3 on Metal2 to Metal5 | With the tracks above, known on this platform to shorten detailed routing |
+| FASTROUTE_TCL | adjustment 0.8 on Metal2, 0.5 on Metal3, 0.3 on Metal4 and Metal5 | Metal2 is left mostly to pin access (see below) |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | No decap cells in the fill |
+| SKIP_REPORT_METRICS | 1 | The stage reports are not used by the figures |
+| PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | empty | Skips the final IR drop analysis, which no figure uses |
 
 The flow unsets SDC_FILE before the clock tree step, so post_cts.tcl finds the constraints under CTRL_SDC.
 
@@ -49,7 +52,7 @@ A 5% derate is set in the SDC (set_timing_derate -early 0.95 and -late 1.05), so
 
 flow/ctrl_sta.tcl reads 6_final.odb, the Liberty files of both corners and the parasitics that the flow's final step extracts (6_final.spef), with the clock propagated. It prints the worst slack of each corner and check type, and the full worst paths go to build/ctrl_flow/timing.log.
 
-For power, flow/ctrl_activity_tb.sv runs the controller with cal_en high for 64 frames against a behavioural array and comparator. The array has a few percent of mismatch on each weight, the input is a slow sine of 450 LSB, and the comparator answers 40 ns after each strobe with 0.15 LSB rms of noise from a fixed seed. We simulate the routed netlist (6_final.v with the kit's cell models) rather than the RTL, because a VCD of the RTL matched only the 33 port pins of the netlist, and OpenSTA then guessed the activity of the other 39,000 pins and reported 1.9 mW. With the netlist's own VCD all 39,308 pins are annotated, and the script fails below 95%. Power is taken with the typical library, at 1.2 V and 25 C.
+For power, flow/ctrl_activity_tb.sv runs the controller with cal_en high for 64 frames against a behavioural array and comparator. The array has a few percent of mismatch on each weight, the input is a slow sine of 450 LSB, and the comparator answers 40 ns after each strobe with 0.15 LSB rms of noise from a fixed seed. We simulate the routed netlist (6_final.v with the kit's cell models) rather than the RTL, because a VCD of the RTL matched only the 33 port pins of the netlist, and OpenSTA then guessed the activity of the other 39,000 pins and reported 1.9 mW. With the netlist's own VCD all but a handful of pins are annotated, and the script fails below 95%. Power is taken with the typical library, at 1.2 V and 25 C.
 
 ## Results
 
@@ -57,17 +60,24 @@ The figures below come from `signoff sim signoff/adc.toml ctrl_flow --corner tt`
 
 | Figure | Value | Worst path |
 |---|---|---|
-| route_violations | 0 | 2780 after the router's first pass, 0 after its fifth |
-| setup_slack_ns | 88.56 | rst_n to the recovery check of a falling-edge flop (bits_a[6]), slow corner |
-| hold_slack_ns | 0.188 | cal_frames[13] to itself, fast corner |
-| power_uw | 327.2 | 121 uW in the flops, 137 uW in the clock tree, 68 uW in the logic |
+| route_violations | 0 | 1247 after the router's first pass, 0 after its sixth, 0 again after the antenna repair's second route |
+| setup_slack_ns | 90.98 | rst_n to the recovery check of a falling-edge flop (dac[13]), slow corner |
+| hold_slack_ns | 0.190 | weight[221] to itself, fast corner |
+| power_uw | 304.0 | 115 uW in the flops, 131 uW in the clock tree, 58 uW in the logic |
 
-The design has 12,301 cells and 0.145 mm2 after synthesis, on a die of 637 um by 637 um. The 650 flops, and the 364 of them that hold the weights in particular, set both the area and the power. Every flop is clocked on every edge, although the weights change only in 14 clocks of a calibrating frame. The controller therefore draws about fifteen times the 22 uW of the analog blocks at tt. Clock gating of the weight registers in the RTL would remove most of it. Timing closes with a wide margin, and the only near miss is hold at the fast corner, which the flow repaired to its 0.2 ns margin before routing (223 hold buffers) and which ends at 0.188 ns after it.
+Synthesis gives 9,250 cells and 0.118 mm2, down from 12,301 cells and 0.145 mm2. The routed design has 10,184 cells besides the fill, 608 of them timing repair buffers and 324 in the clock tree, on a die of 579 um by 579 um. The activity annotates 31,861 of 31,865 pins. The 623 flops, and the 364 of them that hold the weights in particular, set much of the area and most of the power. Every flop is clocked on every edge, although the weights change only in 14 clocks of a calibrating frame. The controller therefore draws about fourteen times the 22 uW of the analog blocks at tt. Clock gating of the weight registers in the RTL would remove most of it. Timing closes with a wide margin, and the only near miss is hold at the fast corner, which the flow repaired to its 0.2 ns margin before routing and which ends at 0.190 ns after it.
 
-The run takes about 24 minutes on two threads, 16 of them in the detailed router, which is far longer than we aimed for. The controller is large for its job, and with two threads the router works through it at about five minutes a pass.
+## Run time
+
+The run above took 16 minutes of wall time (976 s) on two threads, on a machine whose eight cores were all busy with other jobs. The stages before routing took 2.6 minutes, the detailed router 11.9 and the final report, timing, activity and power about 1.8. The router's first pass took about 2.7 minutes by itself, so the six minutes we aim for is not reached with this flow on two threads.
+
+Most of the saving came from the netlist and from the router's layers. With the old adjustment of 0.3 on every layer, the new netlist was routed almost entirely on Metal2 and Metal3 (about 147 mm on each and 9 mm on Metal4 and Metal5), and the router's faults were Metal2 shorts and spacing next to the cells' pins. With Metal2 held back in the global router, Metal4 carries about 98 mm and the first pass leaves 1247 faults instead of 2090. After routing, the flow's antenna check found one net over its ratio, inserted a diode and routed again, which cost about three more minutes. A trial with SKIP_ANTENNA_REPAIR_POST_DRT = 1 took 11.9 minutes for the flow itself, against about 14.5 here, but left that net in violation, so the repair is kept.
+
+A 30% utilization (PLACE_DENSITY 0.40) gave 1863 faults after the first pass against 2090 at 40% with the old layer adjustment, and took as long per pass, so the floorplan is unchanged.
 
 ## Not done
 
+- A run within six minutes on two threads. The figures' run took 16 minutes under load.
 - LVS and DRC of the GDS, because the flow's `make lvs` fails as installed. The routed database's only check is the detailed router's own.
 - Timing at the typical library, and power at the slow and fast corners.
 - Timing with signoff's own extraction and SDC checks. The controller has no configuration of kind block, so these figures come from the flow's extraction and OpenSTA alone.

@@ -19,3 +19,9 @@ propagated default activity through the other 39,275 pins, which gave 1.89 mW af
 synthesis. The testbench now runs on the routed netlist with the kit's cell models, every pin of
 the netlist is annotated, and the same stage gave 0.32 mW. flow/ctrl_flow.py fails when fewer than
 95% of the pins are annotated.
+
+The detailed router's first pass then still left about 2,000 faults, nearly all Metal2 shorts and
+spacing beside the cells' pins, because the global router had put almost every wire on Metal2
+and Metal3 and left Metal4 and Metal5 nearly empty. flow/fastroute.tcl now reduces Metal2 to a
+fifth of its tracks and Metal3 to half in the global router, so Metal4 takes a third of the
+wiring and the first pass leaves 1,247 faults, cleared in six passes.
