@@ -36,35 +36,26 @@ Method for SAR Analog-to-Digital Converters Based on All Digital Dithering", sec
 
 ## Results
 
-The figures below come from one `signoff run` of each configuration in a CI run of .ci/run on a
-clean clone (exit 0; signoff/adc.toml SIGNOFF OPEN with every failure on the pending list,
-signoff/cdac.toml SIGNOFF PASS). The array is simulated from its extracted layout; the sampler,
-drivers and comparator are schematics with estimated wire loads. Corners are tt (1.2 V, 25 C),
-ss_cold (1.08 V, -40 C, slow passives), ff_hot (1.32 V, 105 C, fast passives) and ff_hot at
-1.08 V. The model rows are not measured yet, because the model is not built. signoff/pending
-lists every open item with its reason.
+doc/datasheet.md holds every row at every corner with its source and the run that made it, and
+the curves. The table below agrees with it. Transistor rows come from the converter on
+transistors with the array extracted from its layout, model rows from the real-number model
+with parameters from block simulations at the same corner, worst of three weight-mismatch seeds.
+signoff/pending lists every open item with its figure and reason.
 
-| Row | Limit | tt | ss_cold | ff_hot | ff_hot, 1.08 V | Source | Status |
-|---|---|---|---|---|---|---|---|
-| dc_code_error (eight DC inputs, endpoint fit) | 3 LSB | 0.888 | 0.888 | 0.713 | 0.713 | extracted array | met |
-| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.292, 0.539, 0.888 | | | | extracted array | met |
-| array_code_error (array alone, signoff/cdac.toml) | 3 LSB | 0.888 | 0.888 | 0.888 | | extracted array | met |
-| power, analog blocks and reference | 50 uW | 22.3 | (14.4) | (41.2) | (32.5) | extracted array | met |
-| top_plate_common_mode, worst sampled frame | 25 mV | 0.46 | 1.81 | 0.16 | 0.19 | extracted array | met (plan limit) |
-| comp_decision_time at 1 mV | 20 ns | 0.653 | 1.110 | 0.454 | 0.652 | schematic | met |
-| comp_noise, estimate from .noise, worst of 0.42 to 0.58 V | 300 uV | 110.9 | 85.7 | 161.9 | 174.9 | schematic | met |
-| ctrl_reset, unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | met |
-| inl, dnl, missing_codes, sndr, model_agreement | | | | | | model | pending |
-| ctrl_bench, ctrl_route, ctrl_setup_slack, ctrl_hold_slack | | | | | | | pending |
-
-Power is a row at tt only; the other corners are printed by the same run for reference. The top plates sampled within 25 mV of vref/2 from the first conversion after
-reset at every corner (top_cm_settle_frames 0). Figures of the blocks' own benches, which no row
-uses and CI does not run, are in doc/frontend.md, and the crossed corners in doc/crossings.md.
-
-The array check (`python3 sizing/array_check.py`, from the drawn plate sizes) gives a smallest
-redundancy margin of 7.6% over both calibration steps and, with exact weights, DNL of -0.23/+0.20
-LSB and INL of 0.16 LSB in step 1. On the extracted array, with the wiring between each
-capacitor's own plates added, the margin is 14.3% (doc/layout.md).
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| dc_code_error (eight DC inputs, endpoint fit) | 3 LSB | 0.888 | 0.888 | 0.713 | extracted array | met |
+| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.292, 0.539, 0.888 | | | extracted array | met |
+| comp_decision_time at 1 mV | 20 ns | 0.653 | 1.110 | 0.454 | schematic | met |
+| comp_noise, estimate from .noise | 300 uV | 110.9 | 85.7 | 161.9 | schematic | met |
+| power, analog blocks and reference | 50 uW | 22.3 | | | extracted array | met |
+| sndr after 300,000 conversions | 57 dB | 60.20 | 60.18 | 59.96 | model | met |
+| inl after calibration | 0.5 LSB | 0.448 | 0.476 | 0.434 | model | met |
+| dnl after calibration, missing codes | 0.5 LSB, 0 | 0.335, 0 | 0.415, 0 | 0.367, 0 | model | met |
+| model_agreement, eight DC inputs | 1 LSB | 0 | 0 | 1 | model against transistors | met |
+| quiet_start_inl (own row) | 0.5 LSB | 0.527 | 0.492 | 0.445 | model | pending |
+| ctrl_bench, ctrl_reset | 0 | 0, 0 | | | RTL | met |
+| ctrl_route, ctrl_setup_slack, ctrl_hold_slack | 0, 0 ns, 0 ns | 0, 90.98, 0.190 | | | stock OpenROAD flow | met |
 
 ## Using it
 

@@ -77,9 +77,9 @@ Every row of the specification at every corner, from `signoff run signoff/adc.to
 | sndr_stretch, inl_stretch (stretch rows) | 60 dB, 0.3 LSB | 60.20, 0.448 | 60.18, 0.476 | 59.96, 0.434 | model |
 | ctrl_bench failures | 0 | 0 | | | RTL with real-number blocks |
 | ctrl_reset unknown outputs | 0 | 0 | | | RTL in Icarus |
-| ctrl_route, routing violations | 0 | CTRL_ROUTE | | | stock OpenROAD flow |
-| ctrl_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | CTRL_SETUP | | | stock OpenROAD flow |
-| ctrl_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | CTRL_HOLD | | | stock OpenROAD flow |
+| ctrl_route, routing violations | 0 | 0 | | | stock OpenROAD flow |
+| ctrl_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 90.98 | | | stock OpenROAD flow |
+| ctrl_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.190 | | | stock OpenROAD flow |
 
 Power is a row at tt only, and the figures in parentheses are printed by the same runs for reference. The model's figures are the worst of weight-mismatch seeds 1, 2 and 3. Eight seeds at tt (`make model-seeds`) gave SNDR 60.20 to 60.62 dB and INL 0.30 to 0.45 LSB from a normal start, and 60.06 to 60.71 dB and 0.33 to 0.53 LSB after a quiet start.
 
@@ -104,7 +104,7 @@ The analog blocks and the reference draw 22.3 uW at tt while converting (conv_dc
 | vdd | 11.3 uW | 5.5 uW | 25.6 uW | conv_dc, extracted array |
 | vref | 11.1 uW | 8.9 uW | 15.5 uW | conv_dc, extracted array |
 | Analog total | 22.3 uW | 14.4 uW | 41.2 uW | conv_dc, extracted array (limit 50 uW at tt) |
-| Controller | CTRL_POWER | | | ctrl_flow, routed netlist at the typical library, 3.2 MHz |
+| Controller | 304 uW | | | ctrl_flow, routed netlist at the typical library, 3.2 MHz |
 
 The controller is logic and is not part of the analog figure. It clocks all of its 650 flip-flops in every cycle, including the 364 that hold the weights and change in only 14 clocks of a calibrating frame, so clock gating of the weight registers would remove most of its power.
 
