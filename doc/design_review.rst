@@ -72,7 +72,9 @@ started, and the table shows where each fix is checked now.
      - Misses the CI time aim
      - Three mismatch samples, one settling frame and eight measured frames, only code bits and
        supply currents saved, the model on conv_dc's own inputs.
-     - CI wall time printed by ``.ci/run``
+     - CI wall time printed by ``.ci/run``. With the model, its parameter decks and the
+       controller's flow the run takes 2712 s (45 minutes) on eight cores, over the aim (ci_time in
+       signoff/pending)
    * - B4
      - Integrating input-referred noise density to 10 GHz gives about 1.6 mV for a preamplifier
        that passes about 92 uV.

@@ -40,7 +40,10 @@ doc/datasheet.md holds every row at every corner with its source and the run tha
 the curves. The table below agrees with it. Transistor rows come from the converter on
 transistors with the array extracted from its layout, model rows from the real-number model
 with parameters from block simulations at the same corner, worst of three weight-mismatch seeds.
-signoff/pending lists every open item with its figure and reason.
+signoff/pending lists every open item with its figure and reason. The figures come from the
+.ci/run of commit d019961 on a clean clone, which exited 0 in 2712 s (signoff/adc.toml SIGNOFF
+OPEN with only quiet_start_inl failing, and on the pending list; signoff/cdac.toml SIGNOFF PASS).
+That is over the 25 minutes the plan aims at, and it is listed too.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|

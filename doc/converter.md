@@ -46,19 +46,20 @@ top plate furthest below vss.
 
 ## Run time
 
-A conv_dc run simulates 96 us (9.6 frames with reset and the last code). In the last CI run on a
-clean clone the seven converter runs (three corners, ff_hot at 1.08 V and three mismatch samples)
-ran at once, beside two to four conv_dc runs of `make crossings`, so eleven simulations shared the
-eight cores for most of it, and the whole .ci/run took 2152 s, of which 2101 s were the sign-off's
-benches. Alone, a run is estimated at 25 to 27 minutes from that, which is not well inside the 30
-minutes that CI aims at. Two things made it slower than the 10 minutes of the first converter:
-the extracted array, about 10% (conv_dc at ss_cold took 1189 s extracted against 1088 s on the
-schematic, each beside other runs), and the drivers, whose transistor count grew with the enable
-ordering. Moving the ordering into one shared enable took 182 transistors out again. The bench
-has `minutes = 40`.
+A conv_dc run simulates 96 us (9.6 frames with reset and the last code), about 20 minutes of one
+core for the converter's own deck at tt beside other runs, and the model's two parameter decks
+add about 5 more. In the CI run of .ci/run on a clean clone (commit d019961, eight cores, no other
+jobs) the six conv_dc runs took 30 to 32 minutes of wall time each, beside the three model runs,
+the controller's flow and the other benches. The whole run took 2712 s (45 minutes) in the .ci/run of commit d019961 on a clean clone, of which the converter's sign-off took 2318 s for its rows and 352 s for its planted faults, over the 25 minutes that
+the plan aims at (ci_time in signoff/pending). Two things made the converter slower than the 10
+minutes of the first one: the extracted array, about 10% (conv_dc at ss_cold took 1189 s
+extracted against 1088 s on the schematic, each beside other runs), and the drivers, whose
+transistor count grew with the enable ordering. Moving the ordering into one shared enable took
+182 transistors out again. The bench has `minutes = 70`.
 
 Two settings keep it there. The transient runs with a 10 ns output step and a 50 ns largest step
-(the first run capped it at 1 ns, and one with a 10 ns cap took about 12% longer on a short deck). XSPICE drops trtol to 1 in a deck with code models, and `set xtrtol=7` takes it
+(the first run capped it at 1 ns, and a 10 ns cap took about 12% longer on a short deck; with the
+50 ns cap every code and figure of the CI run stayed as it was with 10 ns, to 0.01 mV and 0.01 uW). XSPICE drops trtol to 1 in a deck with code models, and `set xtrtol=7` takes it
 back to the default. On a one-frame deck at tt the two together cut the run from 189 s to 119 s,
 and the code of that frame (628 at 0.227 V) was the same as with trtol 1 and a 1 ns step.
 
@@ -68,17 +69,19 @@ lost in a mismatch sample).
 
 ## Results
 
-From the CI run of `signoff run signoff/adc.toml`, with the array from its extracted layout and
-the other blocks as schematics:
+From the CI run of `signoff run signoff/adc.toml` (commit d019961), with the array from its
+extracted layout and the other blocks as schematics. The ff_hot column at 1.08 V comes from the
+bench conv_dc_low_supply, the same script without the model:
 
 | Figure | tt | ss_cold | ff_hot | ff_hot, 1.08 V | Mismatch at tt, three seeds |
 |---|---|---|---|---|---|
 | code_error_lsb | 0.888 | 0.888 | 0.713 | 0.713 | 0.292, 0.539, 0.888 |
 | power_uw | 22.3 | 14.4 | 41.2 | 32.5 | 22.0 to 22.3 |
-| top_cm_error_mv | 0.46 | 1.81 | 0.16 | 0.19 | 3.61, 5.92, 7.49 |
+| top_cm_error_mv | 0.46 | 1.80 | 0.16 | 0.19 | 3.61, 5.92, 7.49 |
 | top_cm_settle_frames | 0 | 0 | 0 | 0 | 0 |
 | top_cm_strobe_min_v, top_cm_strobe_max_v | 0.480, 0.499 | 0.489, 0.498 | 0.466, 0.499 | 0.465, 0.499 | 0.475 to 0.506 |
 | top_min_v, top_max_v | -0.120, 0.952 | -0.072, 0.956 | -0.082, 0.947 | 0.013, 0.946 | -0.127 to 0.960 |
+| model_diff_lsb, model_settling_diff_lsb | 0, 0 | 0, 0 | 1, 0 | not run | 1, 1, 0 and 0, 0, 0 |
 
 The comparator's benches step their input common mode over 0.42 to 0.58 V, which covers the range
 at the strobes above and the 50 mV either way that the input common mode adds.

@@ -54,7 +54,7 @@ rst_n loads the nominal weights, the step size 2^-4 and zero informative counts.
 
 ## Results
 
-Every row of the specification at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (RESULTS_RUN). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
+Every row of the specification at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (.ci/run on a clean clone of commit d019961, exit 0). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Every row of the specification at every corner, from `signoff run signoff/adc.to
 | comp_decision_time at 1 mV (ff_hot at 1.08 V: 0.652) | 20 ns | 0.653 | 1.110 | 0.454 | schematic with wire loads |
 | comp_noise, worst of 0.42 to 0.58 V common mode (ff_hot at 1.08 V: 174.9) | 300 uV | 110.9 | 85.7 | 161.9 | estimate from .noise, schematic |
 | power, analog blocks and reference | 50 uW | 22.3 | (14.4) | (41.2) | transistors, extracted array |
-| top_plate_common_mode, worst sampled frame (plan limit) | 25 mV | 0.46 | 1.81 | 0.16 | transistors, extracted array |
+| top_plate_common_mode, worst sampled frame (plan limit) | 25 mV | 0.46 | 1.80 | 0.16 | transistors, extracted array |
 | sndr, -1 dBFS at 48.9 kHz after 300,000 conversions | at least 57 dB | 60.20 | 60.18 | 59.96 | model |
 | inl after calibration | 0.5 LSB | 0.448 | 0.476 | 0.434 | model |
 | dnl after calibration | 0.5 LSB | 0.335 | 0.415 | 0.367 | model |
@@ -85,7 +85,7 @@ Power is a row at tt only, and the figures in parentheses are printed by the sam
 
 ## Curves
 
-All four come from the model run at tt of the sign-off above (RESULTS_RUN), made by `make datasheet` (doc/plots.py) from its model_results.json, for the seed with the lowest SNDR.
+The first three come from the model run at tt of the sign-off above (.ci/run of commit d019961), made by `make datasheet` (doc/plots.py) from its model_results.json, for the seed with the lowest SNDR. The spectrum and the INL and DNL are from a normal start, the learning curve from the quiet start of the same seed. The array picture is layout/cdac.png, made by `make layout` from the drawn GDS.
 
 ![Output spectrum after calibration](datasheet/spectrum.png)
 
