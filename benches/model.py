@@ -4,7 +4,6 @@
 import argparse
 import json
 import os
-import re
 import subprocess
 import sys
 import time
@@ -36,10 +35,9 @@ COMPARATOR = ROOT / "design" / "comparator.sp"
 
 # Comparator noise
 def noise_deck(header, cells):
-    """benches/comp_noise.sp on the sign-off's models and netlist."""
-    text = (ROOT / "benches" / "comp_noise.sp").read_text()
-    own = "\n".join(line for line in text.splitlines() if not re.match(r"(?i)\s*\.include", line))
-    parent = "\n".join(line for line in COMPARATOR.read_text().splitlines() if not re.match(r"(?i)\s*\.inc", line))
+    """benches/comp_noise.sp on the sign-off's models and netlist, without its own includes."""
+    own = params.conv_dc.parent_text(ROOT / "benches" / "comp_noise.sp")
+    parent = params.conv_dc.parent_text(COMPARATOR)
     return f'* model: comparator noise\n.include "{header}"\n.include "{cells}"\n{parent}\n{own}'
 
 

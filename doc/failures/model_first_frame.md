@@ -1,6 +1,6 @@
 # Sampler fit taken from the first frame after power-up
 
-With the weights measured near balance, the sampler's fit still had 0.53 LSB of second-order and 1.07 LSB of third-order error at full scale at tt, and a tracking residue that only showed at -434 LSB. The point at -434 LSB read 0.29 LSB higher as the first frame after power-up than after a full-scale step.
+With the weights measured near balance, the sampler's fit (deck run by hand at tt on the netlist of `signoff sim signoff/adc.toml model --corner tt`, extracted array) still had 0.53 LSB of second-order and 1.07 LSB of third-order error at full scale at tt, and a tracking residue that only showed at -434 LSB. The point at -434 LSB read 0.29 LSB higher as the first frame after power-up than after a full-scale step.
 
 ## Cause
 
