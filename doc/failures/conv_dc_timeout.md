@@ -8,4 +8,4 @@ Each conv_dc run now adds the model's two parameter decks to its own deck, about
 
 ## Fix
 
-The parameter decks run after the converter's deck, so that a bench uses one core, and conv_dc has `minutes = 70`, the model bench 45 and the flow 45. In the next clean-clone CI run (commit d019961) each conv_dc run took 30 to 32 minutes and the whole run 2712 s, which is still over the plan's aim (ci_time in signoff/pending). The same run also met a plain bug: the first version of conv_dc reused the name of the model's parameters for the valid times and stopped after its deck; it now keeps them apart.
+The parameter decks run after the converter's deck, so that a bench uses one core, and conv_dc has `minutes = 70`, the model bench 45 and the flow 45. In the next clean-clone CI run (commit d019961) each conv_dc run took 30 to 32 minutes and the whole run 2712 s, which is still over the plan's aim (ci_time in signoff/pending). An earlier `signoff sim signoff/adc.toml conv_dc --corner tt` met a plain bug: the first version of conv_dc with the model reused the name of the model's parameters for the valid times and stopped after its deck; it now keeps them apart.
