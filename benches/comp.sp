@@ -13,12 +13,12 @@ vclk clksrc 0 pulse(0 {vdd} 200n 1n 1n 155n 312.5n)
 rclk clksrc clk 50
 
 * inputs from the array top plates (1 kohm into 8 pF a side)
-* Strobes every 312.5 ns from 200 ns see -1 mV at 0.5 V, then +1 and -1 mV at each of 0.42, 0.5
+* Strobes every 312.5 ns from 200 ns see -1 mV at 0.5 V, then +1 and -1 mV at each of 0.40, 0.5
 * and 0.58 V of common mode, the range the top plates cover at the strobes of a conversion with the
 * input common mode at its limits. Inputs change in the low phases.
-vinp inpsrc 0 pwl(0 0.4995 412.5n 0.4995 413.5n 0.4205 725n 0.4205 726n 0.4195 1037.5n 0.4195 1038.5n 0.5005
+vinp inpsrc 0 pwl(0 0.4995 412.5n 0.4995 413.5n 0.4005 725n 0.4005 726n 0.3995 1037.5n 0.3995 1038.5n 0.5005
 + 1350n 0.5005 1351n 0.4995 1662.5n 0.4995 1663.5n 0.5805 1975n 0.5805 1976n 0.5795)
-vinn innsrc 0 pwl(0 0.5005 412.5n 0.5005 413.5n 0.4195 725n 0.4195 726n 0.4205 1037.5n 0.4205 1038.5n 0.4995
+vinn innsrc 0 pwl(0 0.5005 412.5n 0.5005 413.5n 0.3995 725n 0.3995 726n 0.4005 1037.5n 0.4005 1038.5n 0.4995
 + 1350n 0.4995 1351n 0.5005 1662.5n 0.5005 1663.5n 0.5795 1975n 0.5795 1976n 0.5805)
 rinp inpsrc inp 1k
 rinn innsrc inn 1k

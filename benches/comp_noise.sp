@@ -17,7 +17,7 @@ rref vrefin vref 10
 vclk clk 0 0
 
 * differential input, noiseless drive
-* The control block repeats the estimate at 0.42, 0.5 and 0.58 V of common mode, the range the top
+* The control block repeats the estimate at 0.40, 0.5 and 0.58 V of common mode, the range the top
 * plates cover at the strobes of a conversion with the input common mode at its limits.
 vcm cm 0 0.5
 vdiff diff 0 dc 0 ac 1
@@ -43,7 +43,7 @@ xmlatch latchdrain latchgate 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 set wr_singlescale
 set wr_vecnames
 echo "* common modes of the estimate" > common_modes.txt
-foreach cm 0.42 0.5 0.58
+foreach cm 0.4 0.5 0.58
   alter vcm dc = $cm
   set latchfile = latch_{$cm}.txt
   set gainfile = gain_{$cm}.txt

@@ -35,19 +35,19 @@ doc/failures/latch_sr_hysteresis.md).
 
 All figures are from the schematic with estimated wire loads. The sign-off corners come from `signoff sim signoff/adc.toml comp --corner CORNER --samples 0` and the same for comp_noise, with `--at vdd=1.08` for ff at 1.08 V. The crossed corners come from `make build/crossings/BENCH@CORNER.log`.
 
-| Corner | t_decide_ns | noise_uv_rms (worst common mode) | Gain at 0.42, 0.5, 0.58 V | Latch input common mode at 0.5 V |
+| Corner | t_decide_ns | noise_uv_rms (worst common mode) | Gain at the lowest common mode, 0.5 and 0.58 V | Latch input common mode at 0.5 V |
 |---|---|---|---|---|
-| tt | 0.653 | 110.9 (0.42 V) | 9.93, 9.85, 9.67 | 0.719 V |
-| ss_cold | 1.110 | 85.7 (0.42 V) | 10.32, 10.51, 10.56 | 0.727 V |
-| ff_hot | 0.454 | 161.9 (0.58 V) | 8.62, 8.44, 8.22 | 0.723 V |
-| ff_hot at 1.08 V (ff_hot_low) | 0.652 | 174.9 (0.58 V) | 7.23, 7.13, 6.79 | 0.596 V |
+| tt | 0.653 | 111.2 (0.40 V) | 9.93, 9.85, 9.67 | 0.719 V |
+| ss_cold | 1.110 | 86.4 (0.40 V) | 10.26, 10.51, 10.56 | 0.727 V |
+| ff_hot | 0.454 | 161.9 (0.58 V) | 8.66, 8.44, 8.22 | 0.723 V |
+| ff_hot at 1.08 V (ff_hot_low) | 0.652 | 174.9 (0.58 V) | 7.26, 7.13, 6.79 | 0.596 V |
 | ss_cold_fastpass | 1.100 | 94.6 (0.42 V) | 9.78, 9.94, 9.98 | 0.740 V |
 | ff_hot_slowpass | 0.462 | 143.6 (0.58 V) | 9.25, 8.99, 8.73 | 0.682 V |
 | ff_hot_slowpass at 1.08 V | 0.690 | 208.3 (0.58 V) | 7.77, 7.61, 5.02 | 0.559 V |
 
-The limits are 20 ns and 300 uV, and both hold everywhere above. The last line is not a corner of its own. It comes from the crossing run of ff_hot_slowpass, which also runs the rows comp_noise_low_supply and comp_decision_time_low_supply at 1.08 V. The comparator draws 9.06 uA from vdd at tt while it strobes and nothing from vref (average over the comp bench after the first strobe, from a copy of its deck that also saves the supply current).
+The lowest common mode is 0.40 V in the first four lines and 0.42 V in the three crossing lines, which were run before the benches were extended down to 0.40 V and have not been run again. The limits are 20 ns and 300 uV, and both hold everywhere above. The last line is not a corner of its own. It comes from the crossing run of ff_hot_slowpass, which also runs the rows comp_noise_low_supply and comp_decision_time_low_supply at 1.08 V. The comparator draws 9.06 uA from vdd at tt while it strobes and nothing from vref (average over the comp bench after the first strobe, from a copy of its deck that also saves the supply current).
 
-comp strobes at -1 mV, then at +1 and -1 mV at each of 0.42, 0.5 and 0.58 V of common mode, and measures every decision that moves the output. The decision time runs from the strobe's 50% point to the output crossing vdd/2.
+comp strobes at -1 mV, then at +1 and -1 mV at each of 0.40, 0.5 and 0.58 V of common mode, and measures every decision that moves the output. The decision time runs from the strobe's 50% point to the output crossing vdd/2.
 
 comp_noise integrates the preamplifier's output noise from 10 Hz to 10 GHz and divides it by the midband gain, at each of the three common modes, and reports the worst. The latch's own noise is an estimate, not a simulation: the input pair's thermal noise integrated over the time its current needs to move about 4.8 fC, with gm/Id taken from a replica of the pair at the preamplifier's output common mode. At tt and 0.5 V that gives 82.3 uV from the preamplifier and 73.5 uV from the latch at the comparator input. ngspice has no periodic noise analysis, so the figure is an estimate from .noise.
 

@@ -92,7 +92,7 @@ With the informative-frame schedule, `make rtl-test` run by hand gave 17.74 LSB 
 
 ## ctrl_bench
 
-model/ctrl_bench.sv puts the controller RTL between the real-number sampler, array and comparator of model/, built with Verilator by `make -s ctrl-bench`, the ctrl_bench bench of signoff/adc.toml. The sampler is ideal. The array has the nominal weights with uniform errors of up to ±5% from a fixed seed, and the comparator has 0.0568 LSB rms of noise (110.9 µV, comp_noise at tt, over 1.953 mV an LSB) from another fixed seed. Each check prints a PASS or FAIL line, and the last lines are `failures = N` and the run time. The bench exits 0 with failing checks and non-zero when it cannot build or run, or when valid stops coming.
+model/ctrl_bench.sv puts the controller RTL between the real-number sampler, array and comparator of model/, built with Verilator by `make -s ctrl-bench`, the ctrl_bench bench of signoff/adc.toml. The sampler is ideal. The array has the nominal weights with uniform errors of up to ±5% from a fixed seed, and the comparator has 0.0568 LSB rms of noise (110.9 µV, comp_noise at tt when its lowest common mode was 0.42 V, over 1.953 mV an LSB) from another fixed seed. Each check prints a PASS or FAIL line, and the last lines are `failures = N` and the run time. The bench exits 0 with failing checks and non-zero when it cannot build or run, or when valid stops coming.
 
 The bench runs four sequences: cal_en low from reset, then a step-size case with inputs spread over ±0.4 LSB about the informative windows of c11, c12 and c13 (3000 frames), then the quiet start, 300,000 frames of a ±10 LSB sine of 29,989 frames a cycle about c13's threshold followed by 300,000 frames of a 456 LSB sine at 0.48906180339887 cycles a frame, and finally cal_en low with the learnt weights. Every frame of every sequence is checked as follows.
 

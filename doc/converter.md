@@ -83,8 +83,9 @@ bench conv_dc_low_supply, the same script without the model:
 | top_min_v, top_max_v | -0.120, 0.952 | -0.072, 0.956 | -0.082, 0.947 | 0.013, 0.946 | -0.127 to 0.960 |
 | model_diff_lsb, model_settling_diff_lsb | 0, 0 | 0, 0 | 1, 0 | not run | 1, 1, 0 and 0, 0, 0 |
 
-The comparator's benches step their input common mode over 0.42 to 0.58 V, which covers the range
-at the strobes above and the 50 mV either way that the input common mode adds.
+The comparator's benches step their input common mode over 0.40 to 0.58 V, which covers the range
+at the strobes above and the 50 mV either way that the input common mode adds (down to 0.418 V at
+ff_hot with a 0.55 V input common mode, in the crossing runs).
 
 In that run the tt codes of -0.9 to +0.88 V are 51, 204, 333, 460, 589, 717, 845 and 963, for
 ideal codes of 51.2, 204.8, 332.8, 460.8, 588.8, 716.8, 844.8 and 962.6. An ideal converter with

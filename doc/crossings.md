@@ -98,8 +98,11 @@ out short: +1.0 V converts to 1019 and -1.0 V to 1. At 0.45 V the same inputs gi
 This matches the charge loss through the top-plate switches' junctions that the second review
 predicted (V2), but no further run isolated the cause. It is not mended and stands on the pending
 list. The 0.55 V run also
-puts the top plates' common mode at the strobes down to 0.418 V, 2 mV under the lowest common
-mode that the comparator's benches step through (0.42 V), which is listed too.
+puts the top plates' common mode at the strobes down to 0.418 V. The comparator's benches then
+stepped down to 0.42 V only, so they were extended to 0.40 V. At 0.40 V the noise estimate is
+111.2, 86.4 and 158.9 uV at tt, ss_cold and ff_hot (comp_noise, schematic, `signoff sim` at each
+corner), and every decision of the comp bench is right. The comparator figures in the tables of
+this page come from the runs at 0.42 to 0.58 V.
 
 At ss_cold both common modes convert every input as at 0.5 V, full scale included, so the loss
 at 0.55 V shows only hot.

@@ -63,7 +63,7 @@ Every row of the specification at every corner, from `signoff run signoff/adc.to
 | dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.292, 0.539, 0.888 | | | transistors, extracted array |
 | array_code_error, array alone (signoff/cdac.toml) | 3 LSB | 0.888 | 0.888 | 0.888 | extracted array |
 | comp_decision_time at 1 mV (ff_hot at 1.08 V: 0.652) | 20 ns | 0.653 | 1.110 | 0.454 | schematic with wire loads |
-| comp_noise, worst of 0.42 to 0.58 V common mode (ff_hot at 1.08 V: 174.9) | 300 uV | 110.9 | 85.7 | 161.9 | estimate from .noise, schematic |
+| comp_noise, worst of 0.40 to 0.58 V common mode (ff_hot at 1.08 V: 174.9) | 300 uV | 111.2 | 86.4 | 161.9 | estimate from .noise, schematic |
 | power, analog blocks and reference | 50 uW | 22.3 | (14.4) | (41.2) | transistors, extracted array |
 | top_plate_common_mode, worst sampled frame (plan limit) | 25 mV | 0.46 | 1.80 | 0.16 | transistors, extracted array |
 | sndr, -1 dBFS at 48.9 kHz after 300,000 conversions | at least 57 dB | 60.20 | 60.18 | 59.96 | model |
