@@ -12,22 +12,22 @@ ren en_src en 50
 vin in_src 0 pwl(0 0 100n 0 101n {vdd} 400n {vdd} 401n 0)
 rin in_src in 50
 
-* the shared enable, loaded by the thirteen other drivers, whose bits stay low and whose plates are small
+* the shared enable, loaded by the thirteen other drivers as the array sizes them, with their bits low and small plates
 xden en en_int enb_int vdd 0 dacdrv_enable
 xdut in en_int enb_int bp_p bp_n vref_d vdd 0 dacdrv fingers=8
-xload1 0 en_int enb_int lp1 ln1 vref_d vdd 0 dacdrv
-xload2 0 en_int enb_int lp2 ln2 vref_d vdd 0 dacdrv
-xload3 0 en_int enb_int lp3 ln3 vref_d vdd 0 dacdrv
-xload4 0 en_int enb_int lp4 ln4 vref_d vdd 0 dacdrv
-xload5 0 en_int enb_int lp5 ln5 vref_d vdd 0 dacdrv
-xload6 0 en_int enb_int lp6 ln6 vref_d vdd 0 dacdrv
-xload7 0 en_int enb_int lp7 ln7 vref_d vdd 0 dacdrv
-xload8 0 en_int enb_int lp8 ln8 vref_d vdd 0 dacdrv
-xload9 0 en_int enb_int lp9 ln9 vref_d vdd 0 dacdrv
-xload10 0 en_int enb_int lp10 ln10 vref_d vdd 0 dacdrv
-xload11 0 en_int enb_int lp11 ln11 vref_d vdd 0 dacdrv
-xload12 0 en_int enb_int lp12 ln12 vref_d vdd 0 dacdrv
-xload13 0 en_int enb_int lp13 ln13 vref_d vdd 0 dacdrv
+xload1 0 en_int enb_int lp1 ln1 vref_d vdd 0 dacdrv fingers=4
+xload2 0 en_int enb_int lp2 ln2 vref_d vdd 0 dacdrv fingers=2
+xload3 0 en_int enb_int lp3 ln3 vref_d vdd 0 dacdrv fingers=1
+xload4 0 en_int enb_int lp4 ln4 vref_d vdd 0 dacdrv fingers=1
+xload5 0 en_int enb_int lp5 ln5 vref_d vdd 0 dacdrv fingers=1
+xload6 0 en_int enb_int lp6 ln6 vref_d vdd 0 dacdrv fingers=1
+xload7 0 en_int enb_int lp7 ln7 vref_d vdd 0 dacdrv fingers=1
+xload8 0 en_int enb_int lp8 ln8 vref_d vdd 0 dacdrv fingers=1
+xload9 0 en_int enb_int lp9 ln9 vref_d vdd 0 dacdrv fingers=1
+xload10 0 en_int enb_int lp10 ln10 vref_d vdd 0 dacdrv fingers=1
+xload11 0 en_int enb_int lp11 ln11 vref_d vdd 0 dacdrv fingers=1
+xload12 0 en_int enb_int lp12 ln12 vref_d vdd 0 dacdrv fingers=1
+xload13 0 en_int enb_int lp13 ln13 vref_d vdd 0 dacdrv fingers=1
 
 * the array as load, the other bottom plates held low by their drivers
 xarray top_p top_n 0 0 0 0 0 0 0 0 0 0 0 0 0 bp_p 0 0 0 0 0 0 0 0 0 0 0 0 0 bp_n 0 cdac
@@ -45,19 +45,19 @@ vref2 vref2_src 0 {vref}
 rref2 vref2_src vref2 10
 xden2 en2 en_int2 enb_int2 vdd2 0 dacdrv_enable
 xrace in2 en_int2 enb_int2 bp_p2 bp_n2 vref2 vdd2 0 dacdrv fingers=8
-xload2_1 0 en_int2 enb_int2 mp1 mn1 vref2 vdd2 0 dacdrv
-xload2_2 0 en_int2 enb_int2 mp2 mn2 vref2 vdd2 0 dacdrv
-xload2_3 0 en_int2 enb_int2 mp3 mn3 vref2 vdd2 0 dacdrv
-xload2_4 0 en_int2 enb_int2 mp4 mn4 vref2 vdd2 0 dacdrv
-xload2_5 0 en_int2 enb_int2 mp5 mn5 vref2 vdd2 0 dacdrv
-xload2_6 0 en_int2 enb_int2 mp6 mn6 vref2 vdd2 0 dacdrv
-xload2_7 0 en_int2 enb_int2 mp7 mn7 vref2 vdd2 0 dacdrv
-xload2_8 0 en_int2 enb_int2 mp8 mn8 vref2 vdd2 0 dacdrv
-xload2_9 0 en_int2 enb_int2 mp9 mn9 vref2 vdd2 0 dacdrv
-xload2_10 0 en_int2 enb_int2 mp10 mn10 vref2 vdd2 0 dacdrv
-xload2_11 0 en_int2 enb_int2 mp11 mn11 vref2 vdd2 0 dacdrv
-xload2_12 0 en_int2 enb_int2 mp12 mn12 vref2 vdd2 0 dacdrv
-xload2_13 0 en_int2 enb_int2 mp13 mn13 vref2 vdd2 0 dacdrv
+xload2_1 0 en_int2 enb_int2 mp1 mn1 vref2 vdd2 0 dacdrv fingers=4
+xload2_2 0 en_int2 enb_int2 mp2 mn2 vref2 vdd2 0 dacdrv fingers=2
+xload2_3 0 en_int2 enb_int2 mp3 mn3 vref2 vdd2 0 dacdrv fingers=1
+xload2_4 0 en_int2 enb_int2 mp4 mn4 vref2 vdd2 0 dacdrv fingers=1
+xload2_5 0 en_int2 enb_int2 mp5 mn5 vref2 vdd2 0 dacdrv fingers=1
+xload2_6 0 en_int2 enb_int2 mp6 mn6 vref2 vdd2 0 dacdrv fingers=1
+xload2_7 0 en_int2 enb_int2 mp7 mn7 vref2 vdd2 0 dacdrv fingers=1
+xload2_8 0 en_int2 enb_int2 mp8 mn8 vref2 vdd2 0 dacdrv fingers=1
+xload2_9 0 en_int2 enb_int2 mp9 mn9 vref2 vdd2 0 dacdrv fingers=1
+xload2_10 0 en_int2 enb_int2 mp10 mn10 vref2 vdd2 0 dacdrv fingers=1
+xload2_11 0 en_int2 enb_int2 mp11 mn11 vref2 vdd2 0 dacdrv fingers=1
+xload2_12 0 en_int2 enb_int2 mp12 mn12 vref2 vdd2 0 dacdrv fingers=1
+xload2_13 0 en_int2 enb_int2 mp13 mn13 vref2 vdd2 0 dacdrv fingers=1
 * plates of the load drivers, 10 fF each
 clp1 lp1 0 10f
 cln1 ln1 0 10f

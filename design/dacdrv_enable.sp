@@ -1,8 +1,7 @@
 * Shared enable of the DAC drivers
 
-* The bits change on the same clock edges as en, so the drivers' internal
-* enable must rise after every bit has reached its pre-drivers and fall before a bit can change them.
-* enb_int leads en_int by one gate at turn-on, so every driver turns its NMOS on before its PMOS.
+* The bits change on the same clock edges as en, so the drivers' stacks must turn on after every
+* bit has reached its data gates and turn off before a falling bit reaches them.
 .subckt dacdrv_enable en en_int enb_int vdd vss
 
 xenb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -17,15 +16,23 @@ xenb_delay_p enb_delay en_delay vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xen_late_n en_late enb_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xen_late_p en_late enb_delay vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* enb_int = nand(en, en_late), en_int its complement
+* off = nand(en, en_late), on its complement
 * en enters the nand directly, so turning off waits for no delay stage.
-* Twelve times the single-driver gate: enb_int drives 28 nor inputs (70u) and the inverter (36u), en_int 28 nand inputs (56u).
-xenb_int_n1 enb_int en enb_int_mid vss sg13_lv_nmos w=12u l=0.13u ng=4
-xenb_int_n2 enb_int_mid en_late vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-xenb_int_p1 enb_int en vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xenb_int_p2 enb_int en_late vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xen_int_n en_int enb_int vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-xen_int_p en_int enb_int vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
+xoff_n1 off en off_mid vss sg13_lv_nmos w=4u l=0.13u ng=1
+xoff_n2 off_mid en_late vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xoff_p1 off en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xoff_p2 off en_late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xon_n on off vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xon_p on off vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+
+* enable lines
+* en_int gates 50u of NMOS and enb_int 100u of PMOS in the stacks. Both turn the stacks off
+* through wide devices and on through narrow ones, so the fourteen drivers ramp up together over
+* about a ns while en_int still leads by a gate.
+xen_int_n en_int off vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xen_int_p en_int off vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xenb_int_p enb_int on vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
+xenb_int_n enb_int on vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * estimated wiring, a run past fourteen drivers
 cw_en_int en_int vss 20f
