@@ -157,8 +157,9 @@ module adc_model (
   end
 
   // Informative frames
-  // A frame informs capacitor k when k is the most significant capacitor whose decisions
-  // differ between the passes. Every differing searched capacitor gets an update.
+  // A frame informs capacitor k when k is the most significant of c2 to c13 whose decisions
+  // differ between the passes. Every differing one of them gets an update, and so does the
+  // dither capacitor in every calibrating frame.
   int unsigned updates [14];
   int unsigned informative [14];
   logic [13:0] differ;
@@ -170,8 +171,9 @@ module adc_model (
     end
 
   always @(posedge valid) begin
-    differ = (ctrl.result_a ^ ctrl.result_b) & (ctrl.result_step2 ? 14'd1 : 14'b11_1111_1111_1110);
+    differ = (ctrl.result_a ^ ctrl.result_b) & 14'b11_1111_1111_1100;
     if (ctrl.result_cal) begin
+      updates[ctrl.result_step2 ? 1 : 0]++;
       for (int i = 0; i < 14; i++)
         if (differ[i]) updates[i]++;
       for (int i = 13; i >= 0; i--)

@@ -22,6 +22,7 @@ module ctrl_bench;
 
   localparam logic [13:0] STEP1_SEARCH = 14'b11_1111_1111_1110;
   localparam logic [13:0] STEP2_SEARCH = 14'b11_1111_1111_1101;
+  localparam logic [13:0] UPDATE_MASK = 14'b11_1111_1111_1100;
   localparam logic [63:0] NOISE_SEED = 64'd20260611;
   localparam logic [63:0] WEIGHT_SEED = 64'd7215;
 
@@ -157,22 +158,25 @@ module ctrl_bench;
   // clamped amount for one frame.
   task automatic predict(input logic [13:0] bits_a, input logic [13:0] bits_b, input bit step2,
                          input int shift);
-    real         weight [14];
-    real         difference = 0.0;
-    real         sum = 0.0;
-    real         error, step, correction;
-    logic [13:0] update_mask;
+    real weight [14];
+    real difference = 0.0;
+    real sum = 0.0;
+    real upper_scale;
+    real error, step, correction;
+    int  dither;
 
-    update_mask = step2 ? 14'd1 : STEP1_SEARCH;
+    dither = step2 ? 1 : 0;
+    upper_scale = FULL_SCALE - real'(nominal_weight(0)) * ULP - real'(nominal_weight(1)) * ULP;
     for (int i = 0; i < 14; i++) begin
       weight[i] = real'(ctrl.weight[i]) * ULP;
       if (bits_b[i] && !bits_a[i]) difference += weight[i];
       if (bits_a[i] && !bits_b[i]) difference -= weight[i];
     end
-    error = 2.0 * difference - 2.0 * weight[step2 ? 1 : 0];
+    error = 2.0 * difference - 2.0 * weight[dither];
 
-    for (int i = 0; i < 14; i++) begin
-      if (update_mask[i] && bits_b[i] != bits_a[i]) begin
+    // c2 to c13 take the LMS step and are rescaled, the dither follows the mean difference
+    for (int i = 2; i < 14; i++) begin
+      if (bits_b[i] != bits_a[i]) begin
         step = error * (real'(bits_b[i]) - real'(bits_a[i])) / real'(1 << shift);
         sum += weight[i] - step;
         weight[i] = weight[i] > step ? weight[i] - step : 0.0;
@@ -180,11 +184,13 @@ module ctrl_bench;
         sum += weight[i];
       end
     end
-    correction = FULL_SCALE - sum;
+    weight[dither] += error / real'(1 << shift);
+    if (weight[dither] < 0.0) weight[dither] = 0.0;
+    correction = upper_scale - sum;
     if (correction > CORRECTION_LIMIT) correction = CORRECTION_LIMIT;
     if (correction < -CORRECTION_LIMIT) correction = -CORRECTION_LIMIT;
     for (int i = 0; i < 14; i++)
-      predicted[i] = weight[i] * (1.0 + correction / FULL_SCALE);
+      predicted[i] = i < 2 ? weight[i] : weight[i] * (1.0 + correction / FULL_SCALE);
   endtask
 
   always @(posedge valid) begin : frame_check
@@ -246,7 +252,7 @@ module ctrl_bench;
     if (calibrating) begin
       predict(bits_a, bits_b, step2, int'(ctrl.mu_shift));
       cal_frames++;
-      differ = (bits_a ^ bits_b) & (step2 ? 14'd1 : STEP1_SEARCH);
+      differ = (bits_a ^ bits_b) & UPDATE_MASK;
       for (int i = 13; i >= 0; i--)
         if (differ[i]) begin
           if (i >= 11) informed[i - 11]++;
@@ -324,9 +330,11 @@ module ctrl_bench;
   task automatic check_cal_off(input string when, input int unsigned count);
     int unsigned changes, step2;
 
+    // The frame in flight as cal_en falls is still updated, and the dither's weight moves in
+    // every calibrating frame, so its change can show at the second valid after. We wait three.
     cal_en = 1'b0;
     stimulus = DC;
-    run_frames(2);
+    run_frames(3);
     stimulus = SINE;
     centre = 0.0;
     amplitude = 456.0;

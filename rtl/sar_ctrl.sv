@@ -2,7 +2,8 @@
 // Every 32-clock frame samples once and converts the held charge twice, pass A with the dither
 // capacitor forward and pass B with it reversed, searching thirteen capacitors in each pass.
 // During the next frame we weigh both decision vectors one capacitor a clock, output their mean
-// as the code, and with cal_en high take an LMS step on the weights and rescale them to 512 LSB.
+// as the code, and with cal_en high take an LMS step on c2 to c13 and rescale them to full scale.
+// The dither capacitor's weight follows the mean pass difference over every frame.
 // The step size falls from 2^-4 to 2^-6 to 2^-8 as c11, c12 and c13 collect informative frames,
 // those in which the capacitor is the most significant one that differs between the passes.
 `timescale 1ns / 1ps
@@ -30,7 +31,9 @@ module sar_ctrl #(
   localparam logic [13:0] TOP_TRIAL = 14'b10_0000_0000_0000;
   localparam logic [13:0] STEP1_SEARCH = 14'b11_1111_1111_1110;
   localparam logic [13:0] STEP2_SEARCH = 14'b11_1111_1111_1101;
+  localparam logic [13:0] UPDATE_MASK = 14'b11_1111_1111_1100;
   localparam logic signed [29:0] FULL_SCALE = 30'sd33554432;
+  localparam logic signed [29:0] UPPER_SCALE = FULL_SCALE - 30'(nominal_weight(0)) - 30'(nominal_weight(1));
   localparam logic signed [29:0] CORRECTION_LIMIT = 30'sd524287;
 
   // Frame counter
@@ -109,7 +112,7 @@ module sar_ctrl #(
   // Result of the last frame
   // Both decision vectors are copied on rising edge 0, because pass A of the new frame starts
   // overwriting bits_a long before the weights are updated.
-  logic [13:0] result_a, result_b, update_mask;
+  logic [13:0] result_a, result_b;
   logic        result_step2, result_cal, result_ready;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -127,19 +130,18 @@ module sar_ctrl #(
       result_ready <= 1'b1;
     end
 
-  assign update_mask = result_step2 ? 14'd1 : STEP1_SEARCH;
-
   // Weights
   logic [25:0] weight [14];
   logic [25:0] weight_now;
-  logic [3:0]  index;
+  logic [3:0]  index, dither_index;
   logic        bit_a, bit_b, searched;
 
-  assign index      = cycle[3:0];
-  assign searched   = result_step2 ? STEP2_SEARCH[index] : STEP1_SEARCH[index];
-  assign weight_now = weight[index];
-  assign bit_a      = result_a[index];
-  assign bit_b      = result_b[index];
+  assign index        = cycle[3:0];
+  assign dither_index = result_step2 ? 4'd1 : 4'd0;
+  assign searched     = result_step2 ? STEP2_SEARCH[index] : STEP1_SEARCH[index];
+  assign weight_now   = weight[index];
+  assign bit_a        = result_a[index];
+  assign bit_b        = result_b[index];
 
   // Net count of raised update bits
   logic signed [4:0] raised_count;
@@ -147,12 +149,13 @@ module sar_ctrl #(
   always_comb begin
     raised_count = '0;
     for (int i = 0; i < 14; i++)
-      if (update_mask[i] && result_b[i] != result_a[i])
+      if (UPDATE_MASK[i] && result_b[i] != result_a[i])
         raised_count = result_b[i] ? raised_count + 5'sd1 : raised_count - 5'sd1;
   end
 
   // Sums over the pair of passes
-  // half_sum is (D_A + D_B) / 2 and difference is (D_B - D_A) / 2.
+  // half_sum is (D_A + D_B) / 2 and difference is (D_B - D_A) / 2. weight_sum covers c2 to c13,
+  // the weights that are rescaled.
   logic signed [27:0] half_sum, difference, weight_signed;
   logic [29:0]        weight_sum;
   logic [25:0]        dither_weight;
@@ -171,8 +174,9 @@ module sar_ctrl #(
       weight_sum    <= '0;
       dither_weight <= '0;
     end else if (cycle < 5'd14) begin
-      weight_sum <= weight_sum + {4'd0, weight_now};
-      if (index == (result_step2 ? 4'd1 : 4'd0))
+      if (UPDATE_MASK[index])
+        weight_sum <= weight_sum + {4'd0, weight_now};
+      if (index == dither_index)
         dither_weight <= weight_now;
       if (bit_a && bit_b)
         half_sum <= half_sum + weight_signed;
@@ -192,7 +196,7 @@ module sar_ctrl #(
   logic [COUNT_BITS-1:0] fewest_informed;
   logic [2:0]            differ, informs;
 
-  assign differ  = (result_a[13:11] ^ result_b[13:11]) & update_mask[13:11];
+  assign differ  = result_a[13:11] ^ result_b[13:11];
   assign informs = differ[2] ? 3'b100 : differ[1] ? 3'b010 : differ[0] ? 3'b001 : 3'b000;
 
   always_comb begin
@@ -245,16 +249,18 @@ module sar_ctrl #(
     end
 
   // Rescaling factor
-  // After the update the sum is weight_sum - mu_step * raised_count. We clamp the correction to
-  // +-8 LSB to keep the multiplier small. A larger error, seen only early in calibration, is
-  // then removed over several frames.
+  // After the update the sum of c2 to c13 is weight_sum - mu_step * raised_count, and it is held
+  // at full scale less the nominal c0 and c1. c0 and c1 stay out of the rescale, because the
+  // dither's weight moves in every frame and would otherwise shake the large weights with it.
+  // We clamp the correction to +-8 LSB to keep the multiplier small. A larger error, seen only
+  // early in calibration, is then removed over several frames.
   logic signed [29:0] updated_sum, sum_error, step_total;
   logic signed [19:0] correction;
 
-  // raised_count stays within -13 to 13, so a 30 by 5 product is enough
+  // raised_count stays within -12 to 12, so a 30 by 5 product is enough
   assign step_total  = mu_step * raised_count;
   assign updated_sum = 30'(signed'(weight_sum) - step_total);
-  assign sum_error   = FULL_SCALE - updated_sum;
+  assign sum_error   = UPPER_SCALE - updated_sum;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
@@ -269,6 +275,10 @@ module sar_ctrl #(
     end
 
   // Update and rescale
+  // c0 and c1 take no LMS step, because a frame in which the last capacitor searched alone
+  // differs has an error set by the quantisation residue, not by the weights. Instead the dither
+  // steps in every frame as a capacitor high in pass A only, so it settles at the mean pass
+  // difference over all frames, which the residue does not bias.
   // The clamped weight is below 2^26 and the correction within 2^19, so the product fits in 46 bits.
   logic signed [29:0] moved, scaled;
   logic [25:0]        moved_clamped;
@@ -277,9 +287,11 @@ module sar_ctrl #(
 
   always_comb begin
     moved = signed'({4'd0, weight_now});
-    if (update_mask[index] && bit_b && !bit_a)
+    if (UPDATE_MASK[index] && bit_b && !bit_a)
       moved = moved - mu_step;
-    else if (update_mask[index] && bit_a && !bit_b)
+    else if (UPDATE_MASK[index] && bit_a && !bit_b)
+      moved = moved + mu_step;
+    else if (index == dither_index)
       moved = moved + mu_step;
     if (moved < 30'sd0)
       moved_clamped = '0;
@@ -289,7 +301,9 @@ module sar_ctrl #(
       moved_clamped = 26'(moved);
     product = signed'({1'b0, moved_clamped}) * correction;
     scaled  = signed'({4'd0, moved_clamped}) + 30'((product + 46'sd16777216) >>> 25);
-    if (scaled < 30'sd0)
+    if (!UPDATE_MASK[index])
+      new_weight = moved_clamped;
+    else if (scaled < 30'sd0)
       new_weight = '0;
     else if (scaled > 30'sd67108863)
       new_weight = '1;
