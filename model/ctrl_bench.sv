@@ -20,6 +20,11 @@ module ctrl_bench;
   // 0.15 LSB holds that DNL to the 0.3 LSB aimed at after calibration.
   localparam real UPPER_TOLERANCE = 0.15;
 
+  // A third of the frames of a +2 dBFS sine have a pass at an end of the range. Were they used,
+  // c1 would end 0.08 LSB low here. At 2^-8 the dither's weight wanders by about 0.01 LSB rms.
+  localparam real OVERDRIVE_AMPLITUDE = 512.0 * 1.2589;
+  localparam real DITHER_TOLERANCE = 0.04;
+
   localparam logic [13:0] STEP1_SEARCH = 14'b11_1111_1111_1110;
   localparam logic [13:0] STEP2_SEARCH = 14'b11_1111_1111_1101;
   localparam logic [13:0] UPDATE_MASK = 14'b11_1111_1111_1100;
@@ -250,7 +255,10 @@ module ctrl_bench;
     // prediction for the next frame
     for (int i = 0; i < 14; i++) held_weight[i] = ctrl.weight[i];
     if (calibrating) begin
-      predict(bits_a, bits_b, step2, int'(ctrl.mu_shift));
+      if (bits_b == searched || bits_a == 14'd0)
+        for (int i = 0; i < 14; i++) predicted[i] = real'(ctrl.weight[i]) * ULP;
+      else
+        predict(bits_a, bits_b, step2, int'(ctrl.mu_shift));
       cal_frames++;
       differ = (bits_a ^ bits_b) & UPDATE_MASK;
       for (int i = 13; i >= 0; i--)
@@ -330,11 +338,9 @@ module ctrl_bench;
   task automatic check_cal_off(input string when, input int unsigned count);
     int unsigned changes, step2;
 
-    // The frame in flight as cal_en falls is still updated, and the dither's weight moves in
-    // every calibrating frame, so its change can show at the second valid after. We wait three.
     cal_en = 1'b0;
     stimulus = DC;
-    run_frames(3);
+    run_frames(2);
     stimulus = SINE;
     centre = 0.0;
     amplitude = 456.0;
@@ -352,8 +358,10 @@ module ctrl_bench;
   int unsigned quiet_frames = 300_000;
   int unsigned sine_frames = 300_000;
   int unsigned schedule_frames = 3000;
+  int unsigned overdrive_frames = 20_000;
   real         threshold13;
   real         worst_upper;
+  real         worst_dither;
   int unsigned quiet_informed [3];
   int          quiet_shift;
   bit          ok;
@@ -431,6 +439,21 @@ module ctrl_bench;
     // learnt weights with cal_en low
     check_clamping("after calibration");
     check_cal_off("after calibration", 2000);
+
+    // calibrating through an overdriven sine
+    cal_en = 1'b1;
+    stimulus = SINE;
+    centre = 0.0;
+    amplitude = OVERDRIVE_AMPLITUDE;
+    run_frames(overdrive_frames);
+    cal_en = 1'b0;
+    run_frames(2);
+    worst_dither = 0.0;
+    for (int i = 0; i < 2; i++)
+      if ((learnt(i) - scaled_true(i)) ** 2 > worst_dither ** 2) worst_dither = learnt(i) - scaled_true(i);
+    report($sformatf("+2 dBFS sine: c0 and c1 stay within %.2f LSB of the true weights", DITHER_TOLERANCE),
+           worst_dither ** 2 <= DITHER_TOLERANCE ** 2,
+           $sformatf("worst error %.4f LSB after %0d frames", worst_dither, overdrive_frames));
 
     // every frame of every case
     report("weights follow the floating-point LMS loop", weight_misses == 0,

@@ -143,6 +143,12 @@ module sar_ctrl #(
   assign bit_a        = result_a[index];
   assign bit_b        = result_b[index];
 
+  // A pass at an end of the range cuts the difference short, which would pull the dither's weight
+  // down and bias the LMS step, so such frames leave the weights alone. Pass B is the higher one.
+  logic at_end;
+
+  assign at_end = result_b == (result_step2 ? STEP2_SEARCH : STEP1_SEARCH) || result_a == 14'd0;
+
   // Net count of raised update bits
   logic signed [4:0] raised_count;
 
@@ -315,7 +321,7 @@ module sar_ctrl #(
     if (!rst_n) begin
       for (int i = 0; i < 14; i++)
         weight[i] <= nominal_weight(i);
-    end else if (cycle >= 5'd16 && cycle < 5'd30 && result_ready && result_cal) begin
+    end else if (cycle >= 5'd16 && cycle < 5'd30 && result_ready && result_cal && !at_end) begin
       weight[index] <= new_weight;
     end
 
