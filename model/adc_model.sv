@@ -157,9 +157,9 @@ module adc_model (
   end
 
   // Informative frames
-  // A frame informs capacitor k when k is the most significant of c2 to c13 whose decisions
-  // differ between the passes. Every differing one of them gets an update, and so does the
-  // dither capacitor in every calibrating frame.
+  // A step-2 frame informs capacitor k when k is the most significant of c2 to c13 whose
+  // decisions differ between the passes, and every differing one of them gets an update. The
+  // dither capacitor gets one in every calibrating frame.
   int unsigned updates [14];
   int unsigned informative [14];
   logic [13:0] differ;
@@ -171,7 +171,7 @@ module adc_model (
     end
 
   always @(posedge valid) begin
-    differ = (ctrl.result_a ^ ctrl.result_b) & 14'b11_1111_1111_1100;
+    differ = (ctrl.result_a ^ ctrl.result_b) & (ctrl.result_step2 ? 14'b11_1111_1111_1100 : 14'd0);
     if (ctrl.result_cal) begin
       updates[ctrl.result_step2 ? 1 : 0]++;
       for (int i = 0; i < 14; i++)

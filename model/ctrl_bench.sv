@@ -13,7 +13,7 @@ module ctrl_bench;
 
   // The float loop is restarted from the RTL's weights every frame, so the two differ only by one
   // frame's rounding: half an ulp in the step, half an ulp in the rescaling product, and the
-  // rescaling of a sum that carries up to 13 rounded steps, 6.5 ulp for a weight of 512 LSB.
+  // rescaling of a sum that carries up to 12 rounded steps, 6 ulp for a weight of 512 LSB.
   localparam real WEIGHT_TOLERANCE = 8.0 * ULP;
 
   // An error in an upper weight leaves twice its size as DNL at the capacitor's threshold, so
@@ -27,7 +27,7 @@ module ctrl_bench;
 
   localparam logic [13:0] STEP1_SEARCH = 14'b11_1111_1111_1110;
   localparam logic [13:0] STEP2_SEARCH = 14'b11_1111_1111_1101;
-  localparam logic [13:0] UPDATE_MASK = 14'b11_1111_1111_1100;
+  localparam logic [13:0] RESCALED = 14'b11_1111_1111_1100;
   localparam logic [63:0] NOISE_SEED = 64'd20260611;
   localparam logic [63:0] WEIGHT_SEED = 64'd7215;
 
@@ -179,9 +179,9 @@ module ctrl_bench;
     end
     error = 2.0 * difference - 2.0 * weight[dither];
 
-    // c2 to c13 take the LMS step and are rescaled, the dither follows the mean difference
+    // c2 to c13 take the LMS step in step 2 and are rescaled, the dither follows the mean difference
     for (int i = 2; i < 14; i++) begin
-      if (bits_b[i] != bits_a[i]) begin
+      if (step2 && bits_b[i] != bits_a[i]) begin
         step = error * (real'(bits_b[i]) - real'(bits_a[i])) / real'(1 << shift);
         sum += weight[i] - step;
         weight[i] = weight[i] > step ? weight[i] - step : 0.0;
@@ -260,7 +260,7 @@ module ctrl_bench;
       else
         predict(bits_a, bits_b, step2, int'(ctrl.mu_shift));
       cal_frames++;
-      differ = (bits_a ^ bits_b) & UPDATE_MASK;
+      differ = (bits_a ^ bits_b) & (step2 ? RESCALED : 14'd0);
       for (int i = 13; i >= 0; i--)
         if (differ[i]) begin
           if (i >= 11) informed[i - 11]++;

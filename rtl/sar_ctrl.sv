@@ -2,8 +2,9 @@
 // Every 32-clock frame samples once and converts the held charge twice, pass A with the dither
 // capacitor forward and pass B with it reversed, searching thirteen capacitors in each pass.
 // During the next frame we weigh both decision vectors one capacitor a clock, output their mean
-// as the code, and with cal_en high take an LMS step on c2 to c13 and rescale them to full scale.
-// The dither capacitor's weight follows the mean pass difference over every frame.
+// as the code. With cal_en high three frames in four are step-2 frames, which take an LMS step
+// on c2 to c13. In every calibrating frame the dither capacitor's weight moves towards the mean
+// pass difference, and c2 to c13 are rescaled to full scale less the nominal c0 and c1.
 // The step size falls from 2^-4 to 2^-6 to 2^-8 as c11, c12 and c13 collect informative frames,
 // those in which the capacitor is the most significant one that differs between the passes.
 `timescale 1ns / 1ps
@@ -31,7 +32,7 @@ module sar_ctrl #(
   localparam logic [13:0] TOP_TRIAL = 14'b10_0000_0000_0000;
   localparam logic [13:0] STEP1_SEARCH = 14'b11_1111_1111_1110;
   localparam logic [13:0] STEP2_SEARCH = 14'b11_1111_1111_1101;
-  localparam logic [13:0] UPDATE_MASK = 14'b11_1111_1111_1100;
+  localparam logic [13:0] RESCALED = 14'b11_1111_1111_1100;
   localparam logic signed [29:0] FULL_SCALE = 30'sd33554432;
   localparam logic signed [29:0] UPPER_SCALE = FULL_SCALE - 30'(nominal_weight(0)) - 30'(nominal_weight(1));
   localparam logic signed [29:0] CORRECTION_LIMIT = 30'sd524287;
@@ -68,7 +69,7 @@ module sar_ctrl #(
   logic [1:0]  frame_count;
   logic        frame_step2, frame_cal, start_step2;
 
-  assign start_step2 = cal_en && frame_count == 2'd3;
+  assign start_step2 = cal_en && frame_count != 2'd3;
   assign search_mask = frame_step2 ? STEP2_SEARCH : STEP1_SEARCH;
   assign decided     = (dac & ~trial) | (comp ? 14'd0 : trial);
 
@@ -112,7 +113,7 @@ module sar_ctrl #(
   // Result of the last frame
   // Both decision vectors are copied on rising edge 0, because pass A of the new frame starts
   // overwriting bits_a long before the weights are updated.
-  logic [13:0] result_a, result_b;
+  logic [13:0] result_a, result_b, update_mask;
   logic        result_step2, result_cal, result_ready;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -129,6 +130,11 @@ module sar_ctrl #(
       result_cal   <= frame_cal;
       result_ready <= 1'b1;
     end
+
+  // The LMS step is taken in step-2 frames only. There the dither, c1, moves the input by more
+  // than c0, the last capacitor searched, so the error of a frame that crosses a threshold depends
+  // less on where the input falls within the last step than it does in step 1.
+  assign update_mask = result_step2 ? RESCALED : 14'd0;
 
   // Weights
   logic [25:0] weight [14];
@@ -155,7 +161,7 @@ module sar_ctrl #(
   always_comb begin
     raised_count = '0;
     for (int i = 0; i < 14; i++)
-      if (UPDATE_MASK[i] && result_b[i] != result_a[i])
+      if (update_mask[i] && result_b[i] != result_a[i])
         raised_count = result_b[i] ? raised_count + 5'sd1 : raised_count - 5'sd1;
   end
 
@@ -180,7 +186,7 @@ module sar_ctrl #(
       weight_sum    <= '0;
       dither_weight <= '0;
     end else if (cycle < 5'd14) begin
-      if (UPDATE_MASK[index])
+      if (RESCALED[index])
         weight_sum <= weight_sum + {4'd0, weight_now};
       if (index == dither_index)
         dither_weight <= weight_now;
@@ -202,7 +208,7 @@ module sar_ctrl #(
   logic [COUNT_BITS-1:0] fewest_informed;
   logic [2:0]            differ, informs;
 
-  assign differ  = result_a[13:11] ^ result_b[13:11];
+  assign differ  = (result_a[13:11] ^ result_b[13:11]) & update_mask[13:11];
   assign informs = differ[2] ? 3'b100 : differ[1] ? 3'b010 : differ[0] ? 3'b001 : 3'b000;
 
   always_comb begin
@@ -284,7 +290,8 @@ module sar_ctrl #(
   // c0 and c1 take no LMS step, because a frame in which the last capacitor searched alone
   // differs has an error set by the quantisation residue, not by the weights. Instead the dither
   // steps in every frame as a capacitor high in pass A only, so it settles at the mean pass
-  // difference over all frames, which the residue does not bias.
+  // difference over all frames. For an input spread over many steps the residue has no part in
+  // that mean.
   // The clamped weight is below 2^26 and the correction within 2^19, so the product fits in 46 bits.
   logic signed [29:0] moved, scaled;
   logic [25:0]        moved_clamped;
@@ -293,9 +300,9 @@ module sar_ctrl #(
 
   always_comb begin
     moved = signed'({4'd0, weight_now});
-    if (UPDATE_MASK[index] && bit_b && !bit_a)
+    if (update_mask[index] && bit_b && !bit_a)
       moved = moved - mu_step;
-    else if (UPDATE_MASK[index] && bit_a && !bit_b)
+    else if (update_mask[index] && bit_a && !bit_b)
       moved = moved + mu_step;
     else if (index == dither_index)
       moved = moved + mu_step;
@@ -307,7 +314,7 @@ module sar_ctrl #(
       moved_clamped = 26'(moved);
     product = signed'({1'b0, moved_clamped}) * correction;
     scaled  = signed'({4'd0, moved_clamped}) + 30'((product + 46'sd16777216) >>> 25);
-    if (!UPDATE_MASK[index])
+    if (!RESCALED[index])
       new_weight = moved_clamped;
     else if (scaled < 30'sd0)
       new_weight = '0;
