@@ -35,25 +35,33 @@ Rising edges are numbered 0 to 31 within the frame.
 
 Because comp = 1 means the DAC level is above the input, the bit on trial is kept when comp is 0. For example, with comp held at 0 every trial is kept, both passes give D = 511.86 LSB and the code clamps at 1023.
 
-In a step-1 frame c0 is the dither and c1 to c13 are searched. With cal_en high, one frame in four is a step-2 frame, in which c1 is the dither and the search runs c13 down to c2 and ends on c0. The dither capacitor is high in pass A and low in pass B.
+In a step-1 frame c0 is the dither and c1 to c13 are searched. With cal_en high, three frames in four are step-2 frames, in which c1 is the dither and the search runs c13 down to c2 and ends on c0. The dither capacitor is high in pass A and low in pass B.
 
 ## Weights and calibration
 
-The weights are 26-bit unsigned numbers in LSB with 16 fractional bits, reset to the nominal values from rtl/sar_weights.svh. Their sum is full scale, 512 LSB. The code is (D_A + D_B)/2 + 512, rounded to nearest and clamped to 0 to 1023.
+The weights are 26-bit unsigned numbers in LSB with 16 fractional bits, reset to the nominal values from rtl/sar_weights.svh, whose sum is full scale, 512 LSB. The code is (D_A + D_B)/2 + 512, rounded to nearest and clamped to 0 to 1023.
 
 | Quantity | Value |
 |---|---|
-| Error, step 1 | e = D_B − D_A − 2ŵ0, updates c1 to c13 |
-| Error, step 2 | e = D_B − D_A − 2ŵ1, updates c0 |
-| Update | ŵ_i ← ŵ_i − μ e (b_B,i − b_A,i), μ e rounded to nearest |
+| Error, step 1 | e = D_B − D_A − 2ŵ0 |
+| Error, step 2 | e = D_B − D_A − 2ŵ1 |
+| Update of c2 to c13, step-2 frames | ŵ_i ← ŵ_i − μ e (b_B,i − b_A,i), μ e rounded to nearest |
+| Update of the dither, every calibrating frame | ŵ0 ← ŵ0 + μ e in step 1, ŵ1 ← ŵ1 + μ e in step 2 |
 | μ | 2^-4, then 2^-6 once the smallest informative count of c11 to c13 reaches MU6_INFORMED, then 2^-8 once it reaches MU8_INFORMED |
-| Rescale | ŵ_i ← ŵ_i (1 + (512 − Σŵ)/512), product rounded to nearest, correction clamped to ±8 LSB a frame |
+| Rescale of c2 to c13 | ŵ_i ← ŵ_i (1 + (512 − ŵ0,nom − ŵ1,nom − Σ ŵ2..13)/512), product rounded to nearest, correction clamped to ±8 LSB a frame |
+| Frames left out | No weight changes when pass B is all ones or pass A all zeros |
 
-We know the sum after the update without a second pass over the weights, because it is the old sum less μe times the net count of raised bits. This lets the update and the rescale share one multiplier and one pass of fourteen clocks. A weight is only trained by inputs that cross its thresholds, so c12 and c13 learn slowly on a narrow input. Early on, at 2^-4, a step can push a small weight below zero. It is then clamped at zero, and for that frame the rescale works from the unclamped sum. ctrl_bench sees this for c0 in the fifth frame of its quiet start, and c0 ends within 0.004 LSB of its true weight.
+The dither's update is the LMS step of a capacitor that is high in pass A only. It drives the mean error over all frames to zero, frames in which nothing differs included, and for an input spread over many steps that mean is free of the quantisation residue. An LMS step on c0 or c1 would not be. In a step-1 frame in which only c1 differs, e = 2ŵ1 − 2ŵ0 whatever the input, and the controller that stepped c0 and c1 learnt both near 0.15 LSB against true weights of about 0.17 and 0.22 LSB (Real-number model, Calibration residue). c2 to c13 step in step-2 frames only, where the dither moves the input by more than the last capacitor searched and the model's INL came out lower.
+
+c0 and c1 stay out of the rescale, and c2 to c13 are held at 512 LSB less the nominal c0 and c1. The dither's weight moves in every frame, and through the rescale it would shake the large weights with it. Full scale then differs from 512 LSB by the learnt c0 and c1 less their nominal values, a few hundredths of an LSB.
+
+A pass at an end of the range cuts the difference short, so in a frame with pass B at all ones or pass A at all zeros the weights are left alone. Otherwise an input beyond full scale would pull the dither's weight down.
+
+We know the sum after the update without a second pass over the weights, because it is the old sum of c2 to c13 less μe times the net count of raised bits. This lets the update and the rescale share one multiplier and one pass of fourteen clocks. A weight is only trained by inputs that cross its thresholds, so c12 and c13 learn slowly on a narrow input. Early on, at 2^-4, a step can push a small weight below zero. It is then clamped at zero, and for that frame the rescale works from the unclamped sum.
 
 ### Step size
 
-The step size follows training, counted in informative frames. A calibrating frame informs capacitor k when k is the most significant capacitor whose decisions differ between the two passes, within the frame's update mask. Every capacitor below k toggles too in such a frame, but the error then measures ŵk against the sum of the toggled weights, so it trains none of them on its own. Counting frames, or plain updates, is not enough. After a quiet start, 300,000 frames of a small input near c13's threshold (2(w13 + w0) − 512, about −36 LSB), the step would already be small when a sine arrives, and a −1 dBFS sine informs c13 only a few tens of times in 300,000 conversions.
+The step size follows training, counted in informative frames. A calibrating step-2 frame informs capacitor k when k is the most significant of c2 to c13 whose decisions differ between the two passes. Every capacitor below k toggles too in such a frame, but the error then measures ŵk against the sum of the toggled weights, so it trains none of them on its own. Counting frames, or plain updates, is not enough. After a quiet start, 300,000 frames of a small input near c13's threshold (2(w13 + w0) − 512, about −36 LSB), the step would already be small when a sine arrives, and a −1 dBFS sine informs c13 only a few tens of times in 300,000 conversions.
 
 The controller keeps one saturating count for each of c11, c12 and c13 and one step size for every weight.
 
@@ -62,7 +70,7 @@ The controller keeps one saturating count for each of c11, c12 and c13 and one s
 | MU6_INFORMED | 15 | Smallest count of c11 to c13 at which μ falls from 2^-4 to 2^-6 |
 | MU8_INFORMED | 30 | Smallest count at which μ falls to 2^-8, where it stays until reset. The counts saturate here |
 
-The step size of a frame is chosen on rising edge 15 from the counts before that frame, so the frame that brings the smallest count to 15 is still updated at 2^-4 and the next calibrating frame at 2^-6. Step-2 frames update c0 alone and never count. For example, in the quiet start of ctrl_bench c13 collected 1990 informative frames and c11 and c12 none, so μ was still 2^-4 when the sine began. It fell to 2^-8 when c12, the last of the three, reached 30.
+The step size of a frame is chosen on rising edge 15 from the counts before that frame, so the frame that brings the smallest count to 15 is still updated at 2^-4 and the next calibrating frame at 2^-6. The dither's update uses the same step. Step-1 frames take no LMS step and never count. For example, in the quiet start of ctrl_bench c13 collected 2779 informative frames, c11 one and c12 none, so μ was still 2^-4 when the sine began. It fell to 2^-8 when c12, the last of the three, reached 30.
 
 The testbenches read these registers by hierarchical name, so their names are kept.
 
@@ -88,17 +96,17 @@ rtl/sar_ctrl_cosim.sv wraps the controller with one input and one output vector 
 | DC codes, cal_en low, exact weights | Eight inputs from −600 to +600 LSB give the exact expected code, and the weights stay at their reset values |
 | Calibration, cal_en high | Weights with ±5% errors, 60,000 frames of a −1 dBFS sine of 4007 cycles in 8192 frames. The summed absolute weight error must fall by a factor of 4, and the learnt sum must stay within 0.1 LSB of 512 |
 
-With the informative-frame schedule, `make rtl-test` run by hand gave 17.74 LSB of summed weight error before calibration and 0.65 LSB after. This tone is coherent with 8192 frames, so c13 is informed only 11 times in the 60,000 frames and μ stays at 2^-4 to the end (counts 30, 19 and 11).
+`make rtl-test` run by hand gave 17.74 LSB of summed weight error before calibration and 0.43 LSB after, with a learnt sum of 512.097 LSB. This tone is coherent with 8192 frames, so c13 is informed only 12 times in the 60,000 frames and μ stays at 2^-4 to the end (counts 30, 21 and 12). At 2^-4 and with this bench's 0.15 LSB of noise the dither's weights wander by a few hundredths of an LSB (c0 and c1 ended 0.040 and 0.059 LSB high), which leaves the learnt sum close to its 0.1 LSB limit.
 
 ## ctrl_bench
 
 model/ctrl_bench.sv puts the controller RTL between the real-number sampler, array and comparator of model/, built with Verilator by `make -s ctrl-bench`, the ctrl_bench bench of signoff/adc.toml. The sampler is ideal. The array has the nominal weights with uniform errors of up to ±5% from a fixed seed, and the comparator has 0.0568 LSB rms of noise (110.9 µV, comp_noise at tt, over 1.953 mV an LSB) from another fixed seed. Each check prints a PASS or FAIL line, and the last lines are `failures = N` and the run time. The bench exits 0 with failing checks and non-zero when it cannot build or run, or when valid stops coming.
 
-The bench runs four sequences: cal_en low from reset, then a step-size case with inputs spread over ±0.4 LSB about the informative windows of c11, c12 and c13 (3000 frames), then the quiet start, 300,000 frames of a ±10 LSB sine of 29,989 frames a cycle about c13's threshold followed by 300,000 frames of a 456 LSB sine at 0.48906180339887 cycles a frame, and finally cal_en low with the learnt weights. Every frame of every sequence is checked as follows.
+The bench runs five sequences: cal_en low from reset, then a step-size case with inputs spread over ±0.4 LSB about the informative windows of c11, c12 and c13 (3000 frames), then the quiet start, 300,000 frames of a ±10 LSB sine of 29,989 frames a cycle about c13's threshold followed by 300,000 frames of a 456 LSB sine at 0.48906180339887 cycles a frame, then cal_en low with the learnt weights, and last 20,000 calibrating frames of a +2 dBFS sine (644.6 LSB). Every frame of every sequence is checked as follows.
 
 | Check | Pass condition |
 |---|---|
-| Weights against a float LMS loop | After each frame the RTL's weights lie within 8 ulp (2^-13 LSB) of a loop in SV reals that starts from the RTL's weights before the update and takes the same decisions, the step size from the bench's own counts and the same first-order rescale. One frame's rounding is at most half an ulp in the step, half an ulp in the rescaling product and the rescale of a sum that carries up to 13 rounded steps, 6.5 ulp for a weight of 512 LSB. The loop restarts each frame, so the tolerance does not grow with the run |
+| Weights against a float LMS loop | After each frame the RTL's weights lie within 8 ulp (2^-13 LSB) of a loop in SV reals that starts from the RTL's weights before the update and takes the same decisions, the step size from the bench's own counts and the same first-order rescale. One frame's rounding is at most half an ulp in the step, half an ulp in the rescaling product and the rescale of a sum that carries up to 12 rounded steps, 6 ulp for a weight of 512 LSB. The loop restarts each frame, so the tolerance does not grow with the run |
 | Codes | Each code equals (D_A + D_B)/2 + 512 recomputed in fixed point from the weights before the update and result_a and result_b, rounded and clamped |
 | Step size | mu_shift in every frame equals the step that the bench's own informative counts give, and the step-size case reaches both 2^-6 and 2^-8 |
 
@@ -110,7 +118,8 @@ These are checked in particular sequences.
 | cal_en low | No weight changes and no step-2 frame in 2000 frames of the −1 dBFS sine, from reset and after calibration |
 | Quiet start, schedule | μ reaches 2^-8 only after c11, c12 and c13 have each been informed 30 times |
 | Quiet start, weights | c11 to c13 end within 0.15 LSB of the true weights scaled to 512 LSB. An upper weight's error leaves twice its size as DNL at its threshold, so this holds that DNL to the 0.3 LSB aimed at after calibration |
+| +2 dBFS sine | c0 and c1 end within 0.04 LSB of the true weights. A third of these frames have a pass at an end of the range, and a scratch copy that used them left c1 0.082 LSB low |
 
-`signoff sim signoff/adc.toml ctrl_bench --corner tt` gave `failures = 0` in 26 to 31 s of simulation on one core, plus about 20 s to build. The float loop stayed within 2.53 ulp over 607,090 compared frames, and no code was off. In the step-size case μ fell to 2^-6 at calibrating frame 235 and to 2^-8 at frame 396. In the quiet start the informative counts of c11, c12 and c13 were 0, 0 and 1990 after the quiet part (μ still 2^-4) and 234, 97 and 2035 at the end. μ fell to 2^-8 at calibrating frame 388,996, with counts of 67, 30 and 2004. The learnt c11, c12 and c13 ended 0.027, 0.031 and 0.125 LSB from the true weights. All these figures come from the RTL with the real-number blocks, not from transistors.
+`signoff sim signoff/adc.toml ctrl_bench --corner tt` gave `failures = 0` in 10 s of simulation on one core, plus about 10 s to build. The float loop stayed within 2.36 ulp over 627,092 compared frames, and no code was off. In the step-size case μ fell to 2^-6 at calibrating frame 146 and to 2^-8 at frame 274. In the quiet start the informative counts of c11, c12 and c13 were 1, 0 and 2779 after the quiet part (μ still 2^-4) and 320, 136 and 2838 at the end. μ fell to 2^-8 at calibrating frame 366,506, with counts of 66, 30 and 2793. The learnt c11, c12 and c13 ended 0.001, 0.007 and 0.036 LSB from the true weights, and c0 and c1 ended 0.002 LSB from theirs after the +2 dBFS sine. All these figures come from the RTL with the real-number blocks, not from transistors.
 
-The planted fault tests/faults/lms_sign_inverted.patch inverts the sign of the LMS update. On a scratch copy ctrl_bench then reported `failures = 3` (float loop, codes and quiet-start weights), and tests/test_ctrl_bench.py checks that the patched controller lints and fails the bench. A scratch copy with the step and the rescaling product truncated instead of rounded still passed the float-loop check, because each frame stays within one frame's rounding, but failed the quiet-start weights with c13 1.05 LSB off.
+The planted fault tests/faults/lms_sign_inverted.patch inverts the sign of the LMS update and of the dither's update. On a scratch copy ctrl_bench then reported `failures = 5` (float loop, codes, clamping after calibration, quiet-start weights and the +2 dBFS sine), and tests/test_ctrl_bench.py checks that the patched controller lints and fails the bench. A scratch copy with the step and the rescaling product truncated instead of rounded still passed the float-loop check, because each frame stays within one frame's rounding, but failed the quiet-start weights with c13 1.05 LSB off.

@@ -46,7 +46,7 @@ rasdithersar is a fully differential successive-approximation ADC for a sensor c
 
 A conversion takes 32 clocks. The inputs are tracked for 5.5 clocks, from the falling edge of clock 31 to the rising edge of clock 5, and then held on the bottom plates. The controller searches thirteen capacitors twice, once with the dither capacitor forward and once reversed, and outputs the mean of the two results as the code. The code of a sample is valid from rising edge 15 of the next frame, one clock long, so the latency is 42 clocks (13.1 us) from the sampling instant.
 
-With cal_en high one frame in four learns the dither capacitor's own weight, and every frame takes an LMS step on the weights and rescales them to full scale. The step size starts at 2^-4 and falls to 2^-6 and 2^-8 once each of the three largest capacitors has been informed 15 and then 30 times. A frame informs a capacitor when it is the most significant one whose decisions differ between the two conversions.
+With cal_en high three frames in four use c1 as the dither and take an LMS step on c2 to c13, and the fourth uses c0 as a normal conversion does. Every calibrating frame moves the dither capacitor's weight towards the mean difference of the two conversions, and c2 to c13 are rescaled to full scale less the nominal c0 and c1. Frames with a conversion at an end of the range change no weight. The step size starts at 2^-4 and falls to 2^-6 and 2^-8 once each of the three largest capacitors has been informed 15 and then 30 times. A frame informs a capacitor when it is the most significant one whose decisions differ between the two conversions.
 
 ## Start-up after reset
 
@@ -54,7 +54,7 @@ rst_n loads the nominal weights, the step size 2^-4 and zero informative counts.
 
 ## Results
 
-Every row of the specification at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (.ci/run on a clean clone of commit d019961, exit 0). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
+Every row of the specification at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (.ci/run on a clean clone of commit d019961, exit 0). The calibration changed after that run. The model rows and the ctrl_bench and ctrl_reset rows come from the present controller, by `signoff sim signoff/adc.toml model --corner` at each corner, `signoff sim signoff/adc.toml ctrl_bench --corner tt` and `make ctrl-reset`. The controller's flow rows are still those of the run of d019961, because the flow has not been run on the present controller. Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -66,26 +66,26 @@ Every row of the specification at every corner, from `signoff run signoff/adc.to
 | comp_noise, worst of 0.42 to 0.58 V common mode (ff_hot at 1.08 V: 174.9) | 300 uV | 110.9 | 85.7 | 161.9 | estimate from .noise, schematic |
 | power, analog blocks and reference | 50 uW | 22.3 | (14.4) | (41.2) | transistors, extracted array |
 | top_plate_common_mode, worst sampled frame (plan limit) | 25 mV | 0.46 | 1.80 | 0.16 | transistors, extracted array |
-| sndr, -1 dBFS at 48.9 kHz after 300,000 conversions | at least 57 dB | 60.20 | 60.18 | 59.96 | model |
-| inl after calibration | 0.5 LSB | 0.448 | 0.476 | 0.434 | model |
-| dnl after calibration | 0.5 LSB | 0.335 | 0.415 | 0.367 | model |
+| sndr, -1 dBFS at 48.9 kHz after 300,000 conversions | at least 57 dB | 60.49 | 60.49 | 60.41 | model |
+| inl after calibration | 0.5 LSB | 0.302 | 0.276 | 0.275 | model |
+| dnl after calibration | 0.5 LSB | 0.392 | 0.383 | 0.377 | model |
 | missing_codes | 0 | 0 | 0 | 0 | model |
 | model_agreement, eight DC inputs (mismatch samples at tt: 1, 1, 0) | 1 LSB | 0 | 0 | 1 | model against transistors |
-| quiet_start_sndr | at least 57 dB | 60.06 | 60.21 | 60.03 | model |
-| quiet_start_inl | 0.5 LSB | 0.527 (not met) | 0.492 | 0.445 | model |
-| quiet_start_dnl | 0.5 LSB | 0.367 | 0.351 | 0.383 | model |
-| sndr_stretch, inl_stretch (stretch rows) | 60 dB, 0.3 LSB | 60.20, 0.448 | 60.18, 0.476 | 59.96, 0.434 | model |
+| quiet_start_sndr | at least 57 dB | 60.49 | 60.47 | 60.34 | model |
+| quiet_start_inl | 0.5 LSB | 0.264 | 0.271 | 0.298 | model |
+| quiet_start_dnl | 0.5 LSB | 0.383 | 0.361 | 0.377 | model |
+| sndr_stretch, inl_stretch (stretch rows) | 60 dB, 0.3 LSB | 60.49, 0.302 | 60.49, 0.276 | 60.41, 0.275 | model |
 | ctrl_bench failures | 0 | 0 | | | RTL with real-number blocks |
 | ctrl_reset unknown outputs | 0 | 0 | | | RTL in Icarus |
 | ctrl_route, routing violations | 0 | 0 | | | stock OpenROAD flow |
 | ctrl_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 90.98 | | | stock OpenROAD flow |
 | ctrl_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.190 | | | stock OpenROAD flow |
 
-Power is a row at tt only, and the figures in parentheses are printed by the same runs for reference. The model's figures are the worst of weight-mismatch seeds 1, 2 and 3. Eight seeds at tt (`make model-seeds`) gave SNDR 60.20 to 60.62 dB and INL 0.30 to 0.45 LSB from a normal start, and 60.06 to 60.71 dB and 0.33 to 0.53 LSB after a quiet start.
+Power is a row at tt only, and the figures in parentheses are printed by the same runs for reference. The model's figures are the worst of weight-mismatch seeds 1, 2 and 3. Eight seeds at tt (`make model-seeds`) gave SNDR 60.41 to 60.80 dB and INL 0.22 to 0.30 LSB from a normal start, and 60.39 to 60.85 dB and 0.23 to 0.29 LSB after a quiet start.
 
 ## Curves
 
-The first three come from the model run at tt of the sign-off above (.ci/run of commit d019961), made by `make datasheet` (doc/plots.py) from its model_results.json, for the seed with the lowest SNDR. The spectrum and the INL and DNL are from a normal start, the learning curve from the quiet start of the same seed. The array picture is layout/cdac.png, made by `make layout` from the drawn GDS.
+The first three come from the model run at tt of the sign-off above (.ci/run of commit d019961), made by `make datasheet` (doc/plots.py) from its model_results.json, for the seed with the lowest SNDR. They show the calibration as it was before the change above and have not been redrawn. The spectrum and the INL and DNL are from a normal start, the learning curve from the quiet start of the same seed. The array picture is layout/cdac.png, made by `make layout` from the drawn GDS.
 
 ![Output spectrum after calibration](datasheet/spectrum.png)
 
@@ -131,7 +131,6 @@ signoff/pending lists every item that is not met, with its figure and reason. Fo
 
 | Item | Figure | Limit |
 |---|---|---|
-| INL after calibration following a quiet start, worst of three weight-mismatch seeds (model) | 0.527 LSB at tt after the quiet start, seed 3 of three (0.448 LSB from a normal start) | 0.5 LSB |
 | Thin-oxide stress in the sampler with the input 50 mV below vss (plan limit, schematic) | 1.342 V at ff_hot | 1.32 V |
 | Full scale with a 0.55 V input common mode at ff_hot (crossing run, extracted array) | +1.0 V gives 1019, -1.0 V gives 1 | 1023 and 0 |
 | Comparator noise budget of the plan at the hot corners (estimate from .noise, schematic) | 161.9 uV at ff_hot | 150 uV (the specification's 300 uV is met) |

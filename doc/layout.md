@@ -109,7 +109,7 @@ Magic writes the units as `cap_cmim l=3.2u w=3.2u`, without the mm_ok=1 that des
 | Sample 2 | 0.17937 | 237.822 | 0.888 |
 | Sample 3 | 0.18085 | 237.882 | 0.708 |
 
-Note that c0 is 27% above its nominal 0.1414 LSB on the extracted array, from the wiring between its own plates. It is the dither of step 1, whose weight the calibration learns in step 2, and it moves no code with cal_en low beyond the figures above.
+Note that c0 is 27% above its nominal 0.1414 LSB on the extracted array, from the wiring between its own plates. It is the dither of step 1, whose weight the calibration learns from the mean difference of the step-1 passes, and it moves no code with cal_en low beyond the figures above.
 
 ## Sign-off
 

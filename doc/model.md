@@ -55,11 +55,44 @@ Verilator builds the model with only the top level public (model/adc_model.vlt),
 
 ## Calibration residue
 
-The model shows what the calibration leaves. With exact weights INL is 0.22 to 0.39 LSB on every seed at tt, and after calibration 0.30 to 0.45 LSB from a normal start and 0.33 to 0.53 LSB after a quiet start (eight seeds, doc/records/model_seeds_tt.txt). The learnt w0 and w1 both settle near 0.15 LSB, against simulated weights of about 0.17 and 0.22 LSB. In a step-1 frame in which only c1, the last capacitor searched, differs between the passes, the error is 2 w1 - 2 w0 whatever the input, so the loop pulls w1 towards w0, and in step 2 the same happens to w0 and w1 the other way round. The rescale then hands their deficit to the largest weights, and c12 and c13 end 0.05 to 0.18 LSB high, which puts steps into the INL at their thresholds. One seed of eight (seed 3) misses 0.5 LSB after the quiet start, 0.527 LSB at tt.
+The model shows what the calibration leaves. With exact weights INL is 0.22 to 0.39 LSB on every seed at tt, from the comparator's noise in the ramp and the array's own overlaps. With the present controller, INL after calibration is 0.22 to 0.30 LSB from a normal start and 0.23 to 0.29 LSB after a quiet start (eight seeds at tt, doc/records/model_seeds_tt.txt). The learnt c13 still ends 0.02 to 0.11 LSB above its true weight scaled to 512 LSB and c12 up to 0.06 LSB above. Part of this is gain, because the learnt full scale differs from 512 LSB by the learnt c0 and c1 less their nominal values.
 
-As a trial, a scratch copy of the controller skipped the update in frames where only the last searched capacitor differs. w1 then settled closer (0.17 to 0.18 LSB), but w0 did not, and INL from a normal start was 0.34, 0.36 and 0.44 LSB on seeds 1 to 3, against 0.30, 0.37 and 0.45 LSB with the controller as it is, so the change was not taken.
+### The dither's weight
 
-The INL figure also depends on the ramp. The same seeds gave 0.52 LSB at tt on seed 3 with an earlier ramp of 65,536 conversions that ended 8 LSB past full scale, and 0.45 LSB with the present one, because the comparator's noise moves each transition of the histogram by a few hits. A margin of under 0.1 LSB is therefore within the spread of the measurement.
+The first controller took an LMS step on c1 to c13 in step-1 frames and on c0 in step-2 frames (one frame in four), and rescaled all fourteen weights to 512 LSB. Its learnt w0 and w1 both settled near 0.15 LSB, against simulated weights of about 0.17 and 0.22 LSB. In a step-1 frame in which only c1, the last capacitor searched, differs between the passes, the error is 2 w1 - 2 w0 whatever the input, so the loop pulled w1 towards w0, and in step 2 the same happened to w0 and w1 the other way round. The rescale handed their deficit to the largest weights, and c12 and c13 ended 0.05 to 0.18 LSB high, which put steps into the INL at their thresholds. Seed 3 missed the quiet-start row with 0.527 LSB at tt.
+
+A trial on a scratch copy of that controller skipped the update in frames where only the last searched capacitor differs. w1 then settled closer (0.17 to 0.18 LSB), but w0 did not, and INL from a normal start was 0.34, 0.36 and 0.44 LSB on seeds 1 to 3, against 0.30, 0.37 and 0.45 LSB, so the change was not taken.
+
+The error of any frame in which a capacitor differs carries the quantisation residue, and choosing frames by which capacitor differs does not average it out. The mean pass difference over all frames, those in which nothing differs included, does equal twice the dither's weight for an input spread over many steps. The controller now learns the dither's weight from that mean and takes no LMS step on c0 and c1.
+
+### Attempts
+
+Three attempts were measured with `make model-seeds` (eight seeds at tt, quiet and normal start) and `signoff sim signoff/adc.toml model --corner tt` (seeds 1 to 3). The first two are commits 6165018 and 9d45759, and the third is the present controller.
+
+| Attempt | Change | Quiet start INL, worst of 8 | Normal start INL, worst of 8 | DNL, worst of 16 | SNDR, lowest of 16 |
+|---|---|---|---|---|---|
+| None | The first controller | 0.527 (seed 3) | 0.448 | 0.462 | 60.06 dB |
+| 1 | The dither capacitor steps in every calibrating frame towards the mean pass difference. c0 and c1 take no LMS step and stay out of the rescale, and c2 to c13 are held at 512 LSB less the nominal c0 and c1 | 0.327 (seed 3) | 0.387 | 0.408 | 60.29 dB |
+| 2 | As 1, and frames with pass B at all ones or pass A at all zeros change no weight | 0.327 (seed 3) | 0.387 | 0.408 | 60.29 dB |
+| 3, taken | As 2, and c2 to c13 step in step-2 frames only, which are now three frames in four | 0.287 (seed 6) | 0.302 | 0.392 | 60.39 dB |
+
+The signoff runs at tt on seeds 1 to 3 gave the following.
+
+| Attempt | sndr | inl | dnl | quiet_start_sndr | quiet_start_inl | quiet_start_dnl | missing codes |
+|---|---|---|---|---|---|---|---|
+| 1 and 2 | 60.35 dB | 0.387 | 0.408 | 60.36 dB | 0.327 | 0.361 | 0 |
+| 3 | 60.49 dB | 0.302 | 0.392 | 60.49 dB | 0.264 | 0.383 | 0 |
+
+Attempt 2 gave exactly the figures of attempt 1, because no frame of these records reaches an end of the range. It guards against an input beyond full scale, whose frames cut the pass difference short and would pull the dither's weight down. ctrl_bench calibrates through a +2 dBFS sine for this, and a scratch copy without the guard left c1 0.082 LSB low there.
+
+Attempt 3 moved the LMS step to step-2 frames, where the dither (c1) moves the input by more than the last capacitor searched (c0). The error of a frame that crosses a threshold then depends less on where the input falls within the last step, and c13 came out closer in 14 of the 16 runs. Step-1 frames still run one in four to learn w0. At the other corners attempt 3 gave the following (`signoff sim signoff/adc.toml model --corner ss_cold` and `--corner ff_hot`, seeds 1 to 3).
+
+| Corner | sndr | inl | dnl | quiet_start_sndr | quiet_start_inl | quiet_start_dnl | missing codes |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 60.49 dB | 0.276 | 0.383 | 60.47 dB | 0.271 | 0.361 | 0 |
+| ff_hot | 60.41 dB | 0.275 | 0.377 | 60.34 dB | 0.298 | 0.377 | 0 |
+
+The INL figure also depends on the ramp. With the first controller the same seeds gave 0.52 LSB at tt on seed 3 with an earlier ramp of 65,536 conversions that ended 8 LSB past full scale, and 0.45 LSB with the present one, because the comparator's noise moves each transition of the histogram by a few hits. A margin of under 0.1 LSB is therefore within the spread of the measurement.
 
 ## Running it
 
