@@ -13,15 +13,21 @@ module ctrl_bench;
 
   // The float loop is restarted from the RTL's weights every frame, so the two differ only by one
   // frame's rounding: half an ulp in the step, half an ulp in the rescaling product, and the
-  // rescaling of a sum that carries up to 13 rounded steps, 6.5 ulp for a weight of 512 LSB.
+  // rescaling of a sum that carries up to 12 rounded steps, 6 ulp for a weight of 512 LSB.
   localparam real WEIGHT_TOLERANCE = 8.0 * ULP;
 
   // An error in an upper weight leaves twice its size as DNL at the capacitor's threshold, so
   // 0.15 LSB holds that DNL to the 0.3 LSB aimed at after calibration.
   localparam real UPPER_TOLERANCE = 0.15;
 
+  // A third of the frames of a +2 dBFS sine have a pass at an end of the range. Were they used,
+  // c1 would end 0.08 LSB low here. At 2^-8 the dither's weight wanders by about 0.01 LSB rms.
+  localparam real OVERDRIVE_AMPLITUDE = 512.0 * 1.2589;
+  localparam real DITHER_TOLERANCE = 0.04;
+
   localparam logic [13:0] STEP1_SEARCH = 14'b11_1111_1111_1110;
   localparam logic [13:0] STEP2_SEARCH = 14'b11_1111_1111_1101;
+  localparam logic [13:0] RESCALED = 14'b11_1111_1111_1100;
   localparam logic [63:0] NOISE_SEED = 64'd20260611;
   localparam logic [63:0] WEIGHT_SEED = 64'd7215;
 
@@ -157,22 +163,25 @@ module ctrl_bench;
   // clamped amount for one frame.
   task automatic predict(input logic [13:0] bits_a, input logic [13:0] bits_b, input bit step2,
                          input int shift);
-    real         weight [14];
-    real         difference = 0.0;
-    real         sum = 0.0;
-    real         error, step, correction;
-    logic [13:0] update_mask;
+    real weight [14];
+    real difference = 0.0;
+    real sum = 0.0;
+    real upper_scale;
+    real error, step, correction;
+    int  dither;
 
-    update_mask = step2 ? 14'd1 : STEP1_SEARCH;
+    dither = step2 ? 1 : 0;
+    upper_scale = FULL_SCALE - real'(nominal_weight(0)) * ULP - real'(nominal_weight(1)) * ULP;
     for (int i = 0; i < 14; i++) begin
       weight[i] = real'(ctrl.weight[i]) * ULP;
       if (bits_b[i] && !bits_a[i]) difference += weight[i];
       if (bits_a[i] && !bits_b[i]) difference -= weight[i];
     end
-    error = 2.0 * difference - 2.0 * weight[step2 ? 1 : 0];
+    error = 2.0 * difference - 2.0 * weight[dither];
 
-    for (int i = 0; i < 14; i++) begin
-      if (update_mask[i] && bits_b[i] != bits_a[i]) begin
+    // c2 to c13 take the LMS step in step 2 and are rescaled, the dither follows the mean difference
+    for (int i = 2; i < 14; i++) begin
+      if (step2 && bits_b[i] != bits_a[i]) begin
         step = error * (real'(bits_b[i]) - real'(bits_a[i])) / real'(1 << shift);
         sum += weight[i] - step;
         weight[i] = weight[i] > step ? weight[i] - step : 0.0;
@@ -180,11 +189,13 @@ module ctrl_bench;
         sum += weight[i];
       end
     end
-    correction = FULL_SCALE - sum;
+    weight[dither] += error / real'(1 << shift);
+    if (weight[dither] < 0.0) weight[dither] = 0.0;
+    correction = upper_scale - sum;
     if (correction > CORRECTION_LIMIT) correction = CORRECTION_LIMIT;
     if (correction < -CORRECTION_LIMIT) correction = -CORRECTION_LIMIT;
     for (int i = 0; i < 14; i++)
-      predicted[i] = weight[i] * (1.0 + correction / FULL_SCALE);
+      predicted[i] = i < 2 ? weight[i] : weight[i] * (1.0 + correction / FULL_SCALE);
   endtask
 
   always @(posedge valid) begin : frame_check
@@ -244,9 +255,12 @@ module ctrl_bench;
     // prediction for the next frame
     for (int i = 0; i < 14; i++) held_weight[i] = ctrl.weight[i];
     if (calibrating) begin
-      predict(bits_a, bits_b, step2, int'(ctrl.mu_shift));
+      if (bits_b == searched || bits_a == 14'd0)
+        for (int i = 0; i < 14; i++) predicted[i] = real'(ctrl.weight[i]) * ULP;
+      else
+        predict(bits_a, bits_b, step2, int'(ctrl.mu_shift));
       cal_frames++;
-      differ = (bits_a ^ bits_b) & (step2 ? 14'd1 : STEP1_SEARCH);
+      differ = (bits_a ^ bits_b) & (step2 ? RESCALED : 14'd0);
       for (int i = 13; i >= 0; i--)
         if (differ[i]) begin
           if (i >= 11) informed[i - 11]++;
@@ -344,8 +358,10 @@ module ctrl_bench;
   int unsigned quiet_frames = 300_000;
   int unsigned sine_frames = 300_000;
   int unsigned schedule_frames = 3000;
+  int unsigned overdrive_frames = 20_000;
   real         threshold13;
   real         worst_upper;
+  real         worst_dither;
   int unsigned quiet_informed [3];
   int          quiet_shift;
   bit          ok;
@@ -423,6 +439,21 @@ module ctrl_bench;
     // learnt weights with cal_en low
     check_clamping("after calibration");
     check_cal_off("after calibration", 2000);
+
+    // calibrating through an overdriven sine
+    cal_en = 1'b1;
+    stimulus = SINE;
+    centre = 0.0;
+    amplitude = OVERDRIVE_AMPLITUDE;
+    run_frames(overdrive_frames);
+    cal_en = 1'b0;
+    run_frames(2);
+    worst_dither = 0.0;
+    for (int i = 0; i < 2; i++)
+      if ((learnt(i) - scaled_true(i)) ** 2 > worst_dither ** 2) worst_dither = learnt(i) - scaled_true(i);
+    report($sformatf("+2 dBFS sine: c0 and c1 stay within %.2f LSB of the true weights", DITHER_TOLERANCE),
+           worst_dither ** 2 <= DITHER_TOLERANCE ** 2,
+           $sformatf("worst error %.4f LSB after %0d frames", worst_dither, overdrive_frames));
 
     // every frame of every case
     report("weights follow the floating-point LMS loop", weight_misses == 0,

@@ -2,7 +2,9 @@
 // Every 32-clock frame samples once and converts the held charge twice, pass A with the dither
 // capacitor forward and pass B with it reversed, searching thirteen capacitors in each pass.
 // During the next frame we weigh both decision vectors one capacitor a clock, output their mean
-// as the code, and with cal_en high take an LMS step on the weights and rescale them to 512 LSB.
+// as the code. With cal_en high three frames in four are step-2 frames, which take an LMS step
+// on c2 to c13. In every calibrating frame the dither capacitor's weight moves towards the mean
+// pass difference, and c2 to c13 are rescaled to full scale less the nominal c0 and c1.
 // The step size falls from 2^-4 to 2^-6 to 2^-8 as c11, c12 and c13 collect informative frames,
 // those in which the capacitor is the most significant one that differs between the passes.
 `timescale 1ns / 1ps
@@ -30,7 +32,9 @@ module sar_ctrl #(
   localparam logic [13:0] TOP_TRIAL = 14'b10_0000_0000_0000;
   localparam logic [13:0] STEP1_SEARCH = 14'b11_1111_1111_1110;
   localparam logic [13:0] STEP2_SEARCH = 14'b11_1111_1111_1101;
+  localparam logic [13:0] RESCALED = 14'b11_1111_1111_1100;
   localparam logic signed [29:0] FULL_SCALE = 30'sd33554432;
+  localparam logic signed [29:0] UPPER_SCALE = FULL_SCALE - 30'(nominal_weight(0)) - 30'(nominal_weight(1));
   localparam logic signed [29:0] CORRECTION_LIMIT = 30'sd524287;
 
   // Frame counter
@@ -65,7 +69,7 @@ module sar_ctrl #(
   logic [1:0]  frame_count;
   logic        frame_step2, frame_cal, start_step2;
 
-  assign start_step2 = cal_en && frame_count == 2'd3;
+  assign start_step2 = cal_en && frame_count != 2'd3;
   assign search_mask = frame_step2 ? STEP2_SEARCH : STEP1_SEARCH;
   assign decided     = (dac & ~trial) | (comp ? 14'd0 : trial);
 
@@ -127,19 +131,29 @@ module sar_ctrl #(
       result_ready <= 1'b1;
     end
 
-  assign update_mask = result_step2 ? 14'd1 : STEP1_SEARCH;
+  // The LMS step is taken in step-2 frames only. There the dither, c1, moves the input by more
+  // than c0, the last capacitor searched, so the error of a frame that crosses a threshold depends
+  // less on where the input falls within the last step than it does in step 1.
+  assign update_mask = result_step2 ? RESCALED : 14'd0;
 
   // Weights
   logic [25:0] weight [14];
   logic [25:0] weight_now;
-  logic [3:0]  index;
+  logic [3:0]  index, dither_index;
   logic        bit_a, bit_b, searched;
 
-  assign index      = cycle[3:0];
-  assign searched   = result_step2 ? STEP2_SEARCH[index] : STEP1_SEARCH[index];
-  assign weight_now = weight[index];
-  assign bit_a      = result_a[index];
-  assign bit_b      = result_b[index];
+  assign index        = cycle[3:0];
+  assign dither_index = result_step2 ? 4'd1 : 4'd0;
+  assign searched     = result_step2 ? STEP2_SEARCH[index] : STEP1_SEARCH[index];
+  assign weight_now   = weight[index];
+  assign bit_a        = result_a[index];
+  assign bit_b        = result_b[index];
+
+  // A pass at an end of the range cuts the difference short, which would pull the dither's weight
+  // down and bias the LMS step, so such frames leave the weights alone. Pass B is the higher one.
+  logic at_end;
+
+  assign at_end = result_b == (result_step2 ? STEP2_SEARCH : STEP1_SEARCH) || result_a == 14'd0;
 
   // Net count of raised update bits
   logic signed [4:0] raised_count;
@@ -152,7 +166,8 @@ module sar_ctrl #(
   end
 
   // Sums over the pair of passes
-  // half_sum is (D_A + D_B) / 2 and difference is (D_B - D_A) / 2.
+  // half_sum is (D_A + D_B) / 2 and difference is (D_B - D_A) / 2. weight_sum covers c2 to c13,
+  // the weights that are rescaled.
   logic signed [27:0] half_sum, difference, weight_signed;
   logic [29:0]        weight_sum;
   logic [25:0]        dither_weight;
@@ -171,8 +186,9 @@ module sar_ctrl #(
       weight_sum    <= '0;
       dither_weight <= '0;
     end else if (cycle < 5'd14) begin
-      weight_sum <= weight_sum + {4'd0, weight_now};
-      if (index == (result_step2 ? 4'd1 : 4'd0))
+      if (RESCALED[index])
+        weight_sum <= weight_sum + {4'd0, weight_now};
+      if (index == dither_index)
         dither_weight <= weight_now;
       if (bit_a && bit_b)
         half_sum <= half_sum + weight_signed;
@@ -245,16 +261,18 @@ module sar_ctrl #(
     end
 
   // Rescaling factor
-  // After the update the sum is weight_sum - mu_step * raised_count. We clamp the correction to
-  // +-8 LSB to keep the multiplier small. A larger error, seen only early in calibration, is
-  // then removed over several frames.
+  // After the update the sum of c2 to c13 is weight_sum - mu_step * raised_count, and it is held
+  // at full scale less the nominal c0 and c1. c0 and c1 stay out of the rescale, because the
+  // dither's weight moves in every frame and would otherwise shake the large weights with it.
+  // We clamp the correction to +-8 LSB to keep the multiplier small. A larger error, seen only
+  // early in calibration, is then removed over several frames.
   logic signed [29:0] updated_sum, sum_error, step_total;
   logic signed [19:0] correction;
 
-  // raised_count stays within -13 to 13, so a 30 by 5 product is enough
+  // raised_count stays within -12 to 12, so a 30 by 5 product is enough
   assign step_total  = mu_step * raised_count;
   assign updated_sum = 30'(signed'(weight_sum) - step_total);
-  assign sum_error   = FULL_SCALE - updated_sum;
+  assign sum_error   = UPPER_SCALE - updated_sum;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
@@ -269,6 +287,11 @@ module sar_ctrl #(
     end
 
   // Update and rescale
+  // c0 and c1 take no LMS step, because a frame in which the last capacitor searched alone
+  // differs has an error set by the quantisation residue, not by the weights. Instead the dither
+  // steps in every frame as a capacitor high in pass A only, so it settles at the mean pass
+  // difference over all frames. For an input spread over many steps the residue has no part in
+  // that mean.
   // The clamped weight is below 2^26 and the correction within 2^19, so the product fits in 46 bits.
   logic signed [29:0] moved, scaled;
   logic [25:0]        moved_clamped;
@@ -281,6 +304,8 @@ module sar_ctrl #(
       moved = moved - mu_step;
     else if (update_mask[index] && bit_a && !bit_b)
       moved = moved + mu_step;
+    else if (index == dither_index)
+      moved = moved + mu_step;
     if (moved < 30'sd0)
       moved_clamped = '0;
     else if (moved > 30'sd67108863)
@@ -289,7 +314,9 @@ module sar_ctrl #(
       moved_clamped = 26'(moved);
     product = signed'({1'b0, moved_clamped}) * correction;
     scaled  = signed'({4'd0, moved_clamped}) + 30'((product + 46'sd16777216) >>> 25);
-    if (scaled < 30'sd0)
+    if (!RESCALED[index])
+      new_weight = moved_clamped;
+    else if (scaled < 30'sd0)
       new_weight = '0;
     else if (scaled > 30'sd67108863)
       new_weight = '1;
@@ -301,7 +328,7 @@ module sar_ctrl #(
     if (!rst_n) begin
       for (int i = 0; i < 14; i++)
         weight[i] <= nominal_weight(i);
-    end else if (cycle >= 5'd16 && cycle < 5'd30 && result_ready && result_cal) begin
+    end else if (cycle >= 5'd16 && cycle < 5'd30 && result_ready && result_cal && !at_end) begin
       weight[index] <= new_weight;
     end
 
