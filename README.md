@@ -28,7 +28,7 @@ Method for SAR Analog-to-Digital Converters Based on All Digital Dithering", sec
 |---|---|---|
 | sampler | design/sampler.sp | Bootstrapped bottom-plate switches, top plates to VCM = vref/2 from a 65 kohm divider |
 | cdac | design/cdac.sp, layout/cdac.py | Two banks of c0 to c13, 7.79 pF each, every unit its own cap_cmim (generated), drawn in common centroid with dummies |
-| dacdrv, dacdrv_enable | design/dacdrv.sp, design/dacdrv_enable.sp | Pre-drivers on vdd, tri-state final inverters between vref and vss, one shared enable that orders en against the bits |
+| dacdrv, dacdrv_enable | design/dacdrv.sp, design/dacdrv_enable.sp | Clocked inverters between vref and vss, one for each bank, and one shared enable that orders en against the bits |
 | preamp | design/preamp.sp | NMOS pair with rhigh loads, tail mirrored from a vdd branch of the same rhigh |
 | latch | design/latch.sp | StrongARM latch with clock buffer and NOR SR latch |
 | comparator, sar_afe | design/comparator.sp, design/sar_afe.sp | Parent subcircuits that benches include |

@@ -26,10 +26,6 @@ VCM comes from two 65 kΩ rhigh resistors on vref (7.7 µA at tt) with a 2 pF ca
 
 ## DAC driver
 
-One dacdrv drives a capacitor pair. Its pre-drivers run on vdd and form nand(bit, en_int) for each PMOS gate and nor(bit, enb_int) for each NMOS gate, so both final devices are off while the enable is low. The final inverters run between vref and vss and drive outp to vref when in is high, outn to the complement. The final PMOS has its source and bulk on vref, and a gate high level of vdd only turns it harder off. The parameter `fingers` sets the final stage, one finger being a 0.5u NMOS and a 1u PMOS. The array uses 8 fingers for c13, 4 for c12, 2 for c11 and 1 for c10 to c0.
-
-The controller changes en and a bit on the same clock edge, at the first trial (en and dac13 rise) and at the end of the conversion (en and every bit fall), so the drivers order them themselves. One dacdrv_enable (design/dacdrv_enable.sp) serves all fourteen drivers. It forms enb_int = nand(en, en_late), where en_late trails en by two 1 um stages, and en_int one inverter later, so the NMOS enable leads the PMOS enable by one gate. Each driver passes its bit through an inverter and three more stages, one of them 1 um long. At turn-on the enable therefore rises after the new bit has reached the pre-drivers (0.58 ns at tt), and at turn-off it falls before the falling bit arrives (0.17 ns). The first driver had no such order and let every PMOS turn on about 0.1 ns before every NMOS, which pulled the c13 plate of side n up to 0.76 V at the first trial (see the failure note on DAC drivers pulling the wrong way at the first trial). The order was first built inside every driver, and the shared enable replaced that copy fourteen times over: it saves 182 transistors, which had made the whole-converter run about half as long again.
-
 | Port | Direction | Function |
 |---|---|---|
 | in | input | Bit, vdd logic |
@@ -49,35 +45,36 @@ during tracking, through 1 kohm a side, and then runs one full-scale frame with 
 the project's array (design/cdac.sp) and the comparator as the load. dacdrv_settle loads the c13
 driver with the array, whose other bottom plates are held low as their drivers would hold them.
 The sampler_track columns "no resistor" are the same bench on the sampler without the gate
-resistors, run on the same day.
+resistors, run on the same day with the pre-driver DAC drivers. The first three columns are from
+the clocked-inverter drivers.
 
 | Figure | tt | ss_cold | ff_hot | tt no resistor | ss_cold no resistor | ff_hot no resistor | Limit |
 |---|---|---|---|---|---|---|---|
-| track_tau_ns (across c13) | 8.79 | 9.64 | 8.33 | 9.32 | 10.80 | 8.44 | 20 |
-| track_error_mv | 0.009 | 0.026 | 0.047 | 0.001 | 0.003 | 0.048 | |
+| track_tau_ns (across c13) | 9.39 | 10.27 | 8.96 | 9.32 | 10.80 | 8.44 | 20 |
+| track_error_mv | 0.009 | 0.027 | 0.091 | 0.001 | 0.003 | 0.048 | |
 | droop_mv, vdd less the switch Vgs at the end of tracking | 96 | 80 | 148 | 74 | 62 | 122 | |
-| max_terminal_v, the pairs that sampler_track watches (V) | 1.546 | 1.466 | 1.547 | 1.570 | 1.486 | 1.578 | 1.32 (plan) |
+| max_terminal_v, the pairs that sampler_track watches (V) | 1.209 | 1.130 | 1.325 | 1.570 | 1.486 | 1.578 | 1.32 (plan) |
 | max_bulk_v, switch gate or boost to vss (V) | 2.14 | 2.03 | 2.24 | 2.13 | 2.02 | 2.22 | |
-| top_p_min in the frame (V) | -0.342 | -0.277 | -0.378 | -0.366 | -0.284 | -0.405 | |
+| top_p_min in the frame (V) | -0.190 | -0.172 | -0.140 | -0.366 | -0.284 | -0.405 | |
 | sampler static current from vref (uA) | 7.65 | 5.30 | 12.27 | 7.65 | 5.29 | 12.27 | |
 | sampler static current from vdd (uA) | 0.0008 | 0.00003 | 0.088 | 0.0007 | 0.00004 | 0.082 | |
-| settle_ns, c13 driver to 0.5 mV | 8.29 | 10.61 | 6.26 | 6.19 (first driver) | 8.07 (first driver) | 4.54 (first driver) | 100 |
-| static current from vdd (nA), c13 driver with the shared enable and thirteen load drivers | 14.9 | 1.12 | 1145 | 0.70 (first driver alone) | 0.23 (first driver alone) | 54 (first driver alone) | |
-| static current from vref (nA), the same | 0.35 | 0.013 | 32.1 | 0.13 (first driver alone) | −0.01 (first driver alone) | 12.2 (first driver alone) | |
-| wrong_way_on_mv, one c13 driver, en and bit rising together | 0.78 | 0.64 | 1.19 | 0.87 (first driver) | | 1.31 (first driver) | |
-| wrong_way_off_mv, en and bit falling together | 0.036 | 0.060 | 0.021 | 0.057 (first driver) | | 4.6 (first driver) | |
-| enable_after_bit_ns, turn-on | 0.581 | 0.658 | 0.555 | | | | |
-| disable_before_bit_ns, turn-off | 0.169 | 0.179 | 0.165 | | | | |
+| settle_ns, c13 driver to 0.5 mV | 8.74 | 11.13 | 6.63 | 8.29 (pre-driver version) | 10.61 (pre-driver version) | 6.26 (pre-driver version) | 100 |
+| static current from vdd (nA), c13 driver with the shared enable and thirteen load drivers | 11.2 | 0.88 | 709 | 14.9 (pre-driver version) | 1.12 (pre-driver version) | 1145 (pre-driver version) | |
+| static current from vref (nA), the same | 3.06 | 1.69 | 86.6 | 0.35 (pre-driver version) | 0.013 (pre-driver version) | 32.1 (pre-driver version) | |
+| wrong_way_on_mv, one c13 driver, en and bit rising together | 1.07 | 0.79 | 2.05 | 0.78 (pre-driver version) | 0.64 (pre-driver version) | 1.19 (pre-driver version) | |
+| wrong_way_off_mv, en and bit falling together | 1.59 | 1.46 | 1.81 | 0.036 (pre-driver version) | 0.060 (pre-driver version) | 0.021 (pre-driver version) | |
+| enable_after_bit_ns, turn-on | 0.372 | 0.400 | 0.368 | 0.581 (pre-driver version) | 0.658 (pre-driver version) | 0.555 (pre-driver version) | |
+| disable_before_bit_ns, turn-off | 0.146 | 0.136 | 0.153 | 0.169 (pre-driver version) | 0.179 (pre-driver version) | 0.165 (pre-driver version) | |
 
 The gate resistor adds its own capacitance to the switch gates (about 17 fF by the droop), so the
 drive at the end of tracking is about 22 mV lower at tt and 26 mV lower at ff_hot. track_tau_ns
-did not grow with it. max_terminal_v of sampler_track comes from
-the top plates at the first trial (max_top, 2.376 us), the same driver jump that sampler_frames
-shows. The previous version of this table gave 1.233 V at tt there for the same sampler, and we
-have not found which later change moved it. Static power at tt is about 7.7 uW for the sampler, almost
+did not grow with it. With the pre-driver DAC drivers, max_terminal_v of sampler_track came from the top plates at the
+first trial (1.546 V at tt) and top_p fell to -0.342 V there. The clocked-inverter drivers turn
+on more gently, so the top plates stay within 1.131 V at tt (max_top) and top_p within -0.190 V,
+and the worst pair is now the bootstrap's own guard. Static power at tt is about 7.7 uW for the sampler, almost
 all of it the VCM divider, and the resistors add none.
 
-The dacdrv_settle rows are from the current drivers with their shared enable (`signoff sim signoff/adc.toml dacdrv_settle --corner C --samples 0`, schematic drivers on the extracted array), with the first driver's figures in the columns after them. The bench now hangs the c13 driver and thirteen load drivers on one dacdrv_enable, so its static current is that of the whole set. The "no resistor" headings belong to the sampler rows only. The bench now also runs a second c13 driver whose en and bit rise together at 100 ns and fall together at 400 ns, from released plates at 0.5 V, and prints the wrong-way pull of its plates at each edge and the order of the internal enable against the bit. On its own, one driver pulls less than 2 mV the wrong way with either design. The first trial in sampler_frames, where all fourteen drivers turn on against each other, is what the new order changes (see the failure note). With the shared enable the c13 driver, the enable and the thirteen load drivers draw 1.15 uA from vdd together at ff_hot.
+The dacdrv_settle rows are from the clocked-inverter drivers with their shared enable (`signoff sim signoff/adc.toml dacdrv_settle --corner C --samples 0`, schematic drivers on the extracted array), with the pre-driver version's figures in the columns after them. The "no resistor" headings belong to the sampler rows only. The bench hangs the c13 driver and thirteen load drivers, with the fingers of the array, on one dacdrv_enable, so its static current is that of the whole set. It also runs a second c13 driver whose en and bit rise together at 100 ns and fall together at 400 ns, from released plates at 0.5 V, and prints the wrong-way move of its plates at each edge and the order of the internal enable against the bit. At turn-off the plate now moves by 1.5 to 1.8 mV. That is the gate charge of the enable devices next to the plate, which turn off while the bit still holds, and the sampler tracks the plate again right after, so no code sees it.
 
 ### Terminal stress and top-plate common mode
 
@@ -113,18 +110,18 @@ exceeded on one side by the three frames, and the two sides are the same circuit
 went from 5 ns to 20 ns. On a two-frame deck at tt the figures moved by less than 1 mV with it.
 
 `signoff sim signoff/adc.toml sampler_frames --corner C --samples 0 --schematic` gave the following
-with the current sampler and drivers.
+with the current sampler and the clocked-inverter drivers.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| max_terminal_v (V) | 1.230 | 1.174 | 1.342 | 1.32 (plan) |
+| max_terminal_v (V) | 1.228 | 1.174 | 1.342 | 1.32 (plan) |
 | device of max_terminal_v | xboot_top.xmpg_hold | xboot_top.xmpg_hold | xmbottom of side n | |
-| moment (us) | 10.470, start of tracking, frame 1 | 20.470, start of tracking, frame 2 | 12.192, end of tracking, frame 1 | |
-| max_switch_v, plate switches (V) | 1.151 | 1.159 | 1.313 | |
-| max_boot_v, their bootstraps (V) | 1.217 | 1.129 | 1.342 | |
-| max_top_boot_v (V) | 1.230 | 1.174 | 1.326 | |
+| moment (us) | 20.470, start of tracking, frame 2 | 10.470, start of tracking, frame 1 | 12.192, end of tracking, frame 1 | |
+| max_switch_v, plate switches (V) | 1.154 | 1.163 | 1.313 | |
+| max_boot_v, their bootstraps (V) | 1.217 | 1.132 | 1.342 | |
+| max_top_boot_v (V) | 1.228 | 1.174 | 1.326 | |
 | max_top_switch_v (V) | 1.141 | 1.056 | 1.225 | |
-| max_buffer_v, control logic (V) | 1.215 | 1.116 | 1.329 | |
+| max_buffer_v, control logic (V) | 1.215 | 1.118 | 1.329 | |
 | max_input_logic_v, vdd logic against the input (V) | 1.273 | 1.174 | 1.386 | |
 | input_min_v (V) | −0.063 | −0.069 | −0.056 | |
 | max_bulk_v, gate to bulk (V) | 2.19 | 2.08 | 2.29 | |
@@ -136,9 +133,10 @@ tt, 1.217 V at ss_cold and 1.515 V at ff_hot, in xs1 of side n at the start of t
 resistors brought every plate switch within 1.32 V, and the top-plate shorting switch became the
 worst pair (1.537, 1.458 and 1.541 V) at the first trial, where all fourteen drivers turned their
 PMOS on about 0.1 ns before their NMOS and the c13 plates followed the top plates the wrong way.
-The drivers now enable their NMOS first and their PMOS one gate later, from one enable shared by
-all fourteen (see the failure note on DAC drivers pulling the wrong way at the first trial), which
-brings the top-plate switches to 1.225 V or less at every corner. At
+The pre-driver drivers then enabled their NMOS first and their PMOS one gate later, from one
+enable shared by all fourteen (see the failure note on DAC drivers pulling the wrong way at the
+first trial), which brought the top-plate switches to 1.225 V or less at every corner. With the
+clocked-inverter drivers they are at 1.141, 1.056 and 1.225 V (max_top_switch_v above). At
 ff_hot, vdd is itself 1.32 V, and every device that holds the full supply reads 1.320 V plus 1 to
 10 mV at its switching edges.
 
