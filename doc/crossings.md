@@ -104,6 +104,8 @@ stepped down to 0.42 V only, so they were extended to 0.40 V. At 0.40 V the nois
 corner), and every decision of the comp bench is right. The comparator figures in the tables of
 this page come from the runs at 0.42 to 0.58 V.
 
+With the clocked-inverter DAC drivers, conv_cm_high at ff_hot (`make build/crossings/conv_cm_high@ff_hot.log`, extracted array) gave +1.0 V at 1019, -1.0 V at 1 and +0.88 V at 961, against 963 before, so code_error_lsb rose to 1.584 with top_min_v at -0.182 V. In the +0.88 V and +1.0 V frames top_p stays below vss for about 620 ns, the first two trials, because the top plate's level there is itself below vss. The turn-on dip adds little, so the loss comes mostly from that level. The other corner and conv_cm_low were not run again with these drivers, and the table above keeps the earlier figures.
+
 At ss_cold both common modes convert every input as at 0.5 V, full scale included, so the loss
 at 0.55 V shows only hot.
 
