@@ -57,10 +57,12 @@ started, and the table shows where each fix is checked now.
        a step, and leaves 0.44 mV of calibration residue.
      - Misses the INL row
      - The finer array of O1, step size stepped down from 2^-4 to 2^-8, 0.3 mV residue budgeted.
-     - Model rows. The residue shows there: in a frame where only the last searched capacitor
-       differs between the passes, the error compares its weight with the dither's, and the
-       learnt w0 and w1 both settle near 0.15 LSB against 0.17 and 0.22 LSB. The worst seed's
-       INL after calibration is 0.52 LSB at tt (pending).
+     - Model rows. The residue showed there: in a frame where only the last searched capacitor
+       differs between the passes, the error compared its weight with the dither's, and the
+       learnt w0 and w1 both settled near 0.15 LSB against 0.17 and 0.22 LSB. The controller now
+       learns the dither's weight from the mean pass difference and keeps c0 and c1 out of the
+       LMS step, and INL after calibration is 0.22 to 0.30 LSB on eight seeds at tt (model,
+       make model-seeds).
    * - L4
      - A 48.9 kHz calibration tone repeats every 1000 samples, so c10 and c11 are never updated.
      - Misses the SNDR row with that stimulus
@@ -119,7 +121,7 @@ conv_dc decks of the first converter.
      - Misses SNDR, INL and DNL after a quiet start
      - The step size follows informative frames (R1).
      - ctrl_bench quiet start (c11 to c13 within 0.15 LSB) and the model's quiet-start rows
-       (SNDR at least 60.0 dB, INL up to 0.54 LSB on one seed, pending)
+       (quiet-start INL 0.23 to 0.29 LSB on eight seeds at tt, make model-seeds)
    * - S2
      - Tracking starts with the plates where pass B left them, and the shared boosted gate rises
        to vin + vdd above plates near vss. The same happened at the falling edge of 5, where the
@@ -128,8 +130,9 @@ conv_dc decks of the first converter.
      - Thin-oxide stress over 1.32 V in every frame
      - The bottom-plate switches open a few ns after the top-plate switches and long before the
        drivers turn on, the switch gates rise through 200 kohm so that every plate follows, and
-       the drivers enable their NMOS before their PMOS. Three attempts leave 1.229, 1.312 and
-       1.339 V at tt, ss_cold and ff_hot, the last from an input 50 mV below vss (pending).
+       the drivers are clocked inverters that turn on after their bits. Three attempts left
+       1.229, 1.312 and 1.339 V at tt, ss_cold and ff_hot; with the present drivers sampler_frames
+       gives 1.228, 1.174 and 1.342 V, the last from an input 50 mV below vss (pending).
      - sampler_frames, every sampler device over three full-scale frames (max_terminal_v)
    * - R1
      - A frame in which c13 flips toggles c1 to c12 too, so plain update counts climb without
