@@ -75,8 +75,8 @@ started, and the table shows where each fix is checked now.
      - Three mismatch samples, one settling frame and eight measured frames, only code bits and
        supply currents saved, the model on conv_dc's own inputs.
      - CI wall time printed by ``.ci/run``. With the model, its parameter decks and the
-       controller's flow the run takes 2712 s (45 minutes) on eight cores, over the aim (ci_time in
-       signoff/pending)
+       controller's flow the run took 2712 s on a shared machine with the pre-driver drivers,
+       and 949 s on eight idle cores with the clocked-inverter drivers (commit ae5e191)
    * - B4
      - Integrating input-referred noise density to 10 GHz gives about 1.6 mV for a preamplifier
        that passes about 92 uV.

@@ -41,27 +41,23 @@ the curves. The table below agrees with it. Transistor rows come from the conver
 transistors with the array extracted from its layout, model rows from the real-number model
 with parameters from block simulations at the same corner, worst of three weight-mismatch seeds.
 signoff/pending lists every open item with its figure and reason. The figures come from the
-.ci/run of commit d019961 on a clean clone, which exited 0 in 2712 s (signoff/adc.toml SIGNOFF
-OPEN with only quiet_start_inl failing, and on the pending list; signoff/cdac.toml SIGNOFF PASS).
-That is over the 25 minutes the plan aims at, and it is listed too. The calibration changed
-after that run, and the model and ctrl_bench rows below come from the present controller, by
-`signoff sim signoff/adc.toml model --corner` at each corner and `signoff sim signoff/adc.toml
-ctrl_bench --corner tt`. The controller's flow has not been run on it since.
+.ci/run of commit ae5e191 on a clean clone, which exited 0 in 949 s (signoff/adc.toml and
+signoff/cdac.toml both SIGNOFF PASS).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | dc_code_error (eight DC inputs, endpoint fit) | 3 LSB | 0.888 | 0.888 | 0.713 | extracted array | met |
-| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.292, 0.539, 0.888 | | | extracted array | met |
+| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.708, 0.713, 1.067 | | | extracted array | met |
 | comp_decision_time at 1 mV | 20 ns | 0.653 | 1.110 | 0.454 | schematic | met |
-| comp_noise, estimate from .noise | 300 uV | 110.9 | 85.7 | 161.9 | schematic | met |
+| comp_noise, estimate from .noise | 300 uV | 111.2 | 86.4 | 161.9 | schematic | met |
 | power, analog blocks and reference | 50 uW | 22.3 | | | extracted array | met |
-| sndr after 300,000 conversions | 57 dB | 60.49 | 60.49 | 60.41 | model | met |
-| inl after calibration | 0.5 LSB | 0.302 | 0.276 | 0.275 | model | met |
+| sndr after 300,000 conversions | 57 dB | 60.49 | 60.48 | 60.39 | model | met |
+| inl after calibration | 0.5 LSB | 0.302 | 0.277 | 0.282 | model | met |
 | dnl after calibration, missing codes | 0.5 LSB, 0 | 0.392, 0 | 0.383, 0 | 0.377, 0 | model | met |
 | model_agreement, eight DC inputs | 1 LSB | 0 | 0 | 1 | model against transistors | met |
-| quiet_start_inl (own row) | 0.5 LSB | 0.264 | 0.271 | 0.298 | model | met |
+| quiet_start_inl (own row) | 0.5 LSB | 0.264 | 0.258 | 0.280 | model | met |
 | ctrl_bench, ctrl_reset | 0 | 0, 0 | | | RTL | met |
-| ctrl_route, ctrl_setup_slack, ctrl_hold_slack | 0, 0 ns, 0 ns | 0, 90.98, 0.190 | | | stock OpenROAD flow | met |
+| ctrl_route, ctrl_setup_slack, ctrl_hold_slack | 0, 0 ns, 0 ns | 0, 91.25, 0.1905 | | | stock OpenROAD flow | met |
 
 ## Using it
 

@@ -46,16 +46,20 @@ top plate furthest below vss.
 
 ## Run time
 
-A conv_dc run simulates 96 us (9.6 frames with reset and the last code), about 20 minutes of one
-core for the converter's own deck at tt beside other runs, and the model's two parameter decks
-add about 5 more. In the CI run of .ci/run on a clean clone (commit d019961, eight cores, no other
-jobs) the six conv_dc runs took 30 to 32 minutes of wall time each, beside the three model runs,
-the controller's flow and the other benches. The whole run took 2712 s (45 minutes) in the .ci/run of commit d019961 on a clean clone, of which the converter's sign-off took 2318 s for its rows and 352 s for its planted faults, over the 25 minutes that
-the plan aims at (ci_time in signoff/pending). Two things made the converter slower than the 10
-minutes of the first one: the extracted array, about 10% (conv_dc at ss_cold took 1189 s
-extracted against 1088 s on the schematic, each beside other runs), and the drivers, whose
-transistor count grew with the enable ordering. Moving the ordering into one shared enable took
-182 transistors out again. The bench has `minutes = 70`.
+A conv_dc run simulates 96 us (9.6 frames with reset and the last code). In the .ci/run of commit
+ae5e191 on a clean clone (eight cores, no other jobs) the six conv_dc runs took 7.2 to 7.5 minutes
+each for the converter's own deck, side by side, and the model's two parameter decks about one
+more. The whole run took 949 s, of which the converter's sign-off took 781 s for its rows and 150 s
+for its planted faults, inside the 25 minutes that the plan aims at.
+
+The drivers set most of it, because every device is a PSP model and the solver spends about 86% of
+its time loading them (`rusage all` on a two-frame cut of the tt deck). With the nand and nor
+pre-drivers the drivers held 392 of about 520 transistors and the deck took 9.4 minutes at tt; the
+clocked-inverter drivers hold 224 and it takes 6.1 (`signoff sim signoff/adc.toml conv_dc --corner
+tt`, with up to six runs at once). An earlier .ci/run with the pre-driver drivers took 2712 s, in
+which every conv_dc run took 30 to 32 minutes of wall time; a `make test` of the same drivers on
+an otherwise idle machine took 1223 s, so that run shared the machine with other work. The bench
+has `minutes = 70`.
 
 Two settings keep it there. The transient runs with a 10 ns output step and a 50 ns largest step
 (the first run capped it at 1 ns, and a 10 ns cap took about 12% longer on a short deck; with the
@@ -69,19 +73,22 @@ lost in a mismatch sample).
 
 ## Results
 
-From the CI run of `signoff run signoff/adc.toml` (commit d019961), with the array from its
+From the CI run of `signoff run signoff/adc.toml` (commit ae5e191), with the array from its
 extracted layout and the other blocks as schematics. The ff_hot column at 1.08 V comes from the
 bench conv_dc_low_supply, the same script without the model:
 
 | Figure | tt | ss_cold | ff_hot | ff_hot, 1.08 V | Mismatch at tt, three seeds |
 |---|---|---|---|---|---|
-| code_error_lsb | 0.888 | 0.888 | 0.713 | 0.713 | 0.292, 0.539, 0.888 |
-| power_uw | 22.3 | 14.4 | 41.2 | 32.5 | 22.0 to 22.3 |
-| top_cm_error_mv | 0.46 | 1.80 | 0.16 | 0.19 | 3.61, 5.92, 7.49 |
+| code_error_lsb | 0.888 | 0.888 | 0.713 | 0.713 | 0.708, 0.713, 1.067 |
+| power_uw | 22.3 | 14.3 | 40.5 | 32.1 | 22.0 to 22.3 |
+| top_cm_error_mv | 0.47 | 1.83 | 0.16 | 0.19 | 3.60, 5.93, 7.48 |
 | top_cm_settle_frames | 0 | 0 | 0 | 0 | 0 |
-| top_cm_strobe_min_v, top_cm_strobe_max_v | 0.480, 0.499 | 0.489, 0.498 | 0.466, 0.499 | 0.465, 0.499 | 0.475 to 0.506 |
-| top_min_v, top_max_v | -0.120, 0.952 | -0.072, 0.956 | -0.082, 0.947 | 0.013, 0.946 | -0.127 to 0.960 |
-| model_diff_lsb, model_settling_diff_lsb | 0, 0 | 0, 0 | 1, 0 | not run | 1, 1, 0 and 0, 0, 0 |
+| top_cm_strobe_min_v, top_cm_strobe_max_v | 0.480, 0.499 | 0.489, 0.498 | 0.466, 0.499 | 0.465, 0.499 | 0.474 to 0.506 |
+| top_min_v, top_max_v | -0.133, 0.952 | -0.115, 0.955 | -0.084, 0.946 | 0.003, 0.946 | -0.136 to 0.960 |
+| model_diff_lsb, model_settling_diff_lsb | 0, 0 | 0, 0 | 1, 0 | not run | 0, 1, 1 and 0, 0, 1 |
+
+The mismatch samples draw other values than with the pre-driver drivers (0.292, 0.539 and 0.888
+LSB then), because ngspice draws mismatch in the order of the netlist's devices.
 
 The comparator's benches step their input common mode over 0.40 to 0.58 V, which covers the range
 at the strobes above and the 50 mV either way that the input common mode adds (down to 0.418 V at

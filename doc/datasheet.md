@@ -54,38 +54,38 @@ rst_n loads the nominal weights, the step size 2^-4 and zero informative counts.
 
 ## Results
 
-Every row of the specification at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (.ci/run on a clean clone of commit d019961, exit 0). The calibration changed after that run. The model rows and the ctrl_bench and ctrl_reset rows come from the present controller, by `signoff sim signoff/adc.toml model --corner` at each corner, `signoff sim signoff/adc.toml ctrl_bench --corner tt` and `make ctrl-reset`. The controller's flow rows are still those of the run of d019961, because the flow has not been run on the present controller. Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
+Every row of the specification at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (.ci/run on a clean clone of commit ae5e191, exit 0, 949 s, both SIGNOFF PASS). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | dc_code_error, eight DC inputs, endpoint fit, nominal weights | 3 LSB | 0.888 | 0.888 | 0.713 | transistors, extracted array |
 | dc_code_error_low_supply, ff_hot at 1.08 V | 3 LSB | | | 0.713 | transistors, extracted array |
-| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.292, 0.539, 0.888 | | | transistors, extracted array |
+| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.708, 0.713, 1.067 | | | transistors, extracted array |
 | array_code_error, array alone (signoff/cdac.toml) | 3 LSB | 0.888 | 0.888 | 0.888 | extracted array |
 | comp_decision_time at 1 mV (ff_hot at 1.08 V: 0.652) | 20 ns | 0.653 | 1.110 | 0.454 | schematic with wire loads |
 | comp_noise, worst of 0.40 to 0.58 V common mode (ff_hot at 1.08 V: 174.9) | 300 uV | 111.2 | 86.4 | 161.9 | estimate from .noise, schematic |
-| power, analog blocks and reference | 50 uW | 22.3 | (14.4) | (41.2) | transistors, extracted array |
-| top_plate_common_mode, worst sampled frame (plan limit) | 25 mV | 0.46 | 1.80 | 0.16 | transistors, extracted array |
-| sndr, -1 dBFS at 48.9 kHz after 300,000 conversions | at least 57 dB | 60.49 | 60.49 | 60.41 | model |
-| inl after calibration | 0.5 LSB | 0.302 | 0.276 | 0.275 | model |
+| power, analog blocks and reference | 50 uW | 22.3 | (14.3) | (40.5) | transistors, extracted array |
+| top_plate_common_mode, worst sampled frame (plan limit) | 25 mV | 0.47 | 1.83 | 0.16 | transistors, extracted array |
+| sndr, -1 dBFS at 48.9 kHz after 300,000 conversions | at least 57 dB | 60.49 | 60.48 | 60.39 | model |
+| inl after calibration | 0.5 LSB | 0.302 | 0.277 | 0.282 | model |
 | dnl after calibration | 0.5 LSB | 0.392 | 0.383 | 0.377 | model |
 | missing_codes | 0 | 0 | 0 | 0 | model |
-| model_agreement, eight DC inputs (mismatch samples at tt: 1, 1, 0) | 1 LSB | 0 | 0 | 1 | model against transistors |
-| quiet_start_sndr | at least 57 dB | 60.49 | 60.47 | 60.34 | model |
-| quiet_start_inl | 0.5 LSB | 0.264 | 0.271 | 0.298 | model |
-| quiet_start_dnl | 0.5 LSB | 0.383 | 0.361 | 0.377 | model |
-| sndr_stretch, inl_stretch (stretch rows) | 60 dB, 0.3 LSB | 60.49, 0.302 | 60.49, 0.276 | 60.41, 0.275 | model |
+| model_agreement, eight DC inputs (mismatch samples at tt: 0, 1, 1) | 1 LSB | 0 | 0 | 1 | model against transistors |
+| quiet_start_sndr | at least 57 dB | 60.48 | 60.46 | 60.30 | model |
+| quiet_start_inl | 0.5 LSB | 0.264 | 0.258 | 0.280 | model |
+| quiet_start_dnl | 0.5 LSB | 0.383 | 0.361 | 0.383 | model |
+| sndr_stretch, inl_stretch (stretch rows) | 60 dB, 0.3 LSB | 60.49, 0.302 (missed) | 60.48, 0.277 | 60.39, 0.282 | model |
 | ctrl_bench failures | 0 | 0 | | | RTL with real-number blocks |
 | ctrl_reset unknown outputs | 0 | 0 | | | RTL in Icarus |
 | ctrl_route, routing violations | 0 | 0 | | | stock OpenROAD flow |
-| ctrl_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 90.98 | | | stock OpenROAD flow |
-| ctrl_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.190 | | | stock OpenROAD flow |
+| ctrl_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 91.25 | | | stock OpenROAD flow |
+| ctrl_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.1905 | | | stock OpenROAD flow |
 
 Power is a row at tt only, and the figures in parentheses are printed by the same runs for reference. The model's figures are the worst of weight-mismatch seeds 1, 2 and 3. Eight seeds at tt (`make model-seeds`) gave SNDR 60.41 to 60.80 dB and INL 0.22 to 0.30 LSB from a normal start, and 60.39 to 60.85 dB and 0.23 to 0.29 LSB after a quiet start.
 
 ## Curves
 
-The first three come from the model run at tt of the sign-off above (.ci/run of commit d019961), made by `make datasheet` (doc/plots.py) from its model_results.json, for the seed with the lowest SNDR. They show the calibration as it was before the change above and have not been redrawn. The spectrum and the INL and DNL are from a normal start, the learning curve from the quiet start of the same seed. The array picture is layout/cdac.png, made by `make layout` from the drawn GDS.
+The first three come from the model run at tt of the sign-off above (.ci/run of commit ae5e191), made by `make datasheet MODEL_RESULTS=...` (doc/plots.py) from its model_results.json, for the seed with the lowest SNDR. The spectrum and the INL and DNL are from a normal start, the learning curve from the quiet start of the same seed. The array picture is layout/cdac.png, made by `make layout` from the drawn GDS.
 
 ![Output spectrum after calibration](datasheet/spectrum.png)
 
@@ -97,14 +97,14 @@ The first three come from the model run at tt of the sign-off above (.ci/run of 
 
 ## Power
 
-The analog blocks and the reference draw 22.3 uW at tt while converting (conv_dc, mean over the eight measured frames). Of this, 11.3 uW comes from vdd and 11.1 uW from vref. The VCM divider's two 65 kohm halves take 7.7 uW of the vref share by design, and the rest of vref is the charge that the drivers move on the array. The vdd share feeds the preamplifier and its bias, the latch, the drivers' pre-drivers and the sampler's bootstraps, which this run does not separate.
+The analog blocks and the reference draw 22.3 uW at tt while converting (conv_dc, mean over the eight measured frames). Of this, 11.1 uW comes from vdd and 11.1 uW from vref (split from the same run's saved supply currents over the same window). The VCM divider's two 65 kohm halves take 7.7 uW of the vref share by design, and the rest of vref is the charge that the drivers move on the array. The vdd share feeds the preamplifier and its bias, the latch, the drivers' bit and enable stages and the sampler's bootstraps, which this run does not separate.
 
 | Supply | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| vdd | 11.3 uW | 5.5 uW | 25.6 uW | conv_dc, extracted array |
-| vref | 11.1 uW | 8.9 uW | 15.5 uW | conv_dc, extracted array |
-| Analog total | 22.3 uW | 14.4 uW | 41.2 uW | conv_dc, extracted array (limit 50 uW at tt) |
-| Controller | 304 uW | | | ctrl_flow, routed netlist at the typical library, 3.2 MHz |
+| vdd | 11.1 uW | 5.4 uW | 24.9 uW | conv_dc, extracted array |
+| vref | 11.1 uW | 9.0 uW | 15.6 uW | conv_dc, extracted array |
+| Analog total | 22.3 uW | 14.3 uW | 40.5 uW | conv_dc, extracted array (limit 50 uW at tt) |
+| Controller | 305 uW | | | ctrl_flow, routed netlist at the typical library, 3.2 MHz |
 
 The controller is logic and is not part of the analog figure. It clocks all of its 650 flip-flops in every cycle, including the 364 that hold the weights and change in only 14 clocks of a calibrating frame, so clock gating of the weight registers would remove most of its power.
 
@@ -132,5 +132,5 @@ signoff/pending lists every item that is not met, with its figure and reason. Fo
 | Item | Figure | Limit |
 |---|---|---|
 | Thin-oxide stress in the sampler with the input 50 mV below vss (plan limit, schematic) | 1.342 V at ff_hot | 1.32 V |
-| Full scale with a 0.55 V input common mode at ff_hot (crossing run, extracted array) | +1.0 V gives 1019, -1.0 V gives 1 | 1023 and 0 |
+| Full scale with a 0.55 V input common mode at ff_hot (crossing run conv_cm_high, extracted array) | +1.0 V gives 1019, -1.0 V gives 1, +0.88 V gives 961 against 962.6 | 1023 and 0 |
 | Comparator noise budget of the plan at the hot corners (estimate from .noise, schematic) | 161.9 uV at ff_hot | 150 uV (the specification's 300 uV is met) |

@@ -56,14 +56,14 @@ For power, flow/ctrl_activity_tb.sv runs the controller with cal_en high for 64 
 
 ## Results
 
-The figures below come from `signoff sim signoff/adc.toml ctrl_flow --corner tt` (the same as `make ctrl-flow`), on the routed layout with the flow's own extraction. The bench has no analog corner, so the corner named is only the one signoff files the figures under.
+The figures below come from `signoff sim signoff/adc.toml ctrl_flow --corner tt` (the same as `make ctrl-flow`), on the routed layout with the flow's own extraction. The four figures in the first column come from the ctrl_flow run of the .ci/run of commit ae5e191, with the present calibration; the worst paths, the breakdown of power, the cell counts and the run times below were read from the earlier run on the first calibration and were not read again. In the .ci/run the flow took 5.3 minutes of wall time. The bench has no analog corner, so the corner named is only the one signoff files the figures under.
 
 | Figure | Value | Worst path |
 |---|---|---|
 | route_violations | 0 | 1247 after the router's first pass, 0 after its sixth, 0 again after the antenna repair's second route |
-| setup_slack_ns | 90.98 | rst_n to the recovery check of a falling-edge flop (dac[13]), slow corner |
-| hold_slack_ns | 0.190 | weight[221] to itself, fast corner |
-| power_uw | 304.0 | 115 uW in the flops, 131 uW in the clock tree, 58 uW in the logic |
+| setup_slack_ns | 91.25 | rst_n to the recovery check of a falling-edge flop (dac[13]), slow corner |
+| hold_slack_ns | 0.1905 | weight[221] to itself, fast corner |
+| power_uw | 305.4 | 115 uW in the flops, 131 uW in the clock tree, 58 uW in the logic |
 
 Synthesis gives 9,250 cells and 0.118 mm2, down from 12,301 cells and 0.145 mm2. The routed design has 10,184 cells besides the fill, 608 of them timing repair buffers and 324 in the clock tree, on a die of 579 um by 579 um. The activity annotates 31,861 of 31,865 pins. The 623 flops, and the 364 of them that hold the weights in particular, set much of the area and most of the power. Every flop is clocked on every edge, although the weights change only in 14 clocks of a calibrating frame. The controller therefore draws about fourteen times the 22 uW of the analog blocks at tt. Clock gating of the weight registers in the RTL would remove most of it. Timing closes with a wide margin, and the only near miss is hold at the fast corner, which the flow repaired to its 0.2 ns margin before routing and which ends at 0.190 ns after it.
 
@@ -77,7 +77,7 @@ A 30% utilization (PLACE_DENSITY 0.40) gave 1863 faults after the first pass aga
 
 ## Not done
 
-- A run within six minutes on two threads. The figures' run took 16 minutes under load.
+- A run within six minutes on two threads under load. The run described above took 16 minutes with every core busy; in the .ci/run of commit ae5e191, with the machine otherwise idle, the flow took 5.3 minutes.
 - LVS and DRC of the GDS, because the flow's `make lvs` fails as installed. The routed database's only check is the detailed router's own.
 - Timing at the typical library, and power at the slow and fast corners.
 - Timing with signoff's own extraction and SDC checks. The controller has no configuration of kind block, so these figures come from the flow's extraction and OpenSTA alone.
