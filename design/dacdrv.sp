@@ -1,10 +1,10 @@
 * DAC driver for one capacitor pair: clocked inverters on vref
 
-* fingers and length set the final stacks. One finger is a stack of two 1u NMOS and a stack of two
-* 2u PMOS, as strong as one 0.5u NMOS and 1u PMOS inverter at the same length.
-* At tt eight fingers at l=0.13u settle c13 (2 pF) to 0.5 mV in about 8 ns (dacdrv_settle).
+* fingers sets the final stacks. One finger is a stack of two 1u NMOS and a stack of two 2u PMOS,
+* as strong as one 0.5u NMOS and 1u PMOS inverter.
+* At tt eight fingers settle c13 to 0.5 mV in 8.7 ns (dacdrv_settle).
 * The array uses 8, 4, 2 and 1 fingers for c13 to c10, and 1 for c9 and below.
-.subckt dacdrv in en_int enb_int outp outn vref vdd vss fingers=1 length=0.13u
+.subckt dacdrv in en_int enb_int outp outn vref vdd vss fingers=1
 
 * input buffer
 xinb_n inb in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -27,16 +27,16 @@ xbit_p bit bitb vdd vdd sg13_lv_pmos w={max(fingers/2, 1)*2e-6} l=0.13u ng=1
 * Data devices sit on the rails and the enable devices on the plate, so a disabled stack keeps
 * its inner node at a rail and shares no charge with the floating plate.
 * PMOS bulks on vref: the plate never rises above vref, and the stack keeps no body effect.
-xop_pd op_pmid bitb vref vref sg13_lv_pmos w={fingers*2e-6} l={length} ng={fingers}
-xop_pe outp enb_int op_pmid vref sg13_lv_pmos w={fingers*2e-6} l={length} ng={fingers}
-xop_ne outp en_int op_nmid vss sg13_lv_nmos w={fingers*1e-6} l={length} ng={fingers}
-xop_nd op_nmid bitb vss vss sg13_lv_nmos w={fingers*1e-6} l={length} ng={fingers}
+xop_pd op_pmid bitb vref vref sg13_lv_pmos w={fingers*2e-6} l=0.13u ng={fingers}
+xop_pe outp enb_int op_pmid vref sg13_lv_pmos w={fingers*2e-6} l=0.13u ng={fingers}
+xop_ne outp en_int op_nmid vss sg13_lv_nmos w={fingers*1e-6} l=0.13u ng={fingers}
+xop_nd op_nmid bitb vss vss sg13_lv_nmos w={fingers*1e-6} l=0.13u ng={fingers}
 
 * outn stack, the complement
-xon_pd on_pmid bit vref vref sg13_lv_pmos w={fingers*2e-6} l={length} ng={fingers}
-xon_pe outn enb_int on_pmid vref sg13_lv_pmos w={fingers*2e-6} l={length} ng={fingers}
-xon_ne outn en_int on_nmid vss sg13_lv_nmos w={fingers*1e-6} l={length} ng={fingers}
-xon_nd on_nmid bit vss vss sg13_lv_nmos w={fingers*1e-6} l={length} ng={fingers}
+xon_pd on_pmid bit vref vref sg13_lv_pmos w={fingers*2e-6} l=0.13u ng={fingers}
+xon_pe outn enb_int on_pmid vref sg13_lv_pmos w={fingers*2e-6} l=0.13u ng={fingers}
+xon_ne outn en_int on_nmid vss sg13_lv_nmos w={fingers*1e-6} l=0.13u ng={fingers}
+xon_nd on_nmid bit vss vss sg13_lv_nmos w={fingers*1e-6} l=0.13u ng={fingers}
 
 * estimated wiring
 cw_bitb bitb vss 2f

@@ -27,8 +27,8 @@ xon_p on off vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * enable lines
 * en_int gates 50u of NMOS and enb_int 100u of PMOS in the stacks. Both turn the stacks off
-* through wide devices and on through narrow ones, so the fourteen drivers ramp up together over
-* about a ns while en_int still leads by a gate.
+* through wide devices and on through narrow ones, so turning off is quick and turning on gentle.
+* At turn-on both cross mid-supply within 30 ps of each other, enb_int first (dacdrv_settle).
 xen_int_n en_int off vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 xen_int_p en_int off vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xenb_int_p enb_int on vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8

@@ -9,7 +9,7 @@ xarray top_p top_n bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p8 bp_p9 b
 
 * drivers and their shared enable
 xdrv_enable drv_en en_int enb_int vdd vss dacdrv_enable
-* Eight fingers settle c13 to 0.5 mV in about 8 ns at tt, so the fingers halve with the plate down to c10.
+* Eight fingers settle c13 to 0.5 mV in 8.7 ns at tt, so the fingers halve with the plate down to c10.
 xdrv13 dac13 en_int enb_int bp_p13 bp_n13 vref vdd vss dacdrv fingers=8
 xdrv12 dac12 en_int enb_int bp_p12 bp_n12 vref vdd vss dacdrv fingers=4
 xdrv11 dac11 en_int enb_int bp_p11 bp_n11 vref vdd vss dacdrv fingers=2

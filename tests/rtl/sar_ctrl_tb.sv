@@ -5,6 +5,8 @@ module sar_ctrl_tb;
 
   parameter int CAL_FRAMES = 60_000;
   parameter real IMPROVEMENT = 4.0;
+  // twelve rounded products of the rescale, about 2e-4 LSB, with margin
+  parameter real UPPER_TOLERANCE = 0.001;
 
   localparam real PERIOD = 312.5;
   localparam real NOISE_RMS = 0.15;
@@ -152,7 +154,7 @@ module sar_ctrl_tb;
   // Background calibration
   task automatic check_calibration();
     real  error_pct [14] = '{4.0, -5.0, 3.0, -4.0, 5.0, -3.0, 4.5, -5.0, 3.5, -4.5, 5.0, -2.5, 4.0, -3.5};
-    real  total, initial_error, final_error, error_before, error_after;
+    real  total, initial_error, final_error, error_before, error_after, upper, upper_target;
     logic [9:0] value;
 
     total = 0.0;
@@ -189,6 +191,14 @@ module sar_ctrl_tb;
     $display("  summed absolute error %.4f LSB before, %.4f LSB after, learnt sum %.4f LSB", initial_error, final_error, total);
     report($sformatf("calibration cuts the weight error by %.1f or more", IMPROVEMENT),
            final_error * IMPROVEMENT <= initial_error && total > 511.9 && total < 512.1);
+
+    // The rescale holds c2 to c13 at full scale less the nominal c0 and c1, up to rounding.
+    upper = 0.0;
+    for (int i = 2; i < 14; i++) upper += learnt_lsb(i);
+    upper_target = 512.0 - nominal_lsb(0) - nominal_lsb(1);
+    $display("  c2 to c13 sum to %.5f LSB against %.5f LSB", upper, upper_target);
+    report($sformatf("the rescale holds c2 to c13 within %.3f LSB of their share", UPPER_TOLERANCE),
+           upper - upper_target < UPPER_TOLERANCE && upper_target - upper < UPPER_TOLERANCE);
   endtask
 
   initial begin

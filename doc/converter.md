@@ -52,8 +52,8 @@ each for the converter's own deck, side by side, and the model's two parameter d
 more. The whole run took 949 s, of which the converter's sign-off took 781 s for its rows and 150 s
 for its planted faults, inside the 25 minutes that the plan aims at.
 
-The drivers set most of it, because every device is a PSP model and the solver spends about 86% of
-its time loading them (`rusage all` on a two-frame cut of the tt deck). With the nand and nor
+The drivers set most of it. On a two-frame cut of the tt deck with the pre-driver drivers, the
+solver spent 86% of its time evaluating devices (`rusage all`), almost all of them PSP transistors. With the nand and nor
 pre-drivers the drivers held 392 of about 520 transistors and the deck took 9.4 minutes at tt; the
 clocked-inverter drivers hold 224 and it takes 6.1 (`signoff sim signoff/adc.toml conv_dc --corner
 tt`, with up to six runs at once). An earlier .ci/run with the pre-driver drivers took 2712 s, in
