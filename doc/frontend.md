@@ -26,6 +26,12 @@ VCM comes from two 65 kΩ rhigh resistors on vref (7.7 µA at tt) with a 2 pF ca
 
 ## DAC driver
 
+One dacdrv drives a capacitor pair with two clocked inverters on vref, one for each bank. Each is a stack of two PMOS from vref and two NMOS to vss. The outer devices take the bit (bitb for outp, bit for outn) and the inner ones, next to the plate, take the shared enable (enb_int for the PMOS, en_int for the NMOS). While the enable is low both stacks are off and the plates float for the sampler, and while it is high outp follows in and outn its complement. A disabled stack keeps its inner nodes at the rails, so it shares no charge with the plate when it turns on. The PMOS have their bulk on vref, and a gate high level of vdd only turns them harder off. The parameter `fingers` sets the stacks, one finger being two 1u NMOS and two 2u PMOS in series, as strong as one 0.5u NMOS and 1u PMOS inverter. The array uses 8 fingers for c13, 4 for c12, 2 for c11 and 1 for c10 to c0. A driver has sixteen transistors.
+
+The controller changes en and a bit on the same clock edge, at the first trial (en and dac13 rise) and at the end of the conversion (en and every bit fall), so the drivers order them themselves. One dacdrv_enable (design/dacdrv_enable.sp) serves all fourteen drivers. It forms off = nand(en, en_late), where en_late trails en by two 1 um stages, and drives en_int from off and enb_int from its complement. The enable lines turn the stacks off through wide devices (12u NMOS on en_int, 24u PMOS on enb_int) and on through narrow ones (2u and 4u). At turn-on the two cross mid-supply within 30 ps of each other at every corner, enb_int first (dacdrv_settle, t_on_en and t_on_enb). Each driver passes its bit through an inverter and a 1 um stage before the data gates. At turn-on the enable therefore rises after the new bit has reached the data gates (0.37 ns at tt), and at turn-off it falls before the falling bit arrives (0.15 ns).
+
+The first driver had no such order and let every PMOS turn on about 0.1 ns before every NMOS, which pulled the c13 plate of side n up to 0.76 V at the first trial (see the failure note on DAC drivers pulling the wrong way at the first trial). The next one built the order from nand and nor pre-drivers, 28 transistors a driver, and those made up three quarters of the converter's transistors. The clocked inverters need no pre-drivers, and a conv_dc run at tt took 6.1 minutes for the converter's deck against 9.4 with the pre-drivers, with the same codes (`signoff sim signoff/adc.toml conv_dc --corner tt`, extracted array). Making the lower drivers weaker, so that the floating array moves less at the first trial, was tried and not kept (see the failure note on weaker lower drivers).
+
 | Port | Direction | Function |
 |---|---|---|
 | in | input | Bit, vdd logic |
