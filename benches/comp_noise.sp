@@ -43,7 +43,7 @@ xmlatch latchdrain latchgate 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 set wr_singlescale
 set wr_vecnames
 echo "* common modes of the estimate" > common_modes.txt
-foreach cm 0.4 0.5 0.58
+foreach cm 0.40 0.5 0.58
   alter vcm dc = $cm
   set latchfile = latch_{$cm}.txt
   set gainfile = gain_{$cm}.txt

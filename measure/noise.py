@@ -77,11 +77,13 @@ def total_noise(preamp_output_rms, gain, latch_rms):
 
 
 def read_common_modes(path):
-    """Common modes listed by the bench, one a line after its comment line."""
+    """Common modes listed by the bench, one a line after its comment line, as (tag, volts).
+
+    The tag is the line as the bench wrote it, which also names its files (noise_0.40.txt)."""
     lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("*")]
     if not lines:
         raise ValueError(f"{path}: no common mode")
-    return [float(line) for line in lines]
+    return [(line, float(line)) for line in lines]
 
 
 def estimate(folder, tag, temperature):
@@ -108,7 +110,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     common_modes = read_common_modes(folder / "common_modes.txt")
-    estimates = {cm: estimate(folder, f"{cm:g}", temperature) for cm in common_modes}
+    estimates = {volts: estimate(folder, tag, temperature) for tag, volts in common_modes}
 
     print("* estimate from .noise and a latch model, not a periodic noise analysis")
     for cm, found in estimates.items():

@@ -129,8 +129,8 @@ def test_worst_common_mode_in_both_orders():
 
 def test_common_modes_list(tmp_path):
     path = tmp_path / "common_modes.txt"
-    path.write_text("* common modes of the estimate\n0.42\n0.5\n")
-    assert noise.read_common_modes(path) == [0.42, 0.5]
+    path.write_text("* common modes of the estimate\n0.40\n0.5\n")
+    assert noise.read_common_modes(path) == [("0.40", 0.4), ("0.5", 0.5)]
     path.write_text("* common modes of the estimate\n")
     with pytest.raises(ValueError):
         noise.read_common_modes(path)
