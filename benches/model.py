@@ -48,8 +48,7 @@ def comparator_noise(folder, header, cells, temperature):
         done = subprocess.run(["ngspice", "-b", "comp_noise.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise SystemExit(f"ngspice failed with exit code {done.returncode}; see {folder}/comp_noise.log")
-    estimates = {cm: noise.estimate(folder, f"{cm:g}", temperature) for cm in noise.read_common_modes(folder / "common_modes.txt")}
-    return noise.worst(estimates)[1]["total"]
+    return noise.worst(noise.estimates_in(folder, temperature))[1]["total"]
 
 
 # Records

@@ -106,11 +106,15 @@ def worst(estimates):
     return common_mode, estimates[common_mode]
 
 
+def estimates_in(folder, temperature):
+    """{common mode in V: estimate} for every common mode the bench listed in folder."""
+    return {volts: estimate(folder, tag, temperature) for tag, volts in read_common_modes(folder / "common_modes.txt")}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    common_modes = read_common_modes(folder / "common_modes.txt")
-    estimates = {volts: estimate(folder, tag, temperature) for tag, volts in common_modes}
+    estimates = estimates_in(folder, temperature)
 
     print("* estimate from .noise and a latch model, not a periodic noise analysis")
     for cm, found in estimates.items():

@@ -150,3 +150,23 @@ def test_estimate_needs_every_file(tmp_path):
     # a flat 100 nV/rtHz over 10 Hz to 10 GHz is 10 mV rms at the output, 1 mV at the input with a gain of 10
     assert found["output_rms"] == pytest.approx(1e-7 * math.sqrt(1e10 - 10), rel=2e-3)
     assert found["total"] == pytest.approx(math.hypot(found["output_rms"], found["latch_rms"]) / 10, rel=1e-9)
+
+
+def write_common_mode(folder, tag, density):
+    frequency = np.logspace(1, 10, 181)
+    (folder / f"noise_{tag}.txt").write_text("frequency onoise_spectrum\n" + "".join(f"{f:.6e} {density}\n" for f in frequency))
+    (folder / f"gain_{tag}.txt").write_text("frequency gain\n" + "".join(f"{f:.6e} 10\n" for f in frequency))
+    (folder / f"latch_{tag}.txt").write_text("latch_gm_id = 10\nlatch_charge_c = 4.8e-15\nlatch_gamma = 1.0\n")
+
+
+def test_estimates_use_the_common_modes_as_written(tmp_path):
+    (tmp_path / "common_modes.txt").write_text("* common modes of the estimate\n0.40\n0.5\n")
+    write_common_mode(tmp_path, "0.5", 1e-7)
+    with pytest.raises(FileNotFoundError):
+        noise.estimates_in(tmp_path, 25.0)
+    write_common_mode(tmp_path, "0.40", 2e-7)
+    estimates = noise.estimates_in(tmp_path, 25.0)
+    assert sorted(estimates) == [0.4, 0.5]
+    assert noise.worst(estimates)[0] == 0.4
+    # twice the density at 0.40 V gives twice the preamplifier's share there
+    assert estimates[0.4]["output_rms"] == pytest.approx(2 * estimates[0.5]["output_rms"], rel=1e-9)

@@ -9,3 +9,5 @@ The deck names its files after the common mode as written in its foreach list (n
 ## Fix
 
 read_common_modes now returns each line as the bench wrote it together with its value, and the file names use the written text. The deck lists 0.40 again, and the same run gives 111.19 uV at tt as before the change.
+
+The first .ci/run after that fix (commit 38665a7) failed every model row, because benches/model.py built the same loop over the common modes itself and still expected bare numbers. Both now call `noise.estimates_in`, and the model bench at tt gives the same figures as before (`signoff sim signoff/adc.toml model --corner tt`: sndr 60.49 dB, inl 0.302 LSB).
