@@ -2,7 +2,7 @@
 
 MODEL_CORNER ?= tt
 
-.PHONY: model-seeds model-seeds-record datasheet
+.PHONY: model-seeds model-seeds-record datasheet reset-weights
 
 # The run's printout with every seed's figures and counts, failures too, is kept as
 # doc/records/model_seeds_$(MODEL_CORNER).txt.
@@ -23,3 +23,9 @@ MODEL_RESULTS ?= build/signoff/adc/spec/model/tt/model_results.json
 datasheet: deps
 	test -f $(MODEL_RESULTS) || { echo "no model run at $(MODEL_RESULTS): run signoff first"; exit 1; }
 	$(PYTHON) doc/plots.py $(MODEL_RESULTS) --corner tt --out doc/datasheet
+
+# The controller's reset weights from the extracted array at tt, a generated file that is committed
+RESET_WEIGHTS_RUN := build/reset_weights/spec/reset_weights/tt
+reset-weights: deps layout
+	signoff sim model/reset_weights.toml reset_weights --corner tt --samples 0 --out build/reset_weights
+	cp $(RESET_WEIGHTS_RUN)/sar_reset_weights.svh rtl/sar_reset_weights.svh

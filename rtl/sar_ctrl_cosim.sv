@@ -4,42 +4,46 @@
 //
 // | Vector       | Bits    | Signal      |
 // |--------------|---------|-------------|
-// | stimulus     | 3       | clk         |
-// |              | 2       | rst_n       |
-// |              | 1       | cal_en      |
+// | stimulus     | 4       | clk         |
+// |              | 3       | rst_n       |
+// |              | 2       | cal_en      |
+// |              | 1       | selfcal     |
 // |              | 0       | comp        |
-// | response     | 28      | samp        |
-// |              | 27      | samp_top    |
-// |              | 26      | comp_clk    |
-// |              | 25      | drv_en      |
-// |              | 24:11   | dac[13:0]   |
-// |              | 10      | valid       |
+// | response     | 29      | samp        |
+// |              | 28      | samp_top    |
+// |              | 27      | comp_clk    |
+// |              | 26      | drv_en      |
+// |              | 25:12   | dac[13:0]   |
+// |              | 11      | valid       |
+// |              | 10      | code_held   |
 // |              | 9:0     | code[9:0]   |
 `timescale 1ns / 1ps
 
 module sar_ctrl_cosim (
-  input  logic [3:0]  stimulus,
-  output logic [28:0] response
+  input  logic [4:0]  stimulus,
+  output logic [29:0] response
 );
 
-  logic        samp, samp_top, comp_clk, drv_en, valid;
+  logic        samp, samp_top, comp_clk, drv_en, valid, code_held;
   logic [13:0] dac;
   logic [9:0]  code;
 
   sar_ctrl controller (
-    .clk      (stimulus[3]),
-    .rst_n    (stimulus[2]),
-    .cal_en   (stimulus[1]),
-    .comp     (stimulus[0]),
-    .samp     (samp),
-    .samp_top (samp_top),
-    .comp_clk (comp_clk),
-    .drv_en   (drv_en),
-    .dac      (dac),
-    .code     (code),
-    .valid    (valid)
+    .clk       (stimulus[4]),
+    .rst_n     (stimulus[3]),
+    .cal_en    (stimulus[2]),
+    .selfcal   (stimulus[1]),
+    .comp      (stimulus[0]),
+    .samp      (samp),
+    .samp_top  (samp_top),
+    .comp_clk  (comp_clk),
+    .drv_en    (drv_en),
+    .dac       (dac),
+    .code      (code),
+    .valid     (valid),
+    .code_held (code_held)
   );
 
-  assign response = {samp, samp_top, comp_clk, drv_en, dac, valid, code};
+  assign response = {samp, samp_top, comp_clk, drv_en, dac, valid, code_held, code};
 
 endmodule
