@@ -4,9 +4,11 @@
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +33,16 @@ RAMP_RECORD = 81920
 QUIET_AMPLITUDE = 10.0
 QUIET_TONE = 1 / 2999.0
 COMPARATOR = ROOT / "design" / "comparator.sp"
+SENSOR_INPUTS = ROOT / "tests" / "cases" / "sensor_inputs.toml"
+LIMITS = {"sndr_db": 57.0, "inl_lsb": 0.5, "dnl_lsb": 0.5, "missing_codes": 0}
+
+
+def selfcal_burst(path=ROOT / "rtl" / "sar_ctrl.sv"):
+    """Length of the controller's start-up self-calibration, in frames."""
+    found = re.findall(r"parameter int unsigned SELFCAL_FRAMES = (\d+)", Path(path).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path}: no single SELFCAL_FRAMES parameter")
+    return int(found[0])
 
 
 # Comparator noise
@@ -62,10 +74,22 @@ def c13_threshold(weights):
     return 2 * weights[13] + weights[0] - sum(weights)
 
 
-def records(weights, seed, quiet):
+def frozen_records(weights, seed, tag=""):
+    """The specification's tone and a slow ramp with calibration off, which give the frozen figures."""
     amplitude = 512 * 10 ** (FULL_SCALE_DB / 20)
     # A quarter beyond full scale, so that a compressing sampler still reaches both end codes
     span = 1.25 * sum(weights) + 8
+    suffix = f"_{tag}" if tag else ""
+    return [
+        {"name": f"sndr{suffix}", "stimulus": "sine", "amplitude": amplitude, "frequency": TONE, "frames": SNDR_RECORD,
+         "capture": "codes", "cal_en": 0, "seed": seed},
+        {"name": f"ramp{suffix}", "stimulus": "ramp", "centre": -span, "amplitude": 2 * span / RAMP_RECORD,
+         "frames": RAMP_RECORD, "capture": "histogram", "cal_en": 0, "seed": seed},
+    ]
+
+
+def records(weights, seed, quiet):
+    amplitude = 512 * 10 ** (FULL_SCALE_DB / 20)
     sine = {"stimulus": "sine", "amplitude": amplitude, "frequency": TONE, "seed": seed}
     plan = []
     if quiet:
@@ -75,12 +99,69 @@ def records(weights, seed, quiet):
     # starts the sine where the last one left it, so its phase still never repeats.
     chunk = CALIBRATION // TRACE_CHUNKS
     plan += [dict(sine, name=f"calibration_{k}", frames=chunk, phase=(TONE * chunk * k) % 1.0) for k in range(TRACE_CHUNKS)]
-    plan += [
-        dict(sine, name="sndr", frames=SNDR_RECORD, capture="codes", phase=(TONE * CALIBRATION) % 1.0),
-        {"name": "ramp", "stimulus": "ramp", "centre": -span, "amplitude": 2 * span / RAMP_RECORD,
-         "frames": RAMP_RECORD, "capture": "histogram", "cal_en": 0, "seed": seed},
-    ]
+    # The specification's SNDR is taken with the calibration still running, as it always was.
+    measured = frozen_records(weights, seed)
+    measured[0].update(phase=(TONE * CALIBRATION) % 1.0, cal_en=1)
+    return plan + measured
+
+
+def dc_hold_records(weights, seed, cases):
+    """DC held with cal_en high after the normal calibration, at each level in turn, each followed
+    by the frozen figures."""
+    levels = list(cases["levels_lsb"]) + [c13_threshold(weights) + cases["c13_threshold_offset_lsb"]]
+    plan = []
+    for index, level in enumerate(levels):
+        plan.append({"name": f"dc{index}", "stimulus": "dc", "centre": level, "frames": cases["conversions"], "seed": seed})
+        plan += frozen_records(weights, seed, f"dc{index}")
+    return plan, levels
+
+
+def tone_hold_records(weights, seed, case):
+    """The periodic tone with cal_en high after the normal calibration, then the frozen figures."""
+    amplitude = 512 * 10 ** (case["amplitude_dbfs"] / 20)
+    return [{"name": "tone", "stimulus": "sine", "amplitude": amplitude, "frequency": case["cycles_per_conversion"],
+             "frames": case["conversions"], "seed": seed}] + frozen_records(weights, seed, "tone")
+
+
+def selfcal_records(weights, seed, case, burst):
+    """From the reset weights the start-up self-calibration, then the input with cal_en and
+    self-calibration left on, then the frozen figures."""
+    amplitude = 512 * 10 ** (case["amplitude_dbfs"] / 20)
+    return [{"name": "service", "stimulus": "sine", "amplitude": amplitude, "frequency": case["cycles_per_conversion"],
+             "frames": burst + case["conversions"], "selfcal": 1, "cal_en": 1, "seed": seed}] + frozen_records(weights, seed, "service")
+
+
+def checkpoint_records(weights, seed, checkpoints):
+    """Self-calibration from reset with cal_en low, the frozen figures after each checkpoint."""
+    plan, done = [], 0
+    for count in checkpoints:
+        plan.append({"name": f"selfcal_{count}", "stimulus": "dc", "centre": 0.0, "frames": count - done,
+                     "selfcal": 1, "cal_en": 0, "seed": seed})
+        plan += frozen_records(weights, seed, f"at{count}")
+        done = count
     return plan
+
+
+def seeded(plan, seed):
+    """Each record its own comparator noise seed, fixed by the run's seed and the record's place."""
+    return [dict(record, seed=seed * 1000 + index) for index, record in enumerate(plan)]
+
+
+def frozen(by_name, tag=""):
+    """SNDR, INL, DNL and missing codes of the frozen records with this tag, and the weights then."""
+    suffix = f"_{tag}" if tag else ""
+    sndr, ramp = by_name[f"sndr{suffix}"], by_name[f"ramp{suffix}"]
+    found = {"sndr_db": sndr_db(sndr["codes"]), "learnt": ramp["weights"]}
+    try:
+        found["inl_lsb"], found["dnl_lsb"], found["missing_codes"] = linearity(ramp["hits"])
+    except ValueError as error:
+        found["ramp_error"] = str(error)
+    return found
+
+
+def meets(found):
+    return "ramp_error" not in found and all(
+        found[key] >= limit if key == "sndr_db" else found[key] <= limit for key, limit in LIMITS.items())
 
 
 def figures(outcome):
@@ -136,10 +217,72 @@ def report(name, results):
     print(f"{prefix}missing_codes = {max(results[s]['missing_codes'] for s in seeds)}")
 
 
+def learnt_less_true(learnt, true):
+    true = np.asarray(true, float)
+    scaled = true * 512 / true.sum()
+    return " ".join(f"{a - b:+.3f}" for a, b in zip(list(learnt)[::-1], scaled[::-1]))
+
+
+def report_frozen(prefix, entries):
+    """Worst frozen figures over a list of (label, found, true weights); a missing ramp end leaves
+    INL and DNL unprinted, so their rows fail for want of a value."""
+    for label, found, true in entries:
+        if "ramp_error" in found:
+            print(f"* {prefix} {label}: SNDR {found['sndr_db']:.2f} dB; INL and DNL not measured: {found['ramp_error']}")
+        else:
+            print(f"* {prefix} {label}: SNDR {found['sndr_db']:.2f} dB, INL {found['inl_lsb']:.3f}, "
+                  f"DNL {found['dnl_lsb']:.3f} LSB, {found['missing_codes']} missing")
+        print(f"*   learnt less true (scaled to 512 LSB), c13..c0: {learnt_less_true(found['learnt'], true)}")
+    values = [found for _, found, _ in entries]
+    print(f"{prefix}_sndr_db = {min(found['sndr_db'] for found in values):.2f}")
+    if any("ramp_error" in found for found in values):
+        return
+    print(f"{prefix}_inl_lsb = {max(found['inl_lsb'] for found in values):.3f}")
+    print(f"{prefix}_dnl_lsb = {max(found['dnl_lsb'] for found in values):.3f}")
+    print(f"{prefix}_missing_codes = {max(found['missing_codes'] for found in values)}")
+
+
+def hold_drift(by_name, levels):
+    """Largest change of any weight over each DC level held with cal_en high, in LSB, with the
+    weights before each level read from the frozen ramp before it."""
+    before = np.asarray(by_name["ramp"]["weights"], float)
+    drifts = []
+    for index in range(levels):
+        after = np.asarray(by_name[f"ramp_dc{index}"]["weights"], float)
+        drifts.append(float(np.max(np.abs(after - before))))
+        before = after
+    return drifts
+
+
+def report_checkpoints(entries, checkpoints):
+    """Conversions of self-calibration until the frozen figures first meet every limit, worst seed.
+    A seed that never meets them leaves the figure unprinted."""
+    firsts = {}
+    for seed, by_name, true in entries:
+        first = None
+        for count in checkpoints:
+            found = frozen(by_name, f"at{count}")
+            if first is None and meets(found):
+                first = count
+            state = "meets" if meets(found) else "misses"
+            print(f"* selfcal seed {seed} after {count}: {state} the limits, SNDR {found['sndr_db']:.2f} dB, "
+                  f"INL {found.get('inl_lsb', float('nan')):.3f}, DNL {found.get('dnl_lsb', float('nan')):.3f} LSB, "
+                  f"{found.get('missing_codes', 'unmeasured')} missing")
+        print(f"*   learnt less true after {checkpoints[-1]}, c13..c0: {learnt_less_true(found['learnt'], true)}")
+        firsts[seed] = first
+    if any(first is None for first in firsts.values()):
+        print(f"* selfcal_conversions not printed: no checkpoint up to {checkpoints[-1]} met the limits for seeds "
+              + " ".join(str(seed) for seed, first in firsts.items() if first is None))
+        return
+    print(f"selfcal_conversions = {max(firsts.values())}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=int, nargs="+", default=list(CI_SEEDS), help="weight-mismatch seeds")
     parser.add_argument("--workers", type=int, default=1, help="model runs at once, one core each")
+    parser.add_argument("--hold-only", type=int, metavar="CONVERSIONS",
+                        help="only the normal calibration and the DC hold, with this many conversions a level")
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -161,21 +304,60 @@ def main():
           f"noise {noise_volts * 1e6:.1f} uV = {found['noise_lsb']:.4f} LSB rms (estimate from .noise)")
 
     # records
+    cases = tomllib.loads(SENSOR_INPUTS.read_text())
+    if args.hold_only:
+        cases["dc_hold"]["conversions"] = args.hold_only
+    burst = selfcal_burst()
     simulate.build(folder / "verilator")
-    runs = []
+    runs, dc_levels = [], {}
     for seed in args.seeds:
         weights = mismatched(found["weights"], seed)
-        base = {k: found[k] for k in ("offset_lsb", "noise_lsb", "fit", "track")}
-        for quiet in (False, True):
-            runs.append({"name": f"{'quiet' if quiet else 'sine'}_{seed}", "params": dict(base, weights=weights),
-                         "records": records(weights, seed, quiet)})
+        params_seed = dict({k: found[k] for k in ("offset_lsb", "noise_lsb", "fit", "track")}, weights=weights)
+        held, dc_levels[seed] = dc_hold_records(weights, seed, cases["dc_hold"])
+        plans = {"sine": records(weights, seed, False) + held + tone_hold_records(weights, seed, cases["periodic"]),
+                 "quiet": records(weights, seed, True),
+                 "periodic": selfcal_records(weights, seed, cases["periodic"], burst),
+                 "slow": selfcal_records(weights, seed, cases["small_slow"], burst),
+                 "selfcal": checkpoint_records(weights, seed, cases["selfcal"]["checkpoints"])}
+        if args.hold_only:
+            plans = {"sine": records(weights, seed, False) + held}
+        for name, plan in plans.items():
+            runs.append({"name": f"{name}_{seed}", "params": params_seed, "records": seeded(plan, seed)})
     outcomes = simulate.run_each(folder / "verilator", folder / "runs", runs, args.workers)
-    results = {"sine": {}, "quiet": {}}
+    by_run = {}
     for outcome in outcomes:
         name, seed = outcome["name"].split("_")
-        results[name][int(seed)] = figures(outcome)
-    for name in ("sine", "quiet"):
+        by_run.setdefault(name, {})[int(seed)] = outcome
+    results = {name: {seed: figures(outcome) for seed, outcome in by_run[name].items()} for name in by_run if name in ("sine", "quiet")}
+    for name in results:
         report(name, results[name])
+
+    # the channel's own inputs
+    def named(outcome):
+        return {record["name"]: record for record in outcome["records"]}
+
+    print(f"* DC held for {cases['dc_hold']['conversions']} conversions with cal_en high after the calibration, levels in LSB: "
+          + "; ".join(f"seed {seed} " + " ".join(f"{level:+.2f}" for level in levels) for seed, levels in dc_levels.items()))
+    report_frozen("dc_hold", [(f"seed {seed} at {dc_levels[seed][index]:+.2f} LSB", frozen(named(outcome), f"dc{index}"),
+                               outcome["true_weights"])
+                              for seed, outcome in by_run["sine"].items() for index in range(len(dc_levels[seed]))])
+    drifts = {seed: hold_drift(named(outcome), len(dc_levels[seed])) for seed, outcome in by_run["sine"].items()}
+    for seed, values in drifts.items():
+        print(f"* dc_hold seed {seed}: largest weight change over each level " + " ".join(f"{v:.4f}" for v in values) + " LSB")
+    print(f"dc_hold_drift_lsb = {max(max(values) for values in drifts.values()):.4f}")
+    if args.hold_only:
+        return
+    print(f"* the periodic tone for {cases['periodic']['conversions']} conversions with cal_en high after the calibration")
+    report_frozen("tone_hold", [(f"seed {seed}", frozen(named(outcome), "tone"), outcome["true_weights"])
+                                for seed, outcome in by_run["sine"].items()])
+    print(f"* start-up self-calibration of {burst} frames, then {cases['periodic']['conversions']} conversions with cal_en "
+          "and self-calibration on")
+    report_frozen("periodic", [(f"seed {seed}", frozen(named(outcome), "service"), outcome["true_weights"])
+                               for seed, outcome in by_run["periodic"].items()])
+    report_frozen("small_slow", [(f"seed {seed}", frozen(named(outcome), "service"), outcome["true_weights"])
+                                 for seed, outcome in by_run["slow"].items()])
+    report_checkpoints([(seed, named(outcome), outcome["true_weights"]) for seed, outcome in by_run["selfcal"].items()],
+                       cases["selfcal"]["checkpoints"])
     (folder / "model_results.json").write_text(json.dumps({"params": found, "results": results}))
 
 

@@ -9,6 +9,7 @@ module adc_model (
   // controls
   input  logic        rst_n,
   input  logic        cal_en,
+  input  logic        selfcal,
   input  logic        start,
   input  int          frames,
   input  int          capture,
@@ -49,7 +50,7 @@ module adc_model (
                     READ_EXACT_CODE = 6, READ_EXACT_HITS = 7} read_kind;
 
   logic        clk = 1'b0;
-  logic        comp, samp, samp_top, comp_clk, drv_en, valid;
+  logic        comp, samp, samp_top, comp_clk, drv_en, valid, code_held;
   logic [13:0] dac;
   logic [9:0]  code;
 
@@ -58,23 +59,24 @@ module adc_model (
   sar_ctrl ctrl (.*);
 
   // Blocks
-  real true_weight [14];
-  real vin = 0.0;
-  real held, level;
-
-  real levels [16];
+  real  true_weight [14];
+  real  vin = 0.0;
+  real  held, level;
+  real  levels [16];
+  logic reseed = 1'b0;
 
   always @(posedge table_write)
     if (table_select == WEIGHTS) true_weight[table_index] = table_value;
     else                         levels[table_index] = table_value;
 
-  sampler_model sampler (.samp_top, .vin, .fit0, .fit1, .fit2, .fit3, .track0, .track1, .track2, .held);
+  sampler_model sampler (.samp_top, .samp, .level, .vin, .fit0, .fit1, .fit2, .fit3, .track0, .track1, .track2, .held);
   array_model array (.dac, .weight(true_weight), .level);
-  comparator_model comparator (.strobe(comp_clk), .level, .held, .offset, .noise_rms, .seed, .reseed(!rst_n), .comp);
+  comparator_model comparator (.strobe(comp_clk), .level, .held, .offset, .noise_rms, .seed, .reseed, .comp);
 
   // Stimulus
   // The sine's phase is accumulated modulo one cycle so that it keeps its precision over
-  // hundreds of thousands of frames.
+  // hundreds of thousands of frames. The input moves on once a frame, as in time, whether the
+  // frame samples it or holds a self-calibration code.
   real cycle_phase = 0.0;
   int  sample_count = 0;
 
@@ -83,7 +85,7 @@ module adc_model (
     sample_count = 0;
   end
 
-  always @(posedge samp) begin
+  always @(posedge ctrl.top_track) begin
     case (stimulus)
       SINE: begin
         vin = centre + amplitude * $sin(6.283185307179586 * cycle_phase);
@@ -96,6 +98,19 @@ module adc_model (
     endcase
     sample_count++;
   end
+
+  // The noise restarts from the record's seed at the record's first sample, so a seed gives the
+  // same noise to the same frames whatever the record before it.
+  bit   reseed_armed = 1'b0;
+
+  always @(posedge start) reseed_armed = 1'b1;
+
+  always @(negedge samp_top)
+    if (reseed_armed && sample_count > 0) begin
+      reseed_armed = 1'b0;
+      reseed = 1'b1;
+      #1 reseed = 1'b0;
+    end
 
   // Code with exact weights
   // The decisions do not depend on the digital weights, so the same frame weighed with the
@@ -140,14 +155,16 @@ module adc_model (
 
   always @(negedge samp_top) held_index = sample_count - 1;
 
-  always @(posedge samp) result_index = held_index;
+  always @(posedge ctrl.top_track) result_index = held_index;
 
+  // A record counts frames, but the held codes of self-calibration frames are not conversions of
+  // the input and are never captured. Records that capture run with self-calibration off.
   always @(posedge clk) begin
     if (valid && !done && result_index >= 0) begin
-      if (capture == CODES && counted < RECORD_LENGTH) begin
+      if (capture == CODES && !code_held && counted < RECORD_LENGTH) begin
         codes[counted]       = code;
         exact_codes[counted] = exact_code;
-      end else if (capture == HISTOGRAM) begin
+      end else if (capture == HISTOGRAM && !code_held) begin
         hits[code]++;
         exact_hits[exact_code]++;
       end
@@ -156,10 +173,11 @@ module adc_model (
     end
   end
 
-  // Informative frames
+  // Informative frames and steps
   // A step-2 frame informs capacitor k when k is the most significant of c2 to c13 whose
-  // decisions differ between the passes, and every differing one of them gets an update. The
-  // dither capacitor gets one in every calibrating frame.
+  // decisions differ between the passes. A differing one of them steps when the controller
+  // takes the frame's LMS step on it, and the dither weights step when a block of background
+  // frames is applied. Both are counted on the falling edge after the controller decided, in cycle 15.
   int unsigned updates [14];
   int unsigned informative [14];
   logic [13:0] differ;
@@ -170,19 +188,22 @@ module adc_model (
       informative[i] = 0;
     end
 
-  always @(posedge valid) begin
-    differ = (ctrl.result_a ^ ctrl.result_b) & (ctrl.result_step2 ? 14'b11_1111_1111_1100 : 14'd0);
-    if (ctrl.result_cal) begin
-      updates[ctrl.result_step2 ? 1 : 0]++;
-      for (int i = 0; i < 14; i++)
-        if (differ[i]) updates[i]++;
+  always @(negedge clk)
+    if (ctrl.cycle == 5'd15 && ctrl.result_ready && ctrl.result_cal && !ctrl.at_end) begin
+      differ = (ctrl.result_a ^ ctrl.result_b) & (ctrl.result_step2 ? 14'b11_1111_1111_1100 : 14'd0);
       for (int i = 13; i >= 0; i--)
         if (differ[i]) begin
           informative[i]++;
           break;
         end
+      for (int i = 0; i < 14; i++)
+        if (differ[i] && ctrl.update_mask[i]) updates[i]++;
     end
-  end
+
+  always @(negedge clk)
+    if (ctrl.cycle == 5'd15 && ctrl.background_used && ctrl.block_end && ctrl.block_spread
+        && ctrl.block_high - ctrl.block_low >= ctrl.SPAN_MIN)
+      for (int i = 0; i < 2; i++) updates[i]++;
 
   // Results
   always_comb

@@ -39,6 +39,7 @@ async def read_back(dut, what, count):
 async def reset(dut, params):
     dut.rst_n.value = 0
     dut.cal_en.value = 0
+    dut.selfcal.value = 0
     dut.start.value = 0
     dut.table_write.value = 0
     dut.offset.value = float(params["offset_lsb"])
@@ -55,6 +56,7 @@ async def reset(dut, params):
 
 async def run_record(dut, record):
     dut.cal_en.value = int(record.get("cal_en", 1))
+    dut.selfcal.value = int(record.get("selfcal", 0))
     dut.stimulus.value = STIMULUS[record["stimulus"]]
     dut.centre.value = float(record.get("centre", 0.0))
     dut.amplitude.value = float(record.get("amplitude", 0.0))
