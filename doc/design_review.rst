@@ -93,8 +93,8 @@ started, and the table shows where each fix is checked now.
      - conv_dc model_diff_lsb, 0 or 1 LSB at every corner and mismatch sample
 
 Left open by the review and settled by the first benches: the bootstrapped switch's overdrive at
-ss_cold, the preamplifier pair at a 0.45 V input common mode, and the top-plate switch's
-junction when top_p dips below ground at full scale. An LFSR offset before rounding was not
+ss_cold and the preamplifier pair at a 0.45 V input common mode. The top plate dipping below
+ground at full scale is not settled (V2 below). An LFSR offset before rounding was not
 taken, because it costs 0.8 dB of SNDR and the finer array already brings exact-weight DNL to
 0.23 LSB.
 
@@ -159,10 +159,77 @@ conv_dc decks of the first converter.
      - conv_dc top_cm_error_mv at every corner (row top_plate_common_mode) and the row
        dc_code_error_low_supply at ff, 1.08 V and 105 C
    * - V2
-     - With a 0.55 V input common mode the first trial takes top_p below vss at full scale,
-       which forward-biases the top-plate switches' junctions when hot.
+     - With a 0.55 V input common mode the first trial takes top_p below vss at full scale.
+       The review named the top-plate switches' junctions. The charge is lost through the
+       channel of the off shorting switch, whose source the plate becomes (T3).
      - Charge loss at full scale, hot
-     - Checked in the crossing runs at full scale with 0.45 and 0.55 V of input common mode. At
-       ff_hot and 0.55 V a top plate reaches -0.173 V and +1.0 V converts to 1019 (pending).
+     - Not settled. At ff_hot and 0.55 V a top plate reaches -0.18 V and +1.0 V converts to 1019.
+       Open in signoff/pending (top_plate_junction_full_scale).
      - make crossings (doc/crossings.md)
 
+Third round
+-----------
+
+After the specification stood signed off, the whole design was read again and the model and the
+converter were run on cases the sign-off never ran: other seeds, tones and sensor-like inputs in
+the model, and other DC inputs and over-range on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 14 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - DC held with cal_en high after a normal calibration. The dither's weight stepped towards
+       the pass difference in every frame, a fixed number at DC, and c0 and c1 fell to about
+       0.001 LSB. At +123.4 LSB INL reached 1.18 to 2.00 LSB with up to 132 missing codes.
+     - Misses INL, DNL and SNDR on the channel's commonest input
+     - The dither's weight learns from blocks of 256 background frames that spanned 16 codes in
+       every quarter, and no background frame steps unless the last 64 codes spanned 16 LSB.
+       Eight attempts are recorded in doc/model.md (The channel's own inputs).
+     - Model rows dc_hold_sndr, dc_hold_inl, dc_hold_dnl, dc_hold_missing_codes and
+       dc_hold_drift at every corner, ctrl_bench's DC-hold check, and the planted fault
+       dither_every_frame on the row dc_hold_short_drift
+   * - T2
+     - Inputs that are not busy. A tone repeating every 100 conversions drifted c13 by +0.67 LSB
+       after a normal calibration, and from nominal weights it, or a -20 dBFS slow sine, left
+       SNDR at 34 to 42 dB, because c11 to c13 are never informed.
+     - Calibration fails on a sensor channel's own signals
+     - Self-calibration: frames whose bottom plates hold a code placed on one capacitor's decision
+       level while the top plates sample VCM, as a start-up burst of 4096 frames and one frame in
+       16 in service. Background steps need fresh evidence: c11 to c13 not informed in their
+       last epoch, c2 to c10 at a new level, c2 to c5 not at all once the step is smallest.
+     - Model rows periodic_*, small_slow_*, tone_hold_* and selfcal_conversions at every corner,
+       ctrl_bench's periodic and self-calibration checks, and conv_cal on transistors (a
+       self-calibration frame at every corner, its top plates, stress and model agreement)
+   * - T3
+     - At a 0.55 V input common mode, ff_hot, near full scale a top plate sits at -0.18 V, so the
+       off top-plate switches conduct (Vgs = +0.18 V), 87% of the lost charge through the
+       shorting switch. +0.97 V loses about 3.8 LSB.
+     - Misses full scale hot
+     - Not built yet. Open in signoff/pending (top_plate_junction_full_scale).
+     - make crossings (doc/crossings.md)
+   * - T4
+     - The model's comparator reseeded on a rising edge of reset that a fresh process never sees,
+       so every seed shared one noise sequence.
+     - The three and eight seeds were one noise draw
+     - The noise restarts from each record's seed at the record's first sample, and every record
+       gets a seed of its own (doc/failures/model_reseed_alignment.md).
+     - tests/test_model_seed.py (two seeds differ, one seed repeats)
+   * - T5
+     - The reset weights of c0 to c2 were 12 to 25% below the extracted ones, and the rescale held
+       c2 to c13 at 512 LSB less the nominal c0 and c1, so c13 came out 0.03 to 0.12 LSB high.
+     - Eats the INL margin
+     - Reset weights from the extracted array at tt (rtl/sar_reset_weights.svh, make
+       reset-weights), and the rescale holds all fourteen learnt weights at 512 LSB.
+     - The model prints learnt less true for every weight. inl_stretch is met at tt and missed at
+       ss_cold and ff_hot (signoff/pending)
+   * - T6
+     - The controller draws 305 uW at 3.2 MHz, fourteen times the analog blocks.
+     - A wearable channel's power is the controller's
+     - Not built yet.
+     - ctrl_flow power_uw, reported

@@ -13,7 +13,7 @@ Every quantity is in LSB of the differential input, 2 vref / 1024 (1.953 mV at v
 | comparator_model | model/comparator_model.sv | comp = level + offset + n > held on each rising edge of comp_clk, n Gaussian with the comparator's rms noise |
 | adc_model | model/adc_model.sv | The top: clock, controller, blocks, stimulus (DC, list, sine or ramp), records and counts |
 
-The comparator's noise comes from a seeded xorshift generator with a Box-Muller transform, so a seed gives the same record in every run. The top also weighs every frame's decisions with the true weights, scaled to 512 LSB, to give the code that exact calibration would give. The decisions do not depend on the digital weights, so both codes come from the same conversions.
+The comparator's noise comes from a seeded xorshift generator with a Box-Muller transform. It restarts from the record's own seed at the record's first sample, so a seed gives the same codes in every run and whatever record came before, and two seeds give different ones (tests/test_model_seed.py, doc/failures/model_reseed_alignment.md). The sampler holds the DAC's level instead of the input in a self-calibration frame, where samp stays low through tracking, because the bottom plates then held the controller's code. The input moves on once a frame in either case, as it would in time. The top also weighs every frame's decisions with the true weights, scaled to 512 LSB, to give the code that exact calibration would give. The decisions do not depend on the digital weights, so both codes come from the same conversions.
 
 ## Parameters from the blocks
 
@@ -32,7 +32,7 @@ The first deck samples one input a frame and reads the top plates half a clock a
 
 The weights are read near balance because that is where the comparator decides. A capacitor raised alone swings the top plates by up to 0.43 V each, and the top plates' nonlinear parasitics then added about 0.25 LSB to c13 (doc/failures/model_weights_large_swing.md).
 
-The model bench uses nominal weights as the controller's reset values and puts uniform ±5% random error on every simulated weight, from seeds 1, 2 and 3. Each seed runs twice, with and without a quiet start, and the worst seed of each is printed.
+The controller's reset weights are the extracted array's weights at tt (rtl/sar_reset_weights.svh, written by `make reset-weights` from this deck's results). The model bench puts uniform ±5% random error on every simulated weight, from seeds 1, 2 and 3, and runs each seed five times: from a normal start, after a quiet start, from the self-calibration on a periodic and on a small slow input, and through self-calibration checkpoints. Every record of a run gets its own noise seed, the run's seed times 1000 plus the record's place.
 
 ## Records
 
@@ -42,8 +42,12 @@ The model bench uses nominal weights as the controller's reset values and puts u
 | calibration | 300,000 in 30 parts | -1 dBFS sine (456.3 LSB) at 0.48903772 cycles a conversion, about 48.9 kHz | weights every 10,000 conversions |
 | sndr | 8192 | the same sine, still calibrating | SNDR with a four-term Blackman-Harris window, since the tone is not coherent |
 | ramp | 81,920 | ramp from 1.25 times full scale below to 1.25 times above, cal_en low so the weights are frozen | code histogram: INL against the line through its end transitions, DNL, missing codes |
+| DC hold (normal start) | 300,000 a level | DC at 0 V, +123.4 LSB and 0.1 LSB above c13's decision level, one after another with cal_en high, each followed by a frozen sndr and ramp | dc_hold figures, and the largest change of any weight over each level |
+| tone hold (normal start) | 300,000 | −1 dBFS tone of 0.01 cycle a conversion (1 kHz, repeating every 100 conversions), cal_en high, then frozen | tone_hold figures |
+| periodic, small slow | 4096 + 300,000 | From reset with selfcal and cal_en high: the start-up burst, then the same tone, or a −20 dBFS sine of 0.0047 cycle a conversion (470 Hz), then frozen | periodic and small_slow figures |
+| self-calibration checkpoints | 500 to 8000 | From reset with selfcal high and cal_en low, the frozen figures after 500, 1000, 2000, 4000 and 8000 conversions | selfcal_conversions, the first checkpoint at which SNDR, INL, DNL and missing codes all meet the specification |
 
-The sine's phase is carried from one part to the next, so it never repeats within the calibration. measure/converter.py computes SNDR, INL, DNL and missing codes and has its own tests (tests/test_converter.py).
+The sine's phase is carried from one part to the next, so it never repeats within the calibration. The frozen figures of the later records take the specification's sine and ramp with cal_en and selfcal low, so they measure the weights that the input left. The levels, tones and checkpoints are kept with their reasons in tests/cases/sensor_inputs.toml. A short bench, model_hold, runs the normal start and the DC hold alone for one seed with 50,000 conversions a level, for the planted fault of the dither's every-frame step. measure/converter.py computes SNDR, INL, DNL and missing codes and has its own tests (tests/test_converter.py).
 
 ## Agreement with the transistors
 
@@ -52,6 +56,45 @@ conv_dc starts both parameter decks beside its own deck, then converts its settl
 ## Speed
 
 Verilator builds the model with only the top level public (model/adc_model.vlt), because cocotb's stock setting makes every signal public, which kept Verilator from optimising the controller and halved the speed. The calibration record runs at about 14,000 to 20,000 conversions a second on one core (C++ at -O2), and the six runs of the three seeds run one after another on one core, because the sign-off gives each bench one core. Each record's run time is printed.
+
+## Update rule
+
+The controller's rules, with D = Σ (2b_i − 1) ŵ_i over the searched capacitors, d the dither (c0 in step 1, c1 in step 2) and k the most significant of c2 to c13 whose decisions differ between the passes of a step-2 frame:
+
+- code = round((D_A + D_B)/2) + 512, clamped to 0 to 1023, held in a self-calibration frame;
+- e = D_B − D_A − 2ŵ_d;
+- in a frame that steps, ŵ_i ← ŵ_i − μ e (b_B,i − b_A,i) for every differing i of c2 to c13, except c2 to c5 in a background frame once μ = 2^-8;
+- a self-calibration frame steps whenever it is informative, a background step-2 frame only if the codes of the last 64 background frames spanned at least 16 LSB and k is fresh: for k ≥ 11, not informed in this epoch or the last (256 background step-2 frames for c12 and c13, 128 for c11), and for k ≤ 10, the decisions above k differ from those of k's last 2 (c10), 4 (c9) or 8 (c2 to c8) steps;
+- ŵ_d ← ŵ_d + 2^-10 Σ_block ((D_B − D_A)/2 − ŵ_d) at the end of each block of 256 background frames, if the codes of each of its four quarters spanned at least 16 LSB;
+- after each frame, c2 to c13 are scaled by 1 + (512 − Σ_0^13 ŵ)/512 if |512 − Σ ŵ| > 1/64 LSB;
+- μ = 2^-4, 2^-6 from the smallest count of c11 to c13 reaching 60, 2^-8 from 120, counting 4 for a background frame that stepped on k and 1 for a self-calibration frame.
+
+doc/controller.md gives the reasons beside each rule.
+
+## The channel's own inputs
+
+A weight learns only from frames that inform it, and the error of such a frame carries the quantisation residue at the input's position within the window between the two passes' decision levels. Over a busy input the positions are spread and the residue averages out. A DC input gives one position, and a periodic one the same few, period after period, so a loop that steps on them pulls the weight to wherever the residue at those positions balances. With the controller before these rules, 300,000 conversions of DC at +123.4 LSB after a normal calibration left INL at 1.18 to 2.00 LSB, and a −1 dBFS tone repeating every 100 conversions drifted c13 by +0.67 LSB.
+
+The table follows the attempts, each measured with a script around model/simulate.py on the tt parameters of the extracted array (the make reset-weights run, 0.0613 LSB of noise) and seeds 1 to 3, and the last one with `signoff sim signoff/adc.toml model` at each corner. INL is the worst of the three seeds after the hold, with the weights frozen.
+
+| Attempt | Rule | DC hold, INL | Tone after a normal calibration, INL | Normal start, INL |
+|---|---|---|---|---|
+| 1 | The dither from blocks of 256 frames spanning 16 codes, gain 2^-8. c2 to c13 step only if k was informed in no frame of its last epoch (1024 to 1 step-2 frames, by k) | 0.53 at 0 V, 1.42 at +123.4 LSB | not run | 0.296 |
+| 2 | As 1, and the span checked in each quarter of the block, dither gain 2^-10, sum errors of 16 ulp left alone | c13 still walked +0.035 LSB every 50,000 conversions at +123.4 LSB (seeds 1 and 2 only) | not run | 0.273 (seed 1 only) |
+| 3 | As 2, and no background step unless the last 64 codes spanned 16 LSB | weights within 0.003 LSB, INL unchanged (0.227 to 0.296) | 0.64 to 1.82 | 0.296 |
+| 4 | As 3, and for c2 to c10 the level (decisions above k) must differ from k's last 2, then last 8 | unchanged | 0.49 to 2.06, then 0.38 to 0.92 | 0.322 |
+| 5 | As 4, and sum errors of 1/64 LSB left alone (doc/failures/rescale_rounding_walk.md) | unchanged | 0.27 to 0.63 | 0.27 |
+| 6 | As 5, and c2 to c5 take no background step once μ = 2^-8 | unchanged | 0.24 to 0.30 in the script; 0.726 on seed 2 in the bench, whose μ was still 2^-6 after 300,000 conversions | 0.316 |
+| 7 | As 6 with c2 to c5 held once μ leaves 2^-4 | 0.347 | 0.388, DNL 0.462 | 0.344, quiet start DNL 0.478 |
+| 8, taken | As 6 with epochs of 256 step-2 frames for c12 and c13 and 128 for c11, so that μ reaches 2^-8 | 0.304 | 0.316 | 0.285 |
+
+Attempt 1 stopped DC in the middle of a window but not at its edge, where the noise informs k only now and then and every such frame looks fresh (doc/failures/dc_window_edge.md). The span of the codes is what tells DC from a moving input. For a periodic input the lower capacitors are the hard case, because they have hundreds of decision levels and a busy input informs them every few frames. They are left to the self-calibration once the step size is at its smallest.
+
+## Self-calibration
+
+In a self-calibration frame the held level is an exact sum of the array's capacitors, placed 2 Σ_L w above c_k's decision level, with k cycling from c13 to c6 and L chosen from the comparator offset the controller tracks (doc/controller.md, Self-calibration). About a third of these frames inform their target, against 70 frames of c13 in 300,000 conversions of the specification's sine. From the reset weights, with cal_en low, the frozen figures met every limit on all three seeds after 2000 conversions at tt and ss_cold and after 1000 at ff_hot (`signoff sim signoff/adc.toml model` at each corner). The start-up burst is 4096 frames, twice that.
+
+Two weaknesses showed in scratch runs with the comparator offset forced, seeds 1 to 3 at tt. With an offset of −1.2 LSB, whose frames are all inverted, the figures met the limits after 2000 conversions. With +1.7 LSB, seed 1 stayed at an INL of 0.514 LSB from 2000 to 8000 conversions and seed 3 at 0.41 to 0.45 LSB, because L then comes from a coarse part of the lattice of c0 to c5 and the informative frames fall on a few positions of the window. The rows use each corner's measured offset (+0.138, +0.137 and −0.140 LSB), and the converter's offset with mismatch is about 1 LSB rms, so this is an open item.
 
 ## Calibration residue
 
