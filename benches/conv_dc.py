@@ -22,17 +22,20 @@ INPUTS = [-0.9, -0.6, -0.35, -0.1, 0.15, 0.4, 0.65, 0.88]
 FULL_SCALE_INPUTS = [-1.0, 1.0]
 SETTLING_INPUT = 0.0
 COSIM = ROOT / "build" / "cosim" / "sar_ctrl_cosim.so"
+COSIM_SOURCES = [ROOT / "rtl" / name for name in ("sar_ctrl.sv", "sar_ctrl_cosim.sv", "sar_reset_weights.svh")]
 PARENTS = [ROOT / "design" / "comparator.sp", ROOT / "design" / "sar_afe.sp"]
-SAVED = ["valid"] + [f"code{k}" for k in range(9, -1, -1)] + ["samp_top", "comp_clk", "top_p", "top_n", "isup", "iref"]
+SAVED = ["valid", "code_held"] + [f"code{k}" for k in range(9, -1, -1)] + ["samp_top", "comp_clk", "top_p", "top_n", "isup", "iref"]
 PROBES = ["samp_top", "comp_clk", "xafe.top_p", "xafe.top_n"]
 TOP_CM_TOLERANCE = 0.025
 
-# Timing of the controller after reset: rising edge n of frame k comes at (2 + n + 32 k) periods,
+# Timing of the controller after reset: rising edge n of frame k comes at (4 + n + 32 k) periods,
 # the charge is held on rising edge 5 and the code of frame k is valid from rising edge 15 of frame k + 1.
+# rst_n lifts at 2.75 periods and is released through two flops, on the rising edges at 3 and 4.
+FIRST_EDGE = 4
 
 
 def edge(frame, number):
-    return (2 + number + FRAME * frame) * PERIOD
+    return (FIRST_EDGE + number + FRAME * frame) * PERIOD
 
 
 def sample_time(frame):
@@ -61,7 +64,21 @@ def parent_text(path):
 
 
 CONTROLS = ["samp", "samp_top", "comp_clk", "drv_en"] + [f"dac{k}" for k in range(13, -1, -1)]
-OBSERVED = ["valid"] + [f"code{k}" for k in range(9, -1, -1)]
+OBSERVED = ["valid", "code_held"] + [f"code{k}" for k in range(9, -1, -1)]
+AFE_NODES = ["vinp", "vinn", "samp", "samp_top", "drv_en"] + [f"dac{k}" for k in range(14)] + ["comp_clk", "comp", "compb", "vref", "vdd", "0"]
+
+
+def link_controller(folder):
+    """Links the controller's library into a run folder, refusing one older than the RTL. The model
+    compiles the RTL afresh, so a stale library would compare two different controllers."""
+    if not COSIM.is_file():
+        raise SystemExit(f"the controller's library {COSIM} is missing: run make cosim")
+    stale = [path.name for path in COSIM_SOURCES if path.stat().st_mtime > COSIM.stat().st_mtime]
+    if stale:
+        raise SystemExit(f"the controller's library {COSIM} is older than {', '.join(stale)}: run make cosim")
+    link = Path(folder) / "controller.so"
+    link.unlink(missing_ok=True)
+    link.symlink_to(COSIM)
 
 
 def cosim_controller():
@@ -71,8 +88,8 @@ def cosim_controller():
         ".model to_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=0.1n fall_delay=0.1n)",
         ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n)",
         '.model controller d_cosim(simulation="./controller.so" delay=0.2n)',
-        "aclk [clk rst_n cal_en comp] [clk_d rst_d cal_d comp_d] to_logic",
-        "actrl [clk_d rst_d cal_d comp_d] [" + " ".join(f"{name}_d" for name in CONTROLS + OBSERVED) + "] controller",
+        "aclk [clk rst_n cal_en selfcal comp] [clk_d rst_d cal_d selfcal_d comp_d] to_logic",
+        "actrl [clk_d rst_d cal_d selfcal_d comp_d] [" + " ".join(f"{name}_d" for name in CONTROLS + OBSERVED) + "] controller",
         "aout [" + " ".join(f"{name}_d" for name in CONTROLS) + "] [" + " ".join(f"{name}_o" for name in CONTROLS) + "] to_analog",
         "* output resistance of the controller's cells (estimate)",
         *[f"r{name} {name}_o {name} 500" for name in CONTROLS],
@@ -81,10 +98,12 @@ def cosim_controller():
 
 
 def deck(header, cells, input_p, input_n, controller, analysis, title="conv_dc: whole converter with the controller in the loop",
-         clock=True):
+         clock=True, modes=None):
     """The converter's deck. Decks that must draw the same mismatch as conv_dc are built here too,
     because ngspice draws it in the order of the netlist. A deck without the controller holds
-    the clock low, because its edges cost the solver some sixty time points a clock."""
+    the clock low, because its edges cost the solver some sixty time points a clock. modes gives
+    the sources of cal_en and selfcal, which are held low unless named."""
+    modes = {"cal_en": "0", "selfcal": "0", **(modes or {})}
     lines = [
         f"* {title}",
         f'.include "{header}"',
@@ -98,16 +117,19 @@ def deck(header, cells, input_p, input_n, controller, analysis, title="conv_dc: 
         "rsup vdd_source vdd 1",
         "vref vref_source 0 pwl(0 0 100n {vref})",
         "rref vref_source vref 10",
-        "* clock, reset and calibration enable through 50 ohm with 1 ns edges",
+        "* clock, reset and the two mode inputs through 50 ohm with 1 ns edges",
         "vclk clk_source 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})" if clock else "vclk clk_source 0 0",
         "rclk clk_source clk 50",
         "cclk clk 0 5f",
         f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})",
         "rrst rst_source rst_n 50",
         "crst rst_n 0 5f",
-        "vcal cal_source 0 0",
+        f"vcal cal_source 0 {modes['cal_en']}",
         "rcal cal_source cal_en 50",
         "ccal cal_en 0 5f",
+        f"vselfcal selfcal_source 0 {modes['selfcal']}",
+        "rselfcal selfcal_source selfcal 50",
+        "cselfcal selfcal 0 5f",
         "* differential input through 1 kohm a side",
         f"vinp inp_source 0 pwl({input_p})",
         f"vinn inn_source 0 pwl({input_n})",
@@ -115,7 +137,7 @@ def deck(header, cells, input_p, input_n, controller, analysis, title="conv_dc: 
         "rinn inn_source vinn 1k",
         *controller,
         "* analog blocks",
-        "xafe vinp vinn samp samp_top drv_en " + " ".join(f"dac{k}" for k in range(14)) + " comp_clk comp compb vref vdd 0 sar_afe",
+        "xafe " + " ".join(AFE_NODES) + " sar_afe",
         ".control",
         "* XSPICE drops trtol to 1 in a mixed deck, which doubles the run time for no change in the codes.",
         "set xtrtol=7",
@@ -146,11 +168,7 @@ def main():
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
-    if not COSIM.is_file():
-        raise SystemExit(f"the controller's library {COSIM} is missing: run make cosim")
-    link = folder / "controller.so"
-    link.unlink(missing_ok=True)
-    link.symlink_to(COSIM)
+    link_controller(folder)
 
     levels = [SETTLING_INPUT] + INPUTS + (FULL_SCALE_INPUTS if args.full_scale else [])
     frames = len(levels)
@@ -184,6 +202,8 @@ def main():
     if None in found:
         raise SystemExit(f"valid rose at {ready} s, expected near {wanted} s")
     codes = waveform.decode(time, [data[f"code{k}"] for k in range(9, -1, -1)], [t + PERIOD / 2 for t in found], vdd)
+    if waveform.decode(time, [data["code_held"]], [t + PERIOD / 2 for t in found], vdd).any():
+        raise SystemExit("code_held is high with a code of the DC inputs, which never calibrate themselves")
 
     # top plates' common mode when the charge is held, and at every strobe
     sampled = waveform.common_mode_at(time, data["top_p"], data["top_n"], held[:frames])
