@@ -17,9 +17,9 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max 40 [get_ports comp]
 set_input_delay -clock clk -min 0 [get_ports comp]
 
-# rst_n and cal_en are quasi-static
-set_input_delay -clock clk -max [expr {0.2 * $clk_period}] [get_ports {rst_n cal_en}]
-set_input_delay -clock clk -min 0 [get_ports {rst_n cal_en}]
+# rst_n, cal_en and selfcal are quasi-static, and each passes a two-flop synchronizer
+set_input_delay -clock clk -max [expr {0.2 * $clk_period}] [get_ports {rst_n cal_en selfcal}]
+set_input_delay -clock clk -min 0 [get_ports {rst_n cal_en selfcal}]
 
 # Outputs leave 50 ns before the rising edge for the DAC drivers and the plates to settle
 set_output_delay -clock clk -max 50 [all_outputs]
