@@ -147,7 +147,7 @@ module sar_ctrl #(
   logic [13:0] dac_bits, trial, next_trial, decided, search_mask, selfcal_code;
   logic [13:0] bits_a, bits_b;
   logic [3:0]  selfcal_target, frame_target;
-  logic [1:0]  frame_count;
+  logic [15:0] lfsr;
   logic        frame_step2, frame_cal, frame_selfcal, frame_invert, start_step2;
   logic [3:0]  done_target;
   logic        done_selfcal, done_invert;
@@ -155,7 +155,9 @@ module sar_ctrl #(
 
   assign dac         = dac_bits ^ {14{frame_invert}};
   assign comp_seen   = comp ^ frame_invert;
-  assign start_step2 = frame_selfcal || (cal_on && frame_count != 2'd3);
+  // One background frame in four is a step-1 frame, chosen at random. On a fixed pattern a tone
+  // repeating every 100 frames showed c0's block learning only 25 of its positions.
+  assign start_step2 = frame_selfcal || (cal_on && lfsr[5:4] != 2'b11);
   assign search_mask = frame_step2 ? STEP2_SEARCH : STEP1_SEARCH;
   assign decided     = (dac_bits & ~trial) | (comp_seen ? 14'd0 : trial);
 
@@ -172,7 +174,6 @@ module sar_ctrl #(
       trial         <= '0;
       bits_a        <= '0;
       bits_b        <= '0;
-      frame_count   <= '0;
       frame_step2   <= 1'b0;
       frame_cal     <= 1'b0;
       frame_selfcal <= 1'b0;
@@ -186,7 +187,6 @@ module sar_ctrl #(
       hold_track  <= 1'b0;
       drv_en      <= 1'b1;
       strobe_en   <= 1'b1;
-      frame_count <= frame_count + 2'd1;
       frame_step2 <= start_step2;
       frame_cal   <= cal_on || frame_selfcal;
       trial       <= TOP_TRIAL;
@@ -415,7 +415,7 @@ module sar_ctrl #(
       lms_on     <= 1'b0;
       lower_held <= 1'b0;
     end else if (cycle == 5'd14) begin
-      lms_on     <= informative && (result_selfcal || (fresh && !(mu_shift == 4'd8 && informed_index <= 4'd5)));
+      lms_on     <= frame_used && informative && (result_selfcal || (fresh && !(mu_shift == 4'd8 && informed_index <= 4'd5)));
       lower_held <= !result_selfcal && mu_shift == 4'd8;
     end
 
@@ -506,13 +506,21 @@ module sar_ctrl #(
   assign block_end   = block_count == '1;
   assign quarter_end = block_count[BLOCK_BITS-3:0] == '1;
 
-  function automatic logic [25:0] stepped(input logic [25:0] value, input logic signed [35:0] sum);
-    logic signed [36:0] moved_value;
+  // A dither's weight stays within 1/16 of its reset value, several times the mismatch of its
+  // plate. The mean pass difference of a periodic input is set by the few positions it visits,
+  // and a tone repeating every 100 frames moved c0 by 0.04 LSB, a fifth of its weight.
+  function automatic logic [25:0] stepped(input int unsigned plate, input logic [25:0] value,
+                                          input logic signed [35:0] sum);
+    logic signed [36:0] moved_value, low, high;
+    logic [25:0]        start;
+    start       = reset_weight(plate);
     moved_value = 37'(signed'({1'b0, value})) + ((37'(sum) + 37'sd512) >>> 10);
-    if (moved_value < 37'sd0)
-      return '0;
-    else if (moved_value > 37'sd67108863)
-      return '1;
+    low         = 37'({1'b0, start - (start >> 4)});
+    high        = 37'({1'b0, start + (start >> 4)});
+    if (moved_value < low)
+      return 26'(low);
+    else if (moved_value > high)
+      return 26'(high);
     else
       return 26'(moved_value);
   endfunction
@@ -610,8 +618,8 @@ module sar_ctrl #(
       end
       if (block_end) begin
         if (block_spread && block_high - block_low >= SPAN_MIN) begin
-          weight[0] <= stepped(weight[0], dither_error[0]);
-          weight[1] <= stepped(weight[1], dither_error[1]);
+          weight[0] <= stepped(0, weight[0], dither_error[0]);
+          weight[1] <= stepped(1, weight[1], dither_error[1]);
         end
         for (int i = 0; i < 2; i++)
           dither_error[i] <= '0;
@@ -624,12 +632,13 @@ module sar_ctrl #(
   // Self-calibration code
   // The code places the held charge at c_k's decision level plus a small positive offset, with
   // c13 high below it so that the search reaches c_k with c13 kept and the rest low. It is
-  // built from c_k and a greedy choice of c0 to c5 on their reset weights. The target k cycles
-  // from c13 down to c6, and the offset tracks the comparator's, in 1/16 LSB: it rises when both
+  // built from c_k and a greedy choice of c0 to c5, below k, on their reset weights. The target
+  // k cycles from c13 down to c2, because c2 to c5 are not trained on their own in the frames of
+  // the others, where they only toggle with them. The offset tracks the comparator's, in 1/16
+  // LSB: it rises when both
   // passes dropped c_k and falls when both kept it. A jitter of up to 15/16 LSB from an LFSR
   // spreads the informative frames across the window between the passes' levels, so the LMS
   // step sees every position there. A negative offset estimate inverts the frame.
-  logic [15:0]       lfsr;
   logic signed [7:0] offset_estimate;
 
   always_ff @(posedge clk or negedge reset_n)
@@ -640,10 +649,12 @@ module sar_ctrl #(
     end else if (cycle == 5'd20) begin
       lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
       if (result_ready && result_selfcal) begin
-        selfcal_target <= result_target == 4'd6 ? 4'd13 : result_target - 4'd1;
-        if (result_a[result_target] && result_b[result_target])
+        selfcal_target <= result_target == 4'd2 ? 4'd13 : result_target - 4'd1;
+        // c2 to c5 have too few capacitors below them to reach every offset, so only the
+        // frames of c6 and up move the estimate
+        if (result_target >= 4'd6 && result_a[result_target] && result_b[result_target])
           offset_estimate <= result_invert ? saturated(offset_estimate, 1) : saturated(offset_estimate, -1);
-        else if (!result_a[result_target] && !result_b[result_target])
+        else if (result_target >= 4'd6 && !result_a[result_target] && !result_b[result_target])
           offset_estimate <= result_invert ? saturated(offset_estimate, -1) : saturated(offset_estimate, 1);
       end
     end
@@ -666,7 +677,7 @@ module sar_ctrl #(
     // 2 sum(L) = |offset| - 4/16 + jitter, so sum(L) in 1/32 LSB is the same number
     remaining = 9'(magnitude) + 9'(jitter) < 9'd4 ? 9'd0 : 9'(magnitude) + 9'(jitter) - 9'd4;
     for (int i = 5; i >= 0; i--) begin
-      low_bits[i] = remaining >= 9'(reset_weight(i) >> 11);
+      low_bits[i] = 4'(i) < selfcal_target && remaining >= 9'(reset_weight(i) >> 11);
       if (low_bits[i]) remaining = remaining - 9'(reset_weight(i) >> 11);
     end
   end
