@@ -1,6 +1,6 @@
 # rasdithersar: 10-bit 100 kS/s calibrated SAR ADC on IHP SG13G2
 
-rasdithersar is a fully differential successive-approximation ADC for a sensor channel, with 10 bits at 100 kS/s from a 3.2 MHz clock. It runs from 1.08 V to 1.32 V and from -40 °C to 105 °C with a 1.0 V reference. Its capacitor array is sub-binary (radix about 1.87), so mismatch leaves overlaps in the transfer curve instead of gaps, and a background calibration in the controller learns the weight of every capacitor while it converts. Each sample is converted twice, with the smallest capacitor switched forward and then reverse, and the difference of the two results trains the weights (Rahbar and Farshidi, "A New Calibration Method for SAR Analog-to-Digital Converters Based on All Digital Dithering", section 3).
+rasdithersar is a fully differential successive-approximation ADC for a sensor channel, with 10 bits at 100 kS/s from a 3.2 MHz clock. It runs from 1.08 V to 1.32 V and from -40 °C to 105 °C with a 1.0 V reference. Its capacitor array is sub-binary (radix about 1.87), so mismatch leaves overlaps in the transfer curve instead of gaps, and the controller learns the weight of every capacitor. Each sample is converted twice, with the smallest capacitor switched forward and then reverse, and the difference of the two results trains the weights (Rahbar and Farshidi, "A New Calibration Method for SAR Analog-to-Digital Converters Based on All Digital Dithering", section 3). The weights learn in the background from a busy input, or from the array's own charge in self-calibration frames, which work whatever the input does.
 
 ## Block diagram
 
@@ -12,9 +12,10 @@ rasdithersar is a fully differential successive-approximation ADC for a sensor c
                                           │  vref final)    ▼ top_p, top_n
                                           │            preamp ─► latch (StrongARM + SR)
                                           │                             │ comp
- clk, rst_n, cal_en ──► sar_ctrl (SAR, dither, LMS, rescale) ◄──────────┘
-                          │
-                          └──► code[9:0], valid
+ clk, rst_n, cal_en, selfcal ──► sar_ctrl (SAR, dither, LMS, ◄─────────┘
+                                   rescale, self-calibration)
+                                   │
+                                   └──► code[9:0], valid, code_held
 ```
 
 ## Pins
@@ -25,10 +26,25 @@ rasdithersar is a fully differential successive-approximation ADC for a sensor c
 | vref | input | 1.0 V reference (DAC levels, bias, VCM divider) |
 | vdd, vss | supply | 1.08 V to 1.32 V, analog blocks and controller |
 | clk | input | 3.2 MHz, 50% duty |
-| rst_n | input | Asynchronous reset, active low, held across one rising and one falling clock edge |
-| cal_en | input | 1: background calibration. 0: the weights are held and only step-1 frames run |
+| rst_n | input | Reset, active low, asserted asynchronously, released on the second rising clock edge after it rises. Hold it across one rising and one falling clock edge |
+| cal_en | input | Background calibration (see Modes). Synchronized with two flip-flops |
+| selfcal | input | Self-calibration (see Modes). Synchronized with two flip-flops |
 | code[9:0] | output | Output code, offset binary, clamped at 0 and 1023 |
-| valid | output | One-clock pulse when a new code is ready |
+| valid | output | One-clock pulse with each frame's code |
+| code_held | output | High with valid when the frame was a self-calibration frame. code then repeats the last conversion's code |
+
+## Modes
+
+The two mode pins may change at any time. Each takes effect at the next frame boundary after its two synchronizer flops.
+
+| cal_en | selfcal | Mode |
+|---|---|---|
+| 0 | 0 | Weights held. Every frame converts the input with c0 as the dither |
+| 1 | 0 | Background calibration. The weights learn from the input where it gives evidence, and hold otherwise |
+| 0 | 1 | Self-calibration. A burst of 4096 self-calibration frames after reset or after selfcal rises, then one frame in 16, whose code is held and flagged with code_held. The weights learn from those frames alone |
+| 1 | 1 | Both. This is the mode for a channel whose input is not known to be busy |
+
+Background calibration learns on inputs that are spread over many codes and do not repeat, such as the specification's -1 dBFS sine near Nyquist, noise-like signals or speech-like signals. It holds the weights, without harm, on DC at any level, on small or slow inputs (the codes of 64 conversions must span 16 LSB or more before a frame can step), and on periodic inputs whose period is under about 170 conversions for c11 and 340 for c12 and c13. On such inputs the weights of c11 to c13 would not train anyway, so a channel that sits at DC or moves slowly needs self-calibration to reach the specification from reset.
 
 ## Operating conditions
 
@@ -46,11 +62,13 @@ rasdithersar is a fully differential successive-approximation ADC for a sensor c
 
 A conversion takes 32 clocks. The inputs are tracked for 5.5 clocks, from the falling edge of clock 31 to the rising edge of clock 5, and then held on the bottom plates. The controller searches thirteen capacitors twice, once with the dither capacitor forward and once reversed, and outputs the mean of the two results as the code. The code of a sample is valid from rising edge 15 of the next frame, one clock long, so the latency is 42 clocks (13.1 us) from the sampling instant.
 
-With cal_en high three frames in four use c1 as the dither and take an LMS step on c2 to c13, and the fourth uses c0 as a normal conversion does. Every calibrating frame moves the dither capacitor's weight towards the mean difference of the two conversions, and c2 to c13 are rescaled to full scale less the nominal c0 and c1. Frames with a conversion at an end of the range change no weight. The step size starts at 2^-4 and falls to 2^-6 and 2^-8 once each of the three largest capacitors has been informed 15 and then 30 times. A frame informs a capacitor when it is the most significant one whose decisions differ between the two conversions.
+With cal_en high three frames in four use c1 as the dither and may take an LMS step on c2 to c13, and the fourth uses c0 as a normal conversion does. A frame informs a capacitor when it is the most significant one whose decisions differ between the two conversions, and a background frame steps only on fresh evidence (doc/controller.md). The dither capacitor's weight follows the mean difference of the two conversions over blocks of 256 frames in which the input kept moving, and c2 to c13 are rescaled so that all fourteen weights sum to full scale. Frames with a conversion at an end of the range change no weight. The step size starts at 2^-4 and falls to 2^-6 and 2^-8 once each of the three largest capacitors has been informed 15 and then 30 times in background frames, or 60 and 120 times in self-calibration frames.
+
+A self-calibration frame leaves the input switches open. The drivers hold a code on the bottom plates while the top plates track VCM as usual, and the frame converts that held level twice like any other. The code places the level just above one capacitor's decision level, c13 down to c6 in turn, offset by the comparator's offset, which the controller tracks. About a third of these frames inform their capacitor, against 70 frames of c13 in 300,000 conversions of the specification's sine.
 
 ## Start-up after reset
 
-rst_n loads the nominal weights, the step size 2^-4 and zero informative counts. The first frame after reset starts tracking at once. The top plates sampled within 25 mV of vref/2 from the first conversion after reset at every corner, in conv_dc (the settling frame counts, top_cm_settle_frames = 0). The first code is valid about 46 clocks (14.5 us) after rst_n rises. The weights learn over the following conversions, and the learning curve below shows that the largest weights settle within the 300,000 conversions of the calibration record on a -1 dBFS sine. An input that crosses few capacitor thresholds, such as a DC level, trains few weights, and the step size stays large until the three largest capacitors have been informed.
+rst_n loads the reset weights (the extracted array's input-referred weights at tt), the step size 2^-4 and zero informative counts. The first frame starts tracking on the falling edge of the third rising clock edge after rst_n rises. With selfcal high at reset, the first frame converts the input and the next 4096 frames, 41 ms at 100 kS/s, are the start-up self-calibration, during which every code is flagged with code_held. The model meets every limit of the specification after 2000 conversions of it (selfcal_conversions below), so the burst has a margin of two. The top plates sampled within 25 mV of vref/2 from the first conversion after reset at every corner, in conv_dc (the settling frame counts, top_cm_settle_frames = 0). The first code is valid about 48 clocks (15 us) after rst_n rises. In background calibration the weights learn over the following conversions, and the learning curve below shows that the largest weights settle within the 300,000 conversions of the calibration record on a -1 dBFS sine. An input that crosses few capacitor thresholds, such as a DC level, trains no weight and leaves them at their reset values, so such a channel should start with self-calibration.
 
 ## Results
 
