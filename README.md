@@ -5,9 +5,12 @@ wearable patch, on IHP SG13G2. It runs from 1.08 V to 1.32 V and from -40 C to 1
 1.0 V reference and a 3.2 MHz clock from the bench. The array is sub-binary (radix 1.87), so
 mismatch turns into overlaps of the transfer curve instead of gaps. Each sample is converted
 twice against the same held charge, with the array's lowest capacitor switched forward and
-then reverse as a dither, and the controller learns the digital weights of every capacitor in
-the background from the difference of the two results (Rahbar and Farshidi, "A New Calibration
-Method for SAR Analog-to-Digital Converters Based on All Digital Dithering", section 3).
+then reverse as a dither, and the controller learns the digital weights of every capacitor from
+the difference of the two results (Rahbar and Farshidi, "A New Calibration Method for SAR
+Analog-to-Digital Converters Based on All Digital Dithering", section 3). It learns in the
+background from a busy input, and holds the weights on DC, slow and periodic inputs. For a
+channel whose input is rarely busy, self-calibration frames convert a code that the drivers hold
+on the array instead of the input, a burst of 4096 after reset and one in 16 in service.
 
 ## Block diagram
 
@@ -19,9 +22,10 @@ Method for SAR Analog-to-Digital Converters Based on All Digital Dithering", sec
                                           │  vref final)    ▼ top_p, top_n
                                           │            preamp ─► latch (StrongARM + SR)
                                           │                             │ comp
- clk, rst_n, cal_en ──► sar_ctrl (SAR, dither, LMS, rescale) ◄──────────┘
-                          │
-                          └──► code[9:0], valid
+ clk, rst_n, cal_en, selfcal ──► sar_ctrl (SAR, dither, LMS, ◄─────────┘
+                                   rescale, self-calibration)
+                                   │
+                                   └──► code[9:0], valid, code_held
 ```
 
 | Block | File | Function |
@@ -32,7 +36,7 @@ Method for SAR Analog-to-Digital Converters Based on All Digital Dithering", sec
 | preamp | design/preamp.sp | NMOS pair with rhigh loads, tail mirrored from a vdd branch of the same rhigh |
 | latch | design/latch.sp | StrongARM latch with clock buffer and NOR SR latch |
 | comparator, sar_afe | design/comparator.sp, design/sar_afe.sp | Parent subcircuits that benches include |
-| sar_ctrl | rtl/sar_ctrl.sv | 32-clock frame, two passes of 13 decisions, LMS in 10.16 fixed point |
+| sar_ctrl | rtl/sar_ctrl.sv | 32-clock frame, two passes of 13 decisions, LMS in 10.16 fixed point on evidence the input gives, self-calibration frames, reset weights from the extracted array (rtl/sar_reset_weights.svh) |
 
 ## Results
 
@@ -41,23 +45,30 @@ the curves. The table below agrees with it. Transistor rows come from the conver
 transistors with the array extracted from its layout, model rows from the real-number model
 with parameters from block simulations at the same corner, worst of three weight-mismatch seeds.
 signoff/pending lists every open item with its figure and reason. The figures come from the
-.ci/run of commit ae5e191 on a clean clone, which exited 0 in 949 s (signoff/adc.toml and
-signoff/cdac.toml both SIGNOFF PASS).
+.ci/run of commit 1556840 on a clean clone, which exited 0 in 1301 s and 131 core-minutes
+(signoff/adc.toml and signoff/cdac.toml both SIGNOFF PASS).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| dc_code_error (eight DC inputs, endpoint fit) | 3 LSB | 0.888 | 0.888 | 0.713 | extracted array | met |
-| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.708, 0.713, 1.067 | | | extracted array | met |
+| dc_code_error (eight DC inputs, endpoint fit) | 3 LSB | 0.713 | 0.713 | 0.663 | extracted array | met |
+| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.713, 0.539, 0.539 | | | extracted array | met |
 | comp_decision_time at 1 mV | 20 ns | 0.653 | 1.110 | 0.454 | schematic | met |
 | comp_noise, estimate from .noise | 300 uV | 111.2 | 86.4 | 161.9 | schematic | met |
 | power, analog blocks and reference | 50 uW | 22.3 | | | extracted array | met |
-| sndr after 300,000 conversions | 57 dB | 60.49 | 60.48 | 60.39 | model | met |
-| inl after calibration | 0.5 LSB | 0.302 | 0.277 | 0.282 | model | met |
-| dnl after calibration, missing codes | 0.5 LSB, 0 | 0.392, 0 | 0.383, 0 | 0.377, 0 | model | met |
-| model_agreement, eight DC inputs | 1 LSB | 0 | 0 | 1 | model against transistors | met |
-| quiet_start_inl (own row) | 0.5 LSB | 0.264 | 0.258 | 0.280 | model | met |
+| sndr after 300,000 conversions | 57 dB | 60.47 | 60.50 | 60.35 | model | met |
+| inl after calibration | 0.5 LSB | 0.277 | 0.341 | 0.333 | model | met |
+| dnl after calibration, missing codes | 0.5 LSB, 0 | 0.399, 0 | 0.392, 0 | 0.494, 0 | model | met |
+| model_agreement, eight DC inputs | 1 LSB | 1 | 1 | 1 | model against transistors | met |
+| quiet_start_inl (own row) | 0.5 LSB | 0.261 | 0.312 | 0.316 | model | met |
+| dc_hold_inl, DC with cal_en high after calibration (own row) | 0.5 LSB | 0.315 | 0.315 | 0.334 | model | met |
+| tone_hold_inl, a tone repeating every 100 conversions (own row) | 0.5 LSB | 0.277 | 0.297 | 0.333 | model | met |
+| periodic_inl, after start-up self-calibration (own row) | 0.5 LSB | 0.298 | 0.321 | 0.358 | model | met |
+| small_slow_inl, -20 dBFS 470 Hz after self-calibration (own row) | 0.5 LSB | 0.298 | 0.291 | 0.307 | model | met |
+| selfcal_conversions (own row) | 50,000 | 1000 | 1000 | 1000 | model | met |
+| cal_model_agreement, step-2 and self-calibration frames (own row) | 1 LSB | 0.180 | 0.180 | 0.334 | model against transistors | met |
+| inl_stretch (stretch row) | 0.3 LSB | 0.277 | 0.341 | 0.333 | model | missed at two corners |
 | ctrl_bench, ctrl_reset | 0 | 0, 0 | | | RTL | met |
-| ctrl_route, ctrl_setup_slack, ctrl_hold_slack | 0, 0 ns, 0 ns | 0, 91.25, 0.1905 | | | stock OpenROAD flow | met |
+| ctrl_route, ctrl_setup_slack, ctrl_hold_slack | 0, 0 ns, 0 ns | 0, 103.22, 0.1877 | | | stock OpenROAD flow | met |
 
 ## Using it
 
@@ -77,8 +88,10 @@ the list of open items in signoff/pending, which CI prints.
 | `make ctrl-flow` | Runs the controller through the kit's stock OpenROAD flow and prints routing violations, slacks and power (doc/flow.md) |
 | `make model-seeds` | Runs the model on eight weight-mismatch seeds at tt, outside CI, and keeps the printout in doc/records/ (doc/model.md) |
 | `make datasheet` | Draws the datasheet's curves from the last sign-off's model run at tt (doc/datasheet.md) |
+| `make reset-weights` | Measures the extracted array's weights at tt and writes the controller's reset weights, rtl/sar_reset_weights.svh, which is committed |
 
-`make convert CORNER=ss_cold` runs another corner. `.ci/run` installs what the tests need
+`make convert CORNER=ss_cold` runs another corner. The controller's ports, modes and start-up are in
+doc/datasheet.md (Pins, Modes) and its rules in doc/controller.md. `.ci/run` installs what the tests need
 and calls `make -j4 test`. signoff/adc.toml holds the converter's rows and signoff/cdac.toml the
 drawn array's own (DRC, LVS, extraction and array_code_error).
 

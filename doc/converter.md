@@ -20,7 +20,7 @@ ngspice in the run folder.
 | Reset | rst_n released 2.75 clocks after start, in the clock's low phase |
 | Input | 0.5 V common mode (`--common-mode` sets another), each side through 1 kohm, stepped with 10 ns edges 0.25 clocks after the frame starts |
 | Frames | one settling frame at 0 V, then -0.9, -0.6, -0.35, -0.1, 0.15, 0.4, 0.65 and 0.88 V differential, and with `--full-scale` -1.0 and +1.0 V after them |
-| Controller | cal_en low, so nominal weights and step-1 frames only |
+| Controller | cal_en and selfcal low, so the reset weights (the extracted array's at tt) and step-1 frames only. The frame after reset starts on the fourth rising clock edge, because rst_n is released through two flops |
 | Bridges | adc_bridge thresholds at 0.45 and 0.55 vdd, dac_bridge to vdd with 0.3 ns edges, 500 ohm of estimated cell output resistance on every controller output |
 | Saved | valid, code[9:0], samp_top, comp_clk, the two top plates and the two supply currents |
 
@@ -39,6 +39,21 @@ must land in tracking), reads each code on its valid pulse, and prints the codes
 | model_settling_diff_lsb | The same for the 0 V settling frame, which sits on a code edge and so checks the model's comparator offset |
 
 After its own deck, conv_dc runs the model's two parameter decks (model/params.py) on the same header and netlist, with PWL sources in place of the controller, and then converts its settling input and the eight inputs through the model. The sign-off gives each bench one core, so the decks run after the converter's deck and not beside it. The row dc_code_error_low_supply at ff, 1.08 V and 105 C reads the bench conv_dc_low_supply, the same script with `--no-model`, because no model row needs that run.
+
+## conv_cal
+
+benches/conv_cal.py runs the converter from power-up with cal_en and selfcal both high and +0.4 V at the input, for two frames. Frame 0 is a step-2 frame, and frame 1 is the first frame of the self-calibration burst, whose held code is c13 alone (c13's decision level, not inverted). It reads both passes' decision vectors from the DAC word at each strobe and the comparator's output, replaying the controller's search so that a word read a clock off fails. Frame 0's half sum on the reset weights must reproduce the controller's own code. model/frames.py runs the model on the same reset, modes and input and decodes its DAC and comparator the same way.
+
+| Figure | Definition |
+|---|---|
+| selfcal_cm_error_mv | Distance of the top plates' common mode from vref/2 when samp_top falls in the self-calibration frame |
+| selfcal_stress_v | Largest voltage between drain, gate and source of any device of the sampler and of the drivers' output stacks over the self-calibration frame, with the device, pair and moment printed beside it |
+| selfcal_bulk_stress_v | The same for pairs with the bulk, printed apart, because a bootstrapped switch holds vin + vdd from gate to substrate over an inverted channel by design |
+| cal_model_diff_lsb | Largest difference of (D_A + D_B)/2 on the reset weights between transistors and model over the two frames |
+
+In the .ci/run of commit 1556840 the top plates sampled within 0.20, 0.79 and 0.13 mV of vref/2 at tt, ss_cold and ff_hot in the self-calibration frame, and the model agreed within 0.180, 0.180 and 0.334 LSB. At tt the half sums were +204.684 and +204.504 LSB in frame 0 and −36.401 and −36.509 LSB in frame 1 (transistors and model, from the same run). At its sampling instant (12.81 us at tt) every bottom plate sits on the rail its bit selects (the vref side 0.08 mV low), the top-plate switches' gate is 1.04 V above the plates and VCM, and the input plate switches' gates are at 0 V, 0.70 and 0.30 V below the two inputs, so the input is off.
+
+The stress figure is 1.498, 1.344 and 1.617 V at tt, ss_cold and ff_hot, over the plan's 1.32 V (open in signoff/pending as selfcal_terminal_stress). The worst device is a driver's output NMOS (xdrv12.xop_ne, drain to gate). When c13 drops on the same edge that raises c12, the c12 plate floats through its driver's handover and follows the top plate to −0.30 V. Frame 0, an ordinary conversion, gives 1.358, 1.193 and 1.515 V there, so this is not particular to self-calibration, and no bench watched the drivers before. Particular to self-calibration is the sampler's sampb nand (xsb_n1), whose middle node floats to −0.12 V while samp is low and top_late falls, for 1.323, 1.244 and 1.379 V. A trial with top_late's transistor on top of the stack moved the excess into every ordinary frame (sampler_frames gave 1.337 V at tt) and was not kept.
 
 The crossing runs (`make crossings`) use the same script with `--common-mode 0.45` or `0.55` and
 `--full-scale`, and report top_min_v there, where the first trial of a full-scale input takes a

@@ -72,38 +72,44 @@ rst_n loads the reset weights (the extracted array's input-referred weights at t
 
 ## Results
 
-Every row of the specification at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (.ci/run on a clean clone of commit ae5e191, exit 0, 949 s, both SIGNOFF PASS). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
+Every row at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (.ci/run on a clean clone of commit 1556840, exit 0, 1301 s of wall time and 131 core-minutes, both SIGNOFF PASS). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| dc_code_error, eight DC inputs, endpoint fit, nominal weights | 3 LSB | 0.888 | 0.888 | 0.713 | transistors, extracted array |
-| dc_code_error_low_supply, ff_hot at 1.08 V | 3 LSB | | | 0.713 | transistors, extracted array |
-| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.708, 0.713, 1.067 | | | transistors, extracted array |
+| dc_code_error, eight DC inputs, endpoint fit, nominal weights | 3 LSB | 0.713 | 0.713 | 0.663 | transistors, extracted array |
+| dc_code_error_low_supply, ff_hot at 1.08 V | 3 LSB | | | 0.663 | transistors, extracted array |
+| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.713, 0.539, 0.539 | | | transistors, extracted array |
 | array_code_error, array alone (signoff/cdac.toml) | 3 LSB | 0.888 | 0.888 | 0.888 | extracted array |
 | comp_decision_time at 1 mV (ff_hot at 1.08 V: 0.652) | 20 ns | 0.653 | 1.110 | 0.454 | schematic with wire loads |
 | comp_noise, worst of 0.40 to 0.58 V common mode (ff_hot at 1.08 V: 174.9) | 300 uV | 111.2 | 86.4 | 161.9 | estimate from .noise, schematic |
 | power, analog blocks and reference | 50 uW | 22.3 | (14.3) | (40.5) | transistors, extracted array |
-| top_plate_common_mode, worst sampled frame (plan limit) | 25 mV | 0.47 | 1.83 | 0.16 | transistors, extracted array |
-| sndr, -1 dBFS at 48.9 kHz after 300,000 conversions | at least 57 dB | 60.49 | 60.48 | 60.39 | model |
-| inl after calibration | 0.5 LSB | 0.302 | 0.277 | 0.282 | model |
-| dnl after calibration | 0.5 LSB | 0.392 | 0.383 | 0.377 | model |
+| top_plate_common_mode, worst sampled frame (plan limit) | 25 mV | 0.43 | 1.50 | 0.16 | transistors, extracted array |
+| sndr, -1 dBFS at 48.9 kHz after 300,000 conversions | at least 57 dB | 60.47 | 60.50 | 60.35 | model |
+| inl after calibration | 0.5 LSB | 0.277 | 0.341 | 0.333 | model |
+| dnl after calibration | 0.5 LSB | 0.399 | 0.392 | 0.494 | model |
 | missing_codes | 0 | 0 | 0 | 0 | model |
-| model_agreement, eight DC inputs (mismatch samples at tt: 0, 1, 1) | 1 LSB | 0 | 0 | 1 | model against transistors |
-| quiet_start_sndr | at least 57 dB | 60.48 | 60.46 | 60.30 | model |
-| quiet_start_inl | 0.5 LSB | 0.264 | 0.258 | 0.280 | model |
-| quiet_start_dnl | 0.5 LSB | 0.383 | 0.361 | 0.383 | model |
-| sndr_stretch, inl_stretch (stretch rows) | 60 dB, 0.3 LSB | 60.49, 0.302 (missed) | 60.48, 0.277 | 60.39, 0.282 | model |
-| ctrl_bench failures | 0 | 0 | | | RTL with real-number blocks |
+| model_agreement, eight DC inputs (mismatch samples at tt: 1, 0, 0) | 1 LSB | 1 | 1 | 1 | model against transistors |
+| quiet_start_sndr, _inl, _dnl | 57 dB, 0.5 LSB, 0.5 LSB | 60.48, 0.261, 0.367 | 60.47, 0.312, 0.383 | 60.38, 0.316, 0.361 | model |
+| dc_hold_sndr, _inl, _dnl, missing codes: DC held 300,000 conversions with cal_en high after the calibration, three levels | 57 dB, 0.5 LSB, 0.5 LSB, 0 | 60.35, 0.315, 0.424, 0 | 60.42, 0.315, 0.408, 0 | 60.26, 0.334, 0.430, 0 | model |
+| dc_hold_drift, largest weight change over a DC level | 0.05 LSB | 0.0004 | 0.0000 | 0.0006 | model |
+| tone_hold_sndr, _inl, _dnl, missing codes: a -1 dBFS tone repeating every 100 conversions, 300,000 conversions with cal_en high after the calibration | 57 dB, 0.5 LSB, 0.5 LSB, 0 | 60.39, 0.277, 0.383, 0 | 60.46, 0.297, 0.424, 0 | 60.26, 0.333, 0.430, 0 | model |
+| periodic_sndr, _inl, _dnl, missing codes: from reset, the start-up self-calibration, then the same tone with cal_en and selfcal high | 57 dB, 0.5 LSB, 0.5 LSB, 0 | 60.34, 0.298, 0.377, 0 | 60.46, 0.321, 0.383, 0 | 60.26, 0.358, 0.392, 0 | model |
+| small_slow_sndr, _inl, _dnl, missing codes: as periodic, with a -20 dBFS 470 Hz sine | 57 dB, 0.5 LSB, 0.5 LSB, 0 | 60.36, 0.298, 0.377, 0 | 60.50, 0.291, 0.383, 0 | 60.27, 0.307, 0.377, 0 | model |
+| selfcal_conversions, from reset until the frozen figures meet every limit | 50,000 | 1000 | 1000 | 1000 | model |
+| selfcal_top_plate_common_mode, first self-calibration frame (plan limit) | 25 mV | 0.20 | 0.79 | 0.13 | transistors, extracted array |
+| cal_model_agreement, (D_A + D_B)/2 of a step-2 and a self-calibration frame | 1 LSB | 0.180 | 0.180 | 0.334 | model against transistors |
+| sndr_stretch, inl_stretch (stretch rows) | 60 dB, 0.3 LSB | 60.47, 0.277 | 60.50, 0.341 (missed) | 60.35, 0.333 (missed) | model |
+| ctrl_bench failures (listed misses: 2) | 0 | 0 | | | RTL with real-number blocks |
 | ctrl_reset unknown outputs | 0 | 0 | | | RTL in Icarus |
 | ctrl_route, routing violations | 0 | 0 | | | stock OpenROAD flow |
-| ctrl_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 91.25 | | | stock OpenROAD flow |
-| ctrl_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.1905 | | | stock OpenROAD flow |
+| ctrl_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 103.22 | | | stock OpenROAD flow |
+| ctrl_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.1877 | | | stock OpenROAD flow |
 
-Power is a row at tt only, and the figures in parentheses are printed by the same runs for reference. The model's figures are the worst of weight-mismatch seeds 1, 2 and 3. Eight seeds at tt (`make model-seeds`) gave SNDR 60.41 to 60.80 dB and INL 0.22 to 0.30 LSB from a normal start, and 60.39 to 60.85 dB and 0.23 to 0.29 LSB after a quiet start.
+Power is a row at tt only, and the figures in parentheses are printed by the same runs for reference. The model's figures are the worst of weight-mismatch seeds 1, 2 and 3. The DNL of 0.494 LSB at ff_hot is seed 1's, whose learnt weights lie within 0.03 LSB of the true ones. The same seed gives 0.383 LSB with exact weights, and the rest is the comparator's noise (0.091 LSB rms there) moving transitions of the ramp's histogram. dc_hold, tone_hold and the start of periodic and small_slow are the channel's own inputs, listed with their reasons in tests/cases/sensor_inputs.toml. The selfcal_conversions row checks at 500, 1000, 2000, 4000 and 8000 conversions, and every seed at every corner met the limits from 1000 on.
 
 ## Curves
 
-The first three come from the model run at tt of the sign-off above (.ci/run of commit ae5e191), made by `make datasheet MODEL_RESULTS=...` (doc/plots.py) from its model_results.json, for the seed with the lowest SNDR. The spectrum and the INL and DNL are from a normal start, the learning curve from the quiet start of the same seed. The array picture is layout/cdac.png, made by `make layout` from the drawn GDS.
+The first three come from the model run at tt of the sign-off above (.ci/run of commit 1556840), made by `make datasheet MODEL_RESULTS=...` (doc/plots.py) from its model_results.json, for the seed with the lowest SNDR. The spectrum and the INL and DNL are from a normal start, the learning curve from the quiet start of the same seed. The array picture is layout/cdac.png, made by `make layout` from the drawn GDS.
 
 ![Output spectrum after calibration](datasheet/spectrum.png)
 
@@ -122,9 +128,9 @@ The analog blocks and the reference draw 22.3 uW at tt while converting (conv_dc
 | vdd | 11.1 uW | 5.4 uW | 24.9 uW | conv_dc, extracted array |
 | vref | 11.1 uW | 9.0 uW | 15.6 uW | conv_dc, extracted array |
 | Analog total | 22.3 uW | 14.3 uW | 40.5 uW | conv_dc, extracted array (limit 50 uW at tt) |
-| Controller | 305 uW | | | ctrl_flow, routed netlist at the typical library, 3.2 MHz |
+| Controller | 527 uW | | | ctrl_flow, routed netlist at the typical library, 3.2 MHz, the .ci/run above |
 
-The controller is logic and is not part of the analog figure. It clocks all of its 650 flip-flops in every cycle, including the 364 that hold the weights and change in only 14 clocks of a calibrating frame, so clock gating of the weight registers would remove most of its power.
+The controller is logic and is not part of the analog figure. It clocks all of its 1240 flip-flops in every cycle, including the 364 that hold the weights and change in only 14 clocks of a calibrating frame and the 432 that remember the levels of recent background steps, so clock gating would remove most of its power. The flops and the clock tree take 224 and 258 uW of the 527 uW.
 
 ## Area
 
@@ -140,6 +146,7 @@ The sign-off runs each of these on a copy of the project and must see the named 
 | bootstrap_cap_tenth: the bootstrap capacitor of each sampler side ten times too small | circuit, carried by the model | sndr_low_overdrive, the model's SNDR at ss_cold |
 | c11_unit_on_c10: one unit of c11 wired to c10 in the layout script | layout | LVS of signoff/cdac.toml |
 | lms_sign_inverted: the sign of the LMS update inverted | logic | ctrl_bench |
+| dither_every_frame: the dither's weight stepping towards the pass difference in every frame again | logic, carried by the model | dc_hold_short_drift, one seed at tt (0.2353 LSB against 0.05 LSB) |
 
 The bootstrap fault leaves about 0.57 vdd of boost, which still tracks the input at tt and ff_hot (the model's sampler fit moved by under 0.1 LSB there). At ss_cold, with 1.08 V and cold thresholds, the sampler's third-order term grows to 42 LSB at full scale, and the model's SNDR there is the row that catches it.
 
@@ -152,3 +159,6 @@ signoff/pending lists every item that is not met, with its figure and reason. Fo
 | Thin-oxide stress in the sampler with the input 50 mV below vss (plan limit, schematic) | 1.342 V at ff_hot | 1.32 V |
 | Full scale with a 0.55 V input common mode at ff_hot (crossing run conv_cm_high, extracted array) | +1.0 V gives 1019, -1.0 V gives 1, +0.88 V gives 961 against 962.6 | 1023 and 0 |
 | Comparator noise budget of the plan at the hot corners (estimate from .noise, schematic) | 161.9 uV at ff_hot | 150 uV (the specification's 300 uV is met) |
+| Thin-oxide stress in a DAC driver's output NMOS when c13 drops and c12 rises (conv_cal, extracted array) | 1.498 V at tt, 1.617 V at ff_hot, in every frame | 1.32 V |
+| Self-calibration with a comparator offset of +1.7 LSB (model, scratch runs) | INL 0.514 LSB on one seed of three | 0.5 LSB |
+| INL stretch row (model) | 0.341 LSB at ss_cold, 0.333 LSB at ff_hot | 0.3 LSB |

@@ -42,7 +42,7 @@ The flow unsets SDC_FILE before the clock tree step, so post_cts.tcl finds the c
 |---|---|---|
 | clk | 312.5 ns period | 3.2 MHz |
 | comp | input delay 40 ns max, 0 min | The comparator settles 40 ns after the rising edge at worst, and may move right after it |
-| rst_n, cal_en | input delay 62.5 ns max (20% of the period), 0 min | Quasi-static |
+| rst_n, cal_en, selfcal | input delay 62.5 ns max (20% of the period), 0 min | Quasi-static, and each passes two synchronizer flops |
 | all outputs | output delay 50 ns max, 0 min, 10 fF load | The DAC drivers and plates settle in about 10 ns, and the margin covers the wiring to the array |
 | every input | driven by sg13g2_buf_4 | |
 
@@ -56,16 +56,16 @@ For power, flow/ctrl_activity_tb.sv runs the controller with cal_en high for 64 
 
 ## Results
 
-The figures below come from `signoff sim signoff/adc.toml ctrl_flow --corner tt` (the same as `make ctrl-flow`), on the routed layout with the flow's own extraction. The four figures in the first column come from the ctrl_flow run of the .ci/run of commit ae5e191, with the present calibration; the worst paths, the breakdown of power, the cell counts and the run times below were read from the earlier run on the first calibration and were not read again. In the .ci/run the flow took 5.3 minutes of wall time. The bench has no analog corner, so the corner named is only the one signoff files the figures under.
+The figures below come from the ctrl_flow run of the .ci/run of commit 1556840 (`signoff sim signoff/adc.toml ctrl_flow --corner tt` runs the same), on the routed layout with the flow's own extraction, for the controller with self-calibration and the evidence rules of background calibration. The bench has no analog corner, so the corner named is only the one signoff files the figures under.
 
 | Figure | Value | Worst path |
 |---|---|---|
-| route_violations | 0 | 1247 after the router's first pass, 0 after its sixth, 0 again after the antenna repair's second route |
-| setup_slack_ns | 91.25 | rst_n to the recovery check of a falling-edge flop (dac[13]), slow corner |
-| hold_slack_ns | 0.1905 | weight[221] to itself, fast corner |
-| power_uw | 305.4 | 115 uW in the flops, 131 uW in the clock tree, 58 uW in the logic |
+| route_violations | 0 | |
+| setup_slack_ns | 103.22 | frame_invert to the output dac[6], whose inversion follows it through an XOR |
+| hold_slack_ns | 0.1877 | fast corner, path not read |
+| power_uw | 527.0 | 224 uW in the flops, 258 uW in the clock tree, 46 uW in the logic |
 
-Synthesis gives 9,250 cells and 0.118 mm2, down from 12,301 cells and 0.145 mm2. The routed design has 10,184 cells besides the fill, 608 of them timing repair buffers and 324 in the clock tree, on a die of 579 um by 579 um. The activity annotates 31,861 of 31,865 pins. The 623 flops, and the 364 of them that hold the weights in particular, set much of the area and most of the power. Every flop is clocked on every edge, although the weights change only in 14 clocks of a calibrating frame. The controller therefore draws about fourteen times the 22 uW of the analog blocks at tt. Clock gating of the weight registers in the RTL would remove most of it. Timing closes with a wide margin, and the only near miss is hold at the fast corner, which the flow repaired to its 0.2 ns margin before routing and which ends at 0.190 ns after it.
+Synthesis gives 13,145 cells and 0.173 mm2, with 1240 flops, against 9,250 cells, 0.118 mm2 and 623 flops before self-calibration and the evidence rules. Of the new flops, 432 hold the levels of the last background steps of c2 to c10, and the rest the self-calibration state, the dither blocks, the epochs and the synchronizers. The flow inserted 802 buffers at placement, 528 hold buffers and 366 clock buffers. The activity annotates all 46,969 pins. The activity stimulus (flow/ctrl_activity_tb.sv) starts with 16 self-calibration frames and then calibrates in the background. Every flop is still clocked on every edge, so the controller draws about 24 times the 22 uW of the analog blocks at tt, and clock gating of the weights and of the level memories would remove most of it (signoff/pending, controller_power). The figures of the earlier controller, 0 violations, 91.25 ns of setup slack, 0.1905 ns of hold slack and 305.4 uW, came from the .ci/run of commit ae5e191.
 
 ## Run time
 

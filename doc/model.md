@@ -75,7 +75,7 @@ doc/controller.md gives the reasons beside each rule.
 
 A weight learns only from frames that inform it, and the error of such a frame carries the quantisation residue at the input's position within the window between the two passes' decision levels. Over a busy input the positions are spread and the residue averages out. A DC input gives one position, and a periodic one the same few, period after period, so a loop that steps on them pulls the weight to wherever the residue at those positions balances. With the controller before these rules, 300,000 conversions of DC at +123.4 LSB after a normal calibration left INL at 1.18 to 2.00 LSB, and a −1 dBFS tone repeating every 100 conversions drifted c13 by +0.67 LSB.
 
-The table follows the attempts, each measured with a script around model/simulate.py on the tt parameters of the extracted array (the make reset-weights run, 0.0613 LSB of noise) and seeds 1 to 3, and the last one with `signoff sim signoff/adc.toml model` at each corner. INL is the worst of the three seeds after the hold, with the weights frozen.
+The table follows the attempts, each measured with a script around model/simulate.py on the tt parameters of the extracted array (the make reset-weights run, 0.0613 LSB of noise) and seeds 1 to 3, attempts 6 to 8 also with `signoff sim signoff/adc.toml model --corner tt`, and the last one in the .ci/run of commit 1556840 at tt, ss_cold and ff_hot. INL is the worst of the three seeds after the hold, with the weights frozen.
 
 | Attempt | Rule | DC hold, INL | Tone after a normal calibration, INL | Normal start, INL |
 |---|---|---|---|---|
@@ -86,19 +86,20 @@ The table follows the attempts, each measured with a script around model/simulat
 | 5 | As 4, and sum errors of 1/64 LSB left alone (doc/failures/rescale_rounding_walk.md) | unchanged | 0.27 to 0.63 | 0.27 |
 | 6 | As 5, and c2 to c5 take no background step once μ = 2^-8 | unchanged | 0.24 to 0.30 in the script; 0.726 on seed 2 in the bench, whose μ was still 2^-6 after 300,000 conversions | 0.316 |
 | 7 | As 6 with c2 to c5 held once μ leaves 2^-4 | 0.347 | 0.388, DNL 0.462 | 0.344, quiet start DNL 0.478 |
-| 8, taken | As 6 with epochs of 256 step-2 frames for c12 and c13 and 128 for c11, so that μ reaches 2^-8 | 0.304 | 0.316 | 0.285 |
+| 8 | As 6 with epochs of 256 step-2 frames for c12 and c13 and 128 for c11, so that μ reaches 2^-8 | 0.304 | 0.316 | 0.285 |
+| 9, taken | As 8, with step-1 frames chosen at random, each dither weight kept within 1/16 of its reset value, and self-calibration targets down to c2 | 0.315, 0.315, 0.334 | 0.277, 0.297, 0.333 | 0.277, 0.341, 0.333 |
 
 Attempt 1 stopped DC in the middle of a window but not at its edge, where the noise informs k only now and then and every such frame looks fresh (doc/failures/dc_window_edge.md). The span of the codes is what tells DC from a moving input. For a periodic input the lower capacitors are the hard case, because they have hundreds of decision levels and a busy input informs them every few frames. They are left to the self-calibration once the step size is at its smallest.
 
 ## Self-calibration
 
-In a self-calibration frame the held level is an exact sum of the array's capacitors, placed 2 Σ_L w above c_k's decision level, with k cycling from c13 to c6 and L chosen from the comparator offset the controller tracks (doc/controller.md, Self-calibration). About a third of these frames inform their target, against 70 frames of c13 in 300,000 conversions of the specification's sine. From the reset weights, with cal_en low, the frozen figures met every limit on all three seeds after 2000 conversions at tt and ss_cold and after 1000 at ff_hot (`signoff sim signoff/adc.toml model` at each corner). The start-up burst is 4096 frames, twice that.
+In a self-calibration frame the held level is an exact sum of the array's capacitors, placed 2 Σ_L w above c_k's decision level, with k cycling from c13 to c6 and L chosen from the comparator offset the controller tracks (doc/controller.md, Self-calibration). About a third of these frames inform their target, against 70 frames of c13 in 300,000 conversions of the specification's sine. From the reset weights, with cal_en low, the frozen figures met every limit on all three seeds at every corner from the checkpoint of 1000 conversions on, and none did at 500 (.ci/run of commit 1556840, selfcal_conversions = 1000). The start-up burst is 4096 frames. Targets c6 to c13 alone needed 1000 to 2000 conversions, and ctrl_bench then found c4 and c5 up to 0.26 LSB off on other weight draws, because they only toggle with the informed capacitor in those frames, so c2 to c5 are targets too.
 
-Two weaknesses showed in scratch runs with the comparator offset forced, seeds 1 to 3 at tt. With an offset of −1.2 LSB, whose frames are all inverted, the figures met the limits after 2000 conversions. With +1.7 LSB, seed 1 stayed at an INL of 0.514 LSB from 2000 to 8000 conversions and seed 3 at 0.41 to 0.45 LSB, because L then comes from a coarse part of the lattice of c0 to c5 and the informative frames fall on a few positions of the window. The rows use each corner's measured offset (+0.138, +0.137 and −0.140 LSB), and the converter's offset with mismatch is about 1 LSB rms, so this is an open item.
+Scratch runs with the comparator offset forced (seeds 1 to 3 at tt, targets down to c2) show where it is weak. With an offset of −1.2 LSB, whose frames are all inverted, the figures met the limits from 1000 conversions on. With +1.7 LSB, seed 1 ended at an INL of 0.514 LSB after 4000 and 8000 conversions (0.388 after 2000) and seed 3 at 0.410 LSB, because L then comes from a coarse part of the lattice of c0 to c5 and the informative frames fall on a few positions of the window. The rows use each corner's measured offset (+0.138, +0.137 and −0.140 LSB), and the converter's offset with mismatch is about 1 LSB rms, so this is an open item (signoff/pending, selfcal_offset_range).
 
 ## Calibration residue
 
-The model shows what the calibration leaves. With exact weights INL is 0.22 to 0.39 LSB on every seed at tt, from the comparator's noise in the ramp and the array's own overlaps. With the present controller, INL after calibration is 0.22 to 0.30 LSB from a normal start and 0.23 to 0.29 LSB after a quiet start (eight seeds at tt, doc/records/model_seeds_tt.txt). The learnt c13 still ends 0.02 to 0.11 LSB above its true weight scaled to 512 LSB and c12 up to 0.06 LSB above. Part of this is gain, because the learnt full scale differs from 512 LSB by the learnt c0 and c1 less their nominal values.
+The model shows what the calibration leaves. With exact weights INL is 0.24 to 0.37 LSB on seeds 1 to 3 at the three corners, from the comparator's noise in the ramp and the array's own overlaps. With the controller before the evidence rules, INL after calibration was 0.22 to 0.30 LSB from a normal start and 0.23 to 0.29 LSB after a quiet start (eight seeds at tt, doc/records/model_seeds_tt.txt, which was not run again for the present controller), and with the present one 0.23 to 0.34 LSB on seeds 1 to 3 at the three corners (.ci/run of commit 1556840). The learnt c13 still ends 0.02 to 0.11 LSB above its true weight scaled to 512 LSB and c12 up to 0.06 LSB above. Part of this is gain, because the learnt full scale differs from 512 LSB by the learnt c0 and c1 less their nominal values.
 
 ### The dither's weight
 
