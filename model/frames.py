@@ -62,13 +62,7 @@ async def clock_by_clock(dut):
     for name in ("amplitude", "frequency", "phase"):
         getattr(dut, name).value = 0.0
     dut.seed.value = 1
-    dut.offset.value = float(params["offset_lsb"])
-    dut.noise_rms.value = float(params["noise_lsb"])
-    for k, value in enumerate(params["fit"]):
-        getattr(dut, f"fit{k}").value = float(value)
-    for k, value in enumerate(params["track"]):
-        getattr(dut, f"track{k}").value = float(value)
-    await records.write_table(dut, records.WEIGHTS, params["weights"])
+    await records.set_blocks(dut, params)
     dut.start.value = 1
     await Timer(10, "ns")
     dut.start.value = 0

@@ -36,12 +36,8 @@ async def read_back(dut, what, count):
     return values
 
 
-async def reset(dut, params):
-    dut.rst_n.value = 0
-    dut.cal_en.value = 0
-    dut.selfcal.value = 0
-    dut.start.value = 0
-    dut.table_write.value = 0
+async def set_blocks(dut, params):
+    """The blocks' parameters and the simulated weights."""
     dut.offset.value = float(params["offset_lsb"])
     dut.noise_rms.value = float(params["noise_lsb"])
     for k, value in enumerate(params["fit"]):
@@ -49,6 +45,15 @@ async def reset(dut, params):
     for k, value in enumerate(params["track"]):
         getattr(dut, f"track{k}").value = float(value)
     await write_table(dut, WEIGHTS, params["weights"])
+
+
+async def reset(dut, params):
+    dut.rst_n.value = 0
+    dut.cal_en.value = 0
+    dut.selfcal.value = 0
+    dut.start.value = 0
+    dut.table_write.value = 0
+    await set_blocks(dut, params)
     await Timer(1000, "ns")
     dut.rst_n.value = 1
     await Timer(1000, "ns")
