@@ -4,7 +4,7 @@
 // During the next frame we weigh both decision vectors one capacitor a clock and output their
 // mean as the code, and a calibrating frame then takes an LMS step on c2 to c13 and rescales
 // the weights to full scale. A weight only moves on evidence that the input can give (see the
-// model notes for the rules), and a self-calibration frame converts a code that the drivers
+// controller notes for the rules), and a self-calibration frame converts a code that the drivers
 // held on the bottom plates instead of the input, so the array trains itself on any input.
 `timescale 1ns / 1ps
 

@@ -100,7 +100,7 @@ drawn array's own (DRC, LVS, extraction and array_code_error).
 | Folder | Contents |
 |---|---|
 | design/ | One SPICE subcircuit a block, and the two parent subcircuits |
-| rtl/ | The controller, its d_cosim wrapper and the generated nominal weights |
+| rtl/ | The controller, its d_cosim wrapper, and the generated nominal weights (drawn plates) and reset weights (extracted array) |
 | model/ | The real-number model (SystemVerilog blocks, cocotb records, parameter decks), the controller's testbench and the eight-seed configuration |
 | flow/ | The controller's stock OpenROAD flow: configuration, constraints, timing and power scripts |
 | benches/ | ngspice decks and the whole-converter bench |
