@@ -105,7 +105,7 @@ Every row at every corner, from `signoff run signoff/adc.toml` and `signoff run 
 | ctrl_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 103.22 | | | stock OpenROAD flow |
 | ctrl_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.1877 | | | stock OpenROAD flow |
 
-Power is a row at tt only, and the figures in parentheses are printed by the same runs for reference. The model's figures are the worst of weight-mismatch seeds 1, 2 and 3. The DNL of 0.494 LSB at ff_hot is seed 1's, whose learnt weights lie within 0.03 LSB of the true ones. The same seed gives 0.383 LSB with exact weights, and the rest is the comparator's noise (0.091 LSB rms there) moving transitions of the ramp's histogram. dc_hold, tone_hold and the start of periodic and small_slow are the channel's own inputs, listed with their reasons in tests/cases/sensor_inputs.toml. The selfcal_conversions row checks at 500, 1000, 2000, 4000 and 8000 conversions, and every seed at every corner met the limits from 1000 on.
+Power is a row at tt only, and the figures in parentheses are printed by the same runs for reference. The model's figures are the worst of weight-mismatch seeds 1, 2 and 3. The DNL of 0.494 LSB at ff_hot is seed 1's, whose learnt weights lie within 0.03 LSB of the true ones. The same seed gives 0.383 LSB with exact weights, and the rest is the comparator's noise (0.091 LSB rms there) moving transitions of the ramp's histogram. dc_hold, tone_hold and the start of periodic and small_slow are the channel's own inputs, listed with their reasons in tests/cases/sensor_inputs.toml. The selfcal_conversions row checks at 500, 1000, 2000, 4000 and 8000 conversions, and every seed at every corner met the limits from 1000 on. Eight seeds at tt (`make model-seeds`, doc/records/model_seeds_tt.txt) gave SNDR 60.40 to 60.85 dB and INL 0.23 to 0.33 LSB from a normal start, met every limit on every one of the channel's own inputs (INL up to 0.434 LSB), and met the limits after 2000 conversions of self-calibration.
 
 ## Curves
 

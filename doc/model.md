@@ -99,7 +99,7 @@ Scratch runs with the comparator offset forced (seeds 1 to 3 at tt, targets down
 
 ## Calibration residue
 
-The model shows what the calibration leaves. With exact weights INL is 0.24 to 0.37 LSB on seeds 1 to 3 at the three corners, from the comparator's noise in the ramp and the array's own overlaps. With the controller before the evidence rules, INL after calibration was 0.22 to 0.30 LSB from a normal start and 0.23 to 0.29 LSB after a quiet start (eight seeds at tt, doc/records/model_seeds_tt.txt, which was not run again for the present controller), and with the present one 0.23 to 0.34 LSB on seeds 1 to 3 at the three corners (.ci/run of commit 1556840). The learnt c13 still ends 0.02 to 0.11 LSB above its true weight scaled to 512 LSB and c12 up to 0.06 LSB above. Part of this is gain, because the learnt full scale differs from 512 LSB by the learnt c0 and c1 less their nominal values.
+The model shows what the calibration leaves. With exact weights INL is 0.24 to 0.37 LSB on seeds 1 to 3 at the three corners, from the comparator's noise in the ramp and the array's own overlaps. With the controller before the evidence rules, INL after calibration was 0.22 to 0.30 LSB from a normal start and 0.23 to 0.29 LSB after a quiet start (eight seeds at tt). With the present one it is 0.23 to 0.34 LSB on seeds 1 to 3 at the three corners (.ci/run of commit 1556840), and on eight seeds at tt (`make model-seeds`, doc/records/model_seeds_tt.txt) 0.23 to 0.33 LSB from a normal start and 0.23 to 0.38 LSB after a quiet start. The same eight seeds met every limit after the DC hold (INL up to 0.337 LSB, no weight moving more than 0.0011 LSB), the tone hold (0.382 LSB), the periodic and small slow inputs after self-calibration (0.434 LSB, seed 8 on both) and self-calibration from reset, which every seed passed by 2000 conversions and six of the eight by 1000. The learnt c13 still ends 0.02 to 0.11 LSB above its true weight scaled to 512 LSB and c12 up to 0.06 LSB above. Part of this is gain, because the learnt full scale differs from 512 LSB by the learnt c0 and c1 less their nominal values.
 
 ### The dither's weight
 
