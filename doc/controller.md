@@ -145,4 +145,4 @@ These are checked in particular sequences.
 
 `signoff sim signoff/adc.toml ctrl_bench --corner tt` and `make -s ctrl-bench` gave `failures = 0` and `listed_misses = 2` in 34 s of simulation on one core, plus about 20 s to build. The float loop stayed within 0.50 ulp over 1,265,423 frames, with 122,793 LMS steps and 2001 of 4736 dither blocks applied. The self-calibration burst left c12 0.044 LSB and c2 0.049 LSB from the true weights. The four DC levels moved no weight by more than 0.001 LSB, with one LMS step in 400,000 frames. The two listed misses are these. The periodic tone moved c13 by −0.015 LSB through the rescale, because its few positions still pulled c0 by +0.015 LSB within its window. One of the eight extra draws left c4 0.054 LSB off after the burst. All these figures come from the RTL with the real-number blocks, not from transistors.
 
-The planted fault tests/faults/lms_sign_inverted.patch inverts the sign of the LMS step, and ctrl_bench then fails its float-loop check (tests/test_ctrl_bench.py checks this on a copy). The planted fault tests/faults/dither_every_frame.patch restores the dither's step in every calibrating frame and is caught by the model's row dc_hold_short_drift, where one seed at tt moved a weight by 0.207 LSB over its DC levels against a limit of 0.05 LSB (`signoff sim signoff/adc.toml model_hold --corner tt` on a patched copy), and 0.0000 LSB without the patch.
+The planted fault tests/faults/lms_sign_inverted.patch inverts the sign of the LMS step, and ctrl_bench then fails its float-loop check (tests/test_ctrl_bench.py checks this on a copy). The planted fault tests/faults/dither_every_frame.patch restores the dither's step in every calibrating frame and is caught by the model's row dc_hold_short_drift, where one seed at tt moved a weight by 0.2353 LSB over its DC levels against a limit of 0.05 LSB (the fault run of the .ci/run of commit 1556840), and 0.0000 LSB without the patch. Its INL stayed at 0.38 LSB in `signoff sim signoff/adc.toml model_hold --corner tt` on a patched copy, so the drift, not the linearity, is what shows it.
