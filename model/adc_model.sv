@@ -189,7 +189,7 @@ module adc_model (
     end
 
   always @(negedge clk)
-    if (ctrl.cycle == 5'd15 && ctrl.result_ready && ctrl.result_cal && !ctrl.at_end) begin
+    if (ctrl.cycle == 5'd15 && ctrl.frame_used) begin
       differ = (ctrl.result_a ^ ctrl.result_b) & (ctrl.result_step2 ? 14'b11_1111_1111_1100 : 14'd0);
       for (int i = 13; i >= 0; i--)
         if (differ[i]) begin
@@ -201,8 +201,7 @@ module adc_model (
     end
 
   always @(negedge clk)
-    if (ctrl.cycle == 5'd15 && ctrl.background_used && ctrl.block_end && ctrl.block_spread
-        && ctrl.block_high - ctrl.block_low >= ctrl.SPAN_MIN)
+    if (ctrl.cycle == 5'd15 && ctrl.background_used && ctrl.dither_apply)
       for (int i = 0; i < 2; i++) updates[i]++;
 
   // Results

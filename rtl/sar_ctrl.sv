@@ -500,11 +500,14 @@ module sar_ctrl #(
   logic signed [35:0] dither_error [2];
   logic [BLOCK_BITS-1:0] block_count;
   logic [9:0]          block_low, block_high, code_now;
-  logic                block_end, quarter_end, block_spread;
+  logic                block_end, quarter_end, block_spread, dither_apply;
 
   assign code_now    = rounded_code < 30'sd0 ? 10'd0 : rounded_code > 30'sd1023 ? 10'd1023 : rounded_code[9:0];
   assign block_end   = block_count == '1;
   assign quarter_end = block_count[BLOCK_BITS-3:0] == '1;
+
+  // the block ends with this frame, and every quarter of it, this one included, was spread
+  assign dither_apply = block_end && block_spread && block_high - block_low >= SPAN_MIN;
 
   // A dither's weight stays within 1/16 of its reset value, several times the mismatch of its
   // plate. The mean pass difference of a periodic input is set by the few positions it visits,
@@ -617,7 +620,7 @@ module sar_ctrl #(
         if (block_high - block_low < SPAN_MIN) block_spread <= 1'b0;
       end
       if (block_end) begin
-        if (block_spread && block_high - block_low >= SPAN_MIN) begin
+        if (dither_apply) begin
           weight[0] <= stepped(0, weight[0], dither_error[0]);
           weight[1] <= stepped(1, weight[1], dither_error[1]);
         end
