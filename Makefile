@@ -45,9 +45,12 @@ build/layout/cdac.gds: build/deps.done layout/cdac.py layout/check_plates.py siz
 layout/cdac.png: build/layout/cdac.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
 
-# Whole converter at typical on the eight DC inputs
-convert: deps cosim
-	signoff sim signoff/adc.toml conv_dc --corner $(CORNER)
+# Whole converter on the eight DC inputs at one corner, nominal devices only, and its table of codes
+convert: deps cosim layout
+	signoff sim signoff/adc.toml conv_dc --corner $(CORNER) --samples 0 --out build/convert > build/convert.log
+	@printf '%-10s %6s %6s\n' "input (V)" ideal code
+	@awk '/^input / { for (i = 3; i < NF; i++) value[$$i] = $$(i + 1); printf "%-10s %6.1f %6d\n", $$2, value["ideal"], value["code"] }' build/convert/spec/conv_dc/$(CORNER)/command.log | grep . \
+	  || { echo "no codes in build/convert/spec/conv_dc/$(CORNER)/command.log"; exit 1; }
 
 test: all unit rtl-test signoff
 

@@ -31,8 +31,9 @@ EDGE = 1e-9
 FINGER_OHM = 2500
 FINGERS = {13: 8, 12: 4, 11: 2}  # as in design/sar_afe.sp, 1 for c10 and below
 
-# Comparator input and top-plate switch junctions on each top plate, an estimate: about half
-# of the preamp pair's 123 fF of gate oxide (16u x 0.5u) in weak inversion, and 5 fF of junction.
+# Comparator input and top-plate switch junctions on each top plate, an estimate made for an
+# earlier preamp pair of 16u x 0.5u. It loads every plate alike, so it moves only the weights'
+# common attenuation, which the model measures on the converter itself.
 TOP_LOAD_FF = 65
 
 

@@ -1,9 +1,10 @@
 * comp_noise: comparator input-referred noise, estimated from .noise
 
-* ngspice has no periodic noise analysis, so this is an estimate. The preamplifier's
-* output noise comes from .noise with the latch in reset as its load, integrated from
-* 10 Hz to 10 GHz by measure.noise and divided by the midband gain. The latch adds
-* its own input-referred estimate, referred through the same gain and added in power.
+* ngspice has no periodic noise analysis, so this is an estimate. The preamplifier is a linear
+* stage while the latch enables it, and its output noise comes from .noise in that state, with
+* the latch in reset as its load, integrated from 10 Hz to 10 GHz by measure.noise and divided
+* by the midband gain. The latch adds its own input-referred estimate, referred through the
+* same gain and added in power.
 
 .include ../design/comparator.sp
 
@@ -13,7 +14,7 @@ rsupply vddsrc vdd 1
 vrefsrc vrefin 0 {vref}
 rref vrefin vref 10
 
-* clock held low, so the latch loads the preamp as it does while the preamp settles
+* clock held low, so the latch is in reset, enables the preamp and loads it as it does while the preamp settles
 vclk clk 0 0
 
 * differential input, noiseless drive
@@ -24,7 +25,8 @@ vdiff diff 0 dc 0 ac 1
 einp inp cm diff 0 0.5
 einn inn cm diff 0 -0.5
 
-xcomp inp inn clk outp outn vref vdd 0 comparator
+* one supply for both halves, and the preamp's outputs at xcomp.midp and xcomp.midn
+xcomp inp inn clk outp outn vdd vdd 0 comparator_split
 cloadp outp 0 5f
 cloadn outn 0 5f
 

@@ -24,7 +24,16 @@ SETTLING_INPUT = 0.0
 COSIM = ROOT / "build" / "cosim" / "sar_ctrl_cosim.so"
 COSIM_SOURCES = [ROOT / "rtl" / name for name in ("sar_ctrl.sv", "sar_ctrl_cosim.sv", "sar_reset_weights.svh")]
 PARENTS = [ROOT / "design" / "comparator.sp", ROOT / "design" / "sar_afe.sp"]
-SAVED = ["valid", "code_held"] + [f"code{k}" for k in range(9, -1, -1)] + ["samp_top", "comp_clk", "top_p", "top_n", "isup", "iref"]
+# Each block's supply pins on sar_afe, with the bench rail that feeds them through a 0 V meter
+SUPPLY_PINS = {"vdd_sampler": "vdd", "vdd_drivers": "vdd", "vdd_preamp": "vdd", "vdd_latch": "vdd",
+               "vref_drivers": "vref", "vref_vcm": "vref"}
+BLOCKS = {"sampler": ["vdd_sampler"], "drivers": ["vdd_drivers", "vref_drivers"], "vcm": ["vref_vcm"],
+          "preamp": ["vdd_preamp"], "latch": ["vdd_latch"]}
+SAVED = (["valid", "code_held"] + [f"code{k}" for k in range(9, -1, -1)] + ["samp_top", "comp_clk", "top_p", "top_n", "isup", "iref"]
+         + list(SUPPLY_PINS))
+# The static figure is taken over this stretch before every strobe, where the array has settled and the
+# latch is in reset.
+QUIET_BEFORE_STROBE = (30e-9, 5e-9)
 PROBES = ["samp_top", "comp_clk", "xafe.top_p", "xafe.top_n"]
 TOP_CM_TOLERANCE = 0.025
 
@@ -65,7 +74,8 @@ def parent_text(path):
 
 CONTROLS = ["samp", "samp_top", "comp_clk", "drv_en"] + [f"dac{k}" for k in range(13, -1, -1)]
 OBSERVED = ["valid", "code_held"] + [f"code{k}" for k in range(9, -1, -1)]
-AFE_NODES = ["vinp", "vinn", "samp", "samp_top", "drv_en"] + [f"dac{k}" for k in range(14)] + ["comp_clk", "comp", "compb", "vref", "vdd", "0"]
+AFE_NODES = (["vinp", "vinn", "samp", "samp_top", "drv_en"] + [f"dac{k}" for k in range(14)] + ["comp_clk", "comp", "compb"]
+             + ["vref_vcm", "vref_drivers", "vdd_sampler", "vdd_drivers", "vdd_preamp", "vdd_latch", "0"])
 
 
 def link_controller(folder):
@@ -117,6 +127,8 @@ def deck(header, cells, input_p, input_n, controller, analysis, title="conv_dc: 
         "rsup vdd_source vdd 1",
         "vref vref_source 0 pwl(0 0 100n {vref})",
         "rref vref_source vref 10",
+        "* a 0 V meter for every supply pin of the analog top",
+        *[f"vmeter_{pin} {pin} {rail} 0" for pin, rail in SUPPLY_PINS.items()],
         "* clock, reset and the two mode inputs through 50 ohm with 1 ns edges",
         "vclk clk_source 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})" if clock else "vclk clk_source 0 0",
         "rclk clk_source clk 50",
@@ -149,10 +161,34 @@ def deck(header, cells, input_p, input_n, controller, analysis, title="conv_dc: 
 
 
 def converter_deck(header, cells, levels, stop, common_mode):
-    vectors = " ".join(f"v({name})" for name in OBSERVED + PROBES) + " vsup#branch vref#branch"
+    vectors = (" ".join(f"v({name})" for name in OBSERVED + PROBES) + " vsup#branch vref#branch "
+               + " ".join(f"vmeter_{pin}#branch" for pin in SUPPLY_PINS))
     analysis = [f"save {vectors}", f"tran 10n {stop:.4e} 0 50n", f"wrdata conv_dc.txt {vectors}"]
     return deck(header, cells, input_pwl(levels, +1, common_mode), input_pwl(levels, -1, common_mode),
                 cosim_controller(), analysis)
+
+
+def block_power(time, data, rails, start, stop):
+    """{block: mean power in watts} over [start, stop] from the meter currents of each block's pins.
+
+    rails gives the bench rail's voltage by name (vdd, vref), so the blocks add up to the total."""
+    return {block: waveform.average_power(time, [(rails[SUPPLY_PINS[pin]], data[pin]) for pin in pins], start, stop)
+            for block, pins in BLOCKS.items()}
+
+
+def check_sum(blocks, total, tolerance=1e-3):
+    """Refuses block figures that do not add up to the supplies' total, as a pin left off a meter would."""
+    if abs(sum(blocks.values()) - total) > tolerance * abs(total) + 1e-9:
+        raise ValueError(f"the blocks draw {sum(blocks.values()) * 1e6:.3f} uW against {total * 1e6:.3f} uW from the supplies")
+
+
+def static_power(time, pairs, strobes, start, stop):
+    """Mean power over the quiet stretch before every strobe inside [start, stop]."""
+    before, after = QUIET_BEFORE_STROBE
+    chosen = [strobe for strobe in strobes if start <= strobe - before and strobe <= stop]
+    if not chosen:
+        raise ValueError(f"no strobe between {start:g} and {stop:g} s")
+    return sum(waveform.average_power(time, pairs, strobe - before, strobe - after) for strobe in chosen) / len(chosen)
 
 
 def main():
@@ -230,9 +266,17 @@ def main():
         print(f"input {vin:+.3f} V  code {code:4d}{model_text}  ideal {ideal:7.1f}  top plates sampled at {sampled[frame]:.4f} V")
     error = endpoint_error(INPUTS, codes[1:len(INPUTS) + 1])
     start, stop_window = sample_time(1) - 5.5 * PERIOD, sample_time(len(INPUTS) + 1) - 5.5 * PERIOD
-    power = waveform.average_power(time, [(vdd, data["isup"]), (vref, data["iref"])], start, stop_window)
+    supplies = [(vdd, data["isup"]), (vref, data["iref"])]
+    power = waveform.average_power(time, supplies, start, stop_window)
+    blocks = block_power(time, data, {"vdd": vdd, "vref": vref}, start, stop_window)
+    check_sum(blocks, power)
+    drivers_from_vref = waveform.average_power(time, [(vref, data["vref_drivers"])], start, stop_window)
     print(f"code_error_lsb = {error:.3f}")
     print(f"power_uw = {power * 1e6:.3f}")
+    for block, watts in blocks.items():
+        print(f"power_{block}_uw = {watts * 1e6:.3f}")
+    print(f"* drivers: {(blocks['drivers'] - drivers_from_vref) * 1e6:.3f} uW from vdd, {drivers_from_vref * 1e6:.3f} uW from vref")
+    print(f"power_static_uw = {static_power(time, supplies, strobes, start, stop_window) * 1e6:.3f}")
     # The settling frame after reset is left out of the error and counted by the settling figure.
     print(f"top_cm_error_mv = {1e3 * max(abs(sampled[1:] - vref / 2)):.2f}")
     print(f"top_cm_settle_frames = {waveform.frames_to_settle(sampled, vref / 2, TOP_CM_TOLERANCE)}")

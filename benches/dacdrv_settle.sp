@@ -122,8 +122,17 @@ berr_n_low err_n_low 0 v=abs(v(bp_n))
 
 bhalf2 half2 0 v=v(vdd2)/2
 
-.save v(in_src) v(bp_p) v(bp_n) v(bp_p2) v(bp_n2) v(half2) v(xrace.bit) v(xrace.bitb) v(en_int2) v(enb_int2) v(err_p_high) v(err_p_low) v(err_n_high) v(err_n_low) i(vsup) i(vref)
+.save v(xrace.bit_delay) v(xden2.en_delay) v(xden2.enb_delay) v(in_src) v(bp_p) v(bp_n) v(bp_p2) v(bp_n2) v(half2) v(xrace.bit) v(xrace.bitb) v(en_int2) v(enb_int2) v(err_p_high) v(err_p_low) v(err_n_high) v(err_n_low) i(vsup) i(vref)
 .tran 0.05n 700n
+
+* delay stages against the rails
+.meas tran bit_delay_max max v(xrace.bit_delay)
+.meas tran bit_delay_min min v(xrace.bit_delay)
+.meas tran en_delay_max max v(xden2.en_delay)
+.meas tran en_delay_min min v(xden2.en_delay)
+.meas tran enb_delay_max max v(xden2.enb_delay)
+.meas tran enb_delay_min min v(xden2.enb_delay)
+.meas tran delay_excess_mv param='max(max(max(bit_delay_max,en_delay_max),enb_delay_max)-vdd,-min(min(bit_delay_min,en_delay_min),enb_delay_min))*1e3'
 
 * last entry into the 0.5 mV band after each edge
 .meas tran t_edge_rise when v(in_src)=0.5 rise=1

@@ -34,6 +34,8 @@ QUIET_AMPLITUDE = 10.0
 QUIET_TONE = 1 / 2999.0
 COMPARATOR = ROOT / "design" / "comparator.sp"
 SENSOR_INPUTS = ROOT / "tests" / "cases" / "sensor_inputs.toml"
+# Input common modes at both edges of the range, each with its own block parameters and calibration
+EDGE_COMMON_MODES = {"cm_low": 0.45, "cm_high": 0.55}
 LIMITS = {"sndr_db": 57.0, "inl_lsb": 0.5, "dnl_lsb": 0.5, "missing_codes": 0}
 
 
@@ -289,17 +291,25 @@ def main():
     vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
-    # block parameters at this corner
+    # block parameters at this corner, at the nominal input common mode and at both edges
     began = time.perf_counter()
     (folder / "params").mkdir(exist_ok=True)
     found = params.run(folder / "params", header, cells, vdd, vref)
+    edges = {}
+    if not args.hold_only:
+        started = {name: params.start(folder / f"params_{name}", header, cells, vdd, vref, common_mode)
+                   for name, common_mode in EDGE_COMMON_MODES.items()}
+        edges = {name: params.finish(run) for name, run in started.items()}
     noise_volts = comparator_noise(folder / "noise", header, cells, temperature)
-    found["noise_lsb"] = noise_volts / found["top_volts_per_lsb"]
-    (folder / "model_params.json").write_text(json.dumps(found, indent=1))
+    for block in [found, *edges.values()]:
+        block["noise_lsb"] = noise_volts / block["top_volts_per_lsb"]
+    (folder / "model_params.json").write_text(json.dumps(dict(found, edges=edges), indent=1))
     print(f"* block simulations took {time.perf_counter() - began:.0f} s")
     print("* weights c13..c0 (LSB, input-referred): " + " ".join(f"{w:.4f}" for w in found["weights"][::-1]))
-    print(f"* sampler fit 512 x ({' '.join(f'{v:+.3e}' for v in found['fit'])}) in u = x / 512, "
-          f"tracking residue {found['track'][0]:.2e} {found['track'][1]:+.2e} u")
+    for name, block in [("cm_nominal", found), *edges.items()]:
+        print(f"* {name}: sampler fit 512 x ({' '.join(f'{v:+.3e}' for v in block['fit'])}) in u = x / 512, "
+              f"tracking residue {block['track'][0]:.2e} {block['track'][1]:+.2e} u, "
+              f"comparator offset {block['offset_lsb']:+.3f} LSB")
     print(f"* comparator offset {found['offset_lsb']:+.3f} LSB (staircase step {found['staircase_lsb']:.2f} LSB), "
           f"noise {noise_volts * 1e6:.1f} uV = {found['noise_lsb']:.4f} LSB rms (estimate from .noise)")
 
@@ -323,12 +333,20 @@ def main():
             plans = {"sine": records(weights, seed, False) + held}
         for name, plan in plans.items():
             runs.append({"name": f"{name}_{seed}", "params": params_seed, "records": seeded(plan, seed)})
+
+    # the normal calibration at the common-mode edges, the same relative mismatch on each edge's weights
+    for seed in args.seeds:
+        for name, block in edges.items():
+            weights = mismatched(block["weights"], seed)
+            params_edge = dict({k: block[k] for k in ("offset_lsb", "noise_lsb", "fit", "track")}, weights=weights)
+            runs.append({"name": f"{name}_{seed}", "params": params_edge, "records": seeded(records(weights, seed, False), seed)})
     outcomes = simulate.run_each(folder / "verilator", folder / "runs", runs, args.workers)
     by_run = {}
     for outcome in outcomes:
-        name, seed = outcome["name"].split("_")
+        name, seed = outcome["name"].rsplit("_", 1)
         by_run.setdefault(name, {})[int(seed)] = outcome
-    results = {name: {seed: figures(outcome) for seed, outcome in by_run[name].items()} for name in by_run if name in ("sine", "quiet")}
+    results = {name: {seed: figures(outcome) for seed, outcome in by_run[name].items()}
+               for name in by_run if name in ("sine", "quiet", *EDGE_COMMON_MODES)}
     for name in results:
         report(name, results[name])
 

@@ -103,7 +103,10 @@ bpair_guard w_guard 0 v=max(max(abs(v(xsamp.xside_p.boost)-v(xsamp.xside_p.xboot
 bpair_top w_top 0 v=max(max(abs(v(top_p)-v(top_n)), abs(v(xsamp.top_gate)-v(top_p))),
 + max(max(abs(v(xsamp.top_gate)-v(top_n)), abs(v(top_p)-v(xsamp.vcm))), abs(v(top_n)-v(xsamp.vcm))))
 
-.save v(vinp) v(vinp_src) v(bp_p13) v(across13) v(xsamp.gate_p) v(xsamp.xside_p.boost) v(vdd_s) v(w_switch) v(w_boot) v(w_guard) v(w_top) v(top_p) v(top_n) v(xsamp.vcm)
+* Vgs of the off top-plate switches while converting, from the gate to the lowest node they touch
+bvgs_top w_vgs_top 0 v=v(xsamp.top_gate)-min(min(v(top_p),v(top_n)),v(xsamp.vcm))
+
+.save v(w_vgs_top) v(vinp) v(vinp_src) v(bp_p13) v(across13) v(xsamp.gate_p) v(xsamp.xside_p.boost) v(vdd_s) v(w_switch) v(w_boot) v(w_guard) v(w_top) v(top_p) v(top_n) v(xsamp.vcm)
 + i(vsup_samp) i(vref_samp)
 .ic v(top_p)=0.5 v(top_n)=0.5
 .tran 1n 11000n
@@ -133,6 +136,11 @@ bpair_top w_top 0 v=max(max(abs(v(top_p)-v(top_n)), abs(v(xsamp.top_gate)-v(top_
 .meas tran max_boost_bulk max v(xsamp.xside_p.boost) from=400n to=11000n
 .meas tran max_bulk_v param='max(max_gate_bulk,max_boost_bulk)'
 .meas tran top_p_min min v(top_p) from=2300n to=10500n
+* Vgs of the off top-plate switches 150 ns into the first trial of pass A and of pass B, where one top plate
+* sits below vss. The edges themselves are left out, since top_gate needs a few ns to catch a falling plate.
+.meas tran top_off_vgs_a find v(w_vgs_top) at=2525n
+.meas tran top_off_vgs_b find v(w_vgs_top) at=6590n
+.meas tran top_off_vgs_v param='max(top_off_vgs_a,top_off_vgs_b)'
 
 * static current while tracking
 .meas tran i_vdd avg i(vsup_samp) from=1700n to=2200n

@@ -8,11 +8,15 @@ xenb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xenb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * enable delay
-* Two 1 um stages make en_late trail en by more than the drivers' bit path, which has one such stage.
-xen_delay_n en_delay enb vss vss sg13_lv_nmos w=0.5u l=1u ng=1
-xen_delay_p en_delay enb vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xenb_delay_n enb_delay en_delay vss vss sg13_lv_nmos w=0.5u l=1u ng=1
-xenb_delay_p enb_delay en_delay vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+* Two RC stages make en_late trail en by more than the drivers' bit path, which has one such stage.
+xren enb en_rc vss rhigh w=0.5u l=15.5u b=0
+xcen en_rc vss cap_cmim w=3.6u l=3.6u mm_ok=1
+xen_delay_n en_delay en_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xen_delay_p en_delay en_rc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrenb en_delay enb_rc vss rhigh w=0.5u l=15.5u b=0
+xcenb enb_rc vss cap_cmim w=3.6u l=3.6u mm_ok=1
+xenb_delay_n enb_delay enb_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xenb_delay_p enb_delay enb_rc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xen_late_n en_late enb_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xen_late_p en_late enb_delay vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 

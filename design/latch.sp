@@ -1,7 +1,8 @@
 * StrongARM latch with clock buffer and NOR SR latch
 * clk high evaluates. outp goes high when inp > inn at the strobe and holds through reset.
+* active is high while the latch is in reset or has not yet decided, and enables the preamplifier.
 
-.subckt latch inp inn clk outp outn vdd vss
+.subckt latch inp inn clk outp outn active vdd vss
 
 * clock buffer
 xmbuf1n clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -47,6 +48,17 @@ xmnornn2 outn outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmnornp1 norn snb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xmnornp2 outn outp norn vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 
+* preamplifier enable, NOR of the buffered nodes
+* Both buffered nodes sit low in reset and while sn and sp fall together, so active falls only
+* once one side has crossed the inverter's threshold. The PMOS stack is split in two with the
+* order swapped, so snb and spb see the same load.
+xmactn1 active snb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmactn2 active spb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmactp1 acta snb vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
+xmactp2 active spb acta vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
+xmactp3 actb spb vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
+xmactp4 active snb actb vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
+
 * estimated wiring
 cwiresn sn vss 1.5f
 cwiresp sp vss 1.5f
@@ -57,5 +69,6 @@ cwirexp xp vss 1f
 cwireclk clki vss 3f
 cwireoutp outp vss 2f
 cwireoutn outn vss 2f
+cwireactive active vss 1f
 
 .ends latch

@@ -107,29 +107,56 @@ xside_n vinn gate_n samp_buf sampb bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_
 * top-plate switches
 * Their gate is boosted to vdd above VCM. With the gate at vdd alone, ss_cold leaves 0.58 V of drive and the
 * tracking time constant reached 29 ns; widening instead would multiply the ff_hot leakage (about 2 nA/um).
-* 0.3 pF against about 35 fF of gate load.
+* 0.3 pF against about 50 fF of gate load (estimate, with the thick-oxide shorting switch).
 xboot_top vcm top_boost top_on topb vdd vss bootstrap side=14u
 * 100 kohm slows the top gate to about 3 ns, so top plates left anywhere by power-up follow it to VCM. It is kept
 * short because the top-plate switches must still open several ns before the bottom-plate switches.
-xrtop_gate top_boost top_gate vss rhigh w=0.5u l=31u b=0
+xrtop_gate top_boost top_drive vss rhigh w=0.5u l=31u b=0
 * The shorting switch carries the differential tracking current, so it counts half its resistance in the time constant.
-xtop_short top_p top_gate top_n vss sg13_lv_nmos w=4u l=0.13u ng=2
+* It is thick oxide. Off, it leaks about 30 times less than the 4u/0.13u thin-oxide switch it replaces, which lost
+* 3.8 LSB at ff_hot while a top plate sat below vss. 8u keeps the tracking time constant at 16 ns at ss_cold.
+xtop_short top_p top_gate top_n vss sg13_hv_nmos w=8u l=0.45u ng=2
 * the VCM switches only set the common mode, so they stay small to limit leakage when a top plate dips below vss
 xtop_p top_p top_gate vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtop_n top_n top_gate vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
 
+* off gate
+* While converting, top_gate follows a top plate that falls below vss, so no top-plate switch sees a
+* positive Vgs. The bootstrap holds top_drive at vss, and xtop_iso opens as soon as top_gate falls below it,
+* so the resistor cannot pull the gate back up. Its well sits on top_gate, the higher end while the gate falls.
+* 1u adds a few kohm to the resistor's 100 kohm.
+xtop_iso top_drive vcm top_gate top_gate sg13_lv_pmos w=1u l=0.13u ng=1
+* top_gate is pulled to vss only while topb and top_late are both high, about 5 ns after samp_top falls.
+* Afterwards the gate side is thick oxide, because its source may then be a plate below vss. At 0.5u it
+* leaks about 0.5 nA there at ff_hot.
+xtop_off_hv top_gate top_late top_off_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xtop_off top_off_mid topb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Each follower takes its gate from the other plate, so the high plate of a pair never reaches top_gate.
+* Thick oxide keeps them nearly off while both plates sit near VCM. At ff_hot they still lift top_gate to
+* about 0.28 V over a conversion, 0.2 V below the plates. A variant with a vss-gated thin-oxide device in series
+* let top_gate creep up during pass A and lost 8 LSB at +0.97 V.
+* The smallest thick-oxide device still catches a falling plate within a few ns, with about 1 V on its gate.
+xtop_follow_p top_gate top_n top_p vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xtop_follow_n top_gate top_p top_n vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+
 * VCM divider
 * The top plates (15.8 pF) meet VCM only during tracking, 1.72 us a frame, and must then land within 25 mV.
-* 65 kohm a half at tt gives 33 kohm and 0.58 us with the plates and the decoupler, so a 0.2 V error falls
-* to about 5 mV in one tracking phase. It costs 7.7 uA from vref. The 2.6 Mohm halves it replaces needed
-* about 14 frames and let the plates follow the input common mode and the leakage.
-xrcm_hi vref vcm vss rhigh w=0.5u l=20u b=0
-xrcm_lo vcm vss vss rhigh w=0.5u l=20u b=0
+* 65 kohm a half gives 33 kohm and 0.58 us with the plates and the decoupler, so a 0.2 V error falls
+* to about 5 mV in one tracking phase. The divider runs only while top_on is high, which costs 7.7 uA from
+* vref for 17% of the frame. The 2 pF decoupler holds VCM in between.
+* rppd moves by about 10% over the corners where rhigh rose by 45% at ss_cold, which left the first frame
+* after power-up 36 mV off there.
+* The switches add a few percent to the 65 kohm halves.
+xcm_on_p vref topb cm_hi vref sg13_lv_pmos w=2u l=0.13u ng=1
+xrcm_hi cm_hi vcm vss rppd w=0.5u l=31u b=3
+xrcm_lo vcm cm_lo vss rppd w=0.5u l=31u b=3
+xcm_on_n cm_lo top_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * 2 pF holds VCM against the kick of the top-plate switches' edges; more would only slow the recovery.
 xccm vcm vss cap_cmim w=36.5u l=36.5u mm_ok=1
 
 * estimated wiring
 cw_top_gate top_gate vss 10f
+cw_top_drive top_drive vss 5f
 cw_sampb sampb vss 5f
 cw_samp samp_buf vss 5f
 .ends sampler

@@ -163,9 +163,9 @@ conv_dc decks of the first converter.
        The review named the top-plate switches' junctions. The charge is lost through the
        channel of the off shorting switch, whose source the plate becomes (T3).
      - Charge loss at full scale, hot
-     - Not settled. At ff_hot and 0.55 V a top plate reaches -0.18 V and +1.0 V converts to 1019.
-       Open in signoff/pending (top_plate_junction_full_scale).
-     - make crossings (doc/crossings.md)
+     - Settled with T3: the shorting switch is thick oxide and the off gate follows a plate that
+       falls below vss.
+     - conv_fs (row full_scale_code_error) and make crossings (doc/crossings.md)
 
 Third round
 -----------
@@ -211,8 +211,13 @@ the model, and other DC inputs and over-range on transistors.
        off top-plate switches conduct (Vgs = +0.18 V), 87% of the lost charge through the
        shorting switch. +0.97 V loses about 3.8 LSB.
      - Misses full scale hot
-     - Not built yet. Open in signoff/pending (top_plate_junction_full_scale).
-     - make crossings (doc/crossings.md)
+     - The shorting switch is a thick-oxide 8u/0.45u device, and while converting the switches'
+       gate is let down to a plate that falls below vss by two cross-coupled thick-oxide
+       followers, so Vgs stays at or below 0 (doc/failures/top_plate_below_vss.md). The model's
+       parameters are also taken at 0.45 and 0.55 V of common mode, out to +-0.97 V.
+     - conv_fs at every corner (row full_scale_code_error, 1 LSB at +-0.97 V and 0.45, 0.5 and
+       0.55 V), sampler_track (row top_switch_off_vgs, which the planted fault top_gate_vss
+       fails), model rows sndr_cm_low and sndr_cm_high
    * - T4
      - The model's comparator reseeded on a rising edge of reset that a fresh process never sees,
        so every seed shared one noise sequence.
@@ -233,3 +238,31 @@ the model, and other DC inputs and over-range on transistors.
      - A wearable channel's power is the controller's
      - Not built yet.
      - ctrl_flow power_uw, reported
+   * - T7
+     - At tt 82% of the converter's 22.3 uW was static: the preamplifier 10.5 uW and the VCM
+       divider 7.65 uW, with 22.8 uW in the preamplifier alone at ff_hot.
+     - A wearable channel's converter spends its energy on bias, not on decisions
+     - The preamplifier's tail draws current only while the latch is in reset or undecided
+       (the latch's active output), and the VCM divider runs only while the top plates track.
+       Each block's supply is metered in conv_dc.
+     - conv_dc power_uw (row power_target, 12 uW at tt) and the power of each block at every
+       corner, comp and comp_noise at every corner and crossing
+   * - T8
+     - The drivers' enable PMOS see about 1.37 V at ff_hot with a 0.55 V common mode, and no
+       bench watched the drivers. dacdrv.sp said the plate never rises above vref, which is false
+       at 0.55 V (1.05 V).
+     - Thin-oxide stress past the plan's 1.32 V
+     - conv_fs watches every device of the sampler, the shared enable and every driver at 0.45
+       and 0.55 V in both step directions. It found the drivers' long-channel delay stages
+       kicking their own outputs 0.4 V past the rails, now RC stages
+       (doc/failures/delay_stage_overshoot.md). The comment in dacdrv.sp is corrected. The
+       driver output stacks still exceed 1.32 V while a plate floats through the handover.
+     - conv_fs stress figures, signoff/pending (selfcal_terminal_stress, driver_output_stress)
+   * - T9
+     - The datasheet said the top plates sample within 25 mV of vref/2 from the first conversion,
+       where sampler_frames saw 36 mV at ss_cold in frame 0 from power-up.
+     - A first code off by several LSB after power-up
+     - The VCM divider is rppd, which moves by about 10% over the corners, where rhigh rose from
+       65 to about 94 kohm a half at ss_cold (doc/failures/first_frame_common_mode.md).
+     - conv_dc and conv_fs print frame 0's sampled common mode at every corner, and
+       sampler_frames its top_cm_error_mv

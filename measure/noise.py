@@ -106,6 +106,14 @@ def worst(estimates):
     return common_mode, estimates[common_mode]
 
 
+def lowest_gain(estimates):
+    """Common mode and midband gain of the entry of {common mode: estimate} with the least gain."""
+    if not estimates:
+        raise ValueError("no estimate")
+    common_mode = min(estimates, key=lambda key: estimates[key]["gain"])
+    return common_mode, estimates[common_mode]["gain"]
+
+
 def estimates_in(folder, temperature):
     """{common mode in V: estimate} for every common mode the bench listed in folder."""
     return {volts: estimate(folder, tag, temperature) for tag, volts in read_common_modes(folder / "common_modes.txt")}
@@ -125,6 +133,9 @@ def main():
     common_mode, found = worst(estimates)
     print(f"noise_cm_v = {common_mode:.3f}")
     print(f"noise_uv_rms = {found['total'] * 1e6:.2f}")
+    gain_cm, gain = lowest_gain(estimates)
+    print(f"gain_min_cm_v = {gain_cm:.3f}")
+    print(f"gain_min = {gain:.3f}")
 
 
 if __name__ == "__main__":

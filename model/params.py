@@ -23,6 +23,9 @@ BEFORE = 2e-9
 # c13 near -8 (tests/test_model_params.py checks that each finds one).
 STATIC_LSB = [-434.0, -218.0, -8.0, 110.0, 416.0]
 STEP_LSB = [(-434.0, 416.0), (416.0, -434.0)]
+# Inputs within 3% of both ends of full scale, held after the steps only for the sampler's fit, each
+# with the input before it. The bottom-plate switches compress most there at the common-mode edges.
+EDGE_LSB = [(496.64, 416.0), (-496.64, 496.64)]
 # 0.5 mV steps within +-2 mV, where the nominal and most mismatched comparators decide, and 1 mV
 # steps out to +-6 mV
 STAIRCASE_VOLTS = [1e-3 * level for level in (-6, -5, -4, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3, 4, 5, 6)]
@@ -139,7 +142,7 @@ def schedule(vdd, vref, weights):
 
     inputs = [level * vref / 512 for level in STATIC_LSB]
     points = [(x, previous) for previous, x in zip([0.0] + inputs, inputs)]
-    points += [(x * vref / 512, previous * vref / 512) for x, previous in STEP_LSB]
+    points += [(x * vref / 512, previous * vref / 512) for x, previous in STEP_LSB + EDGE_LSB]
 
     # The first frame after power-up tracks with the bootstrap capacitors still empty, so it
     # only sets up the previous code of the first point and is not read.
@@ -235,7 +238,8 @@ def measure(time, top_p, top_n, reads, pairs, vref):
         return sum(s / 2 if bits >> k & 1 else -s / 2 for k, s in enumerate(steps))
 
     samples = [(x, previous, dac_level(bits) - value) for (x, previous, bits), value in at["sample"]]
-    static, stepped = samples[:len(STATIC_LSB)], samples[len(STATIC_LSB):]
+    held = len(STATIC_LSB)
+    static, stepped = samples[:held] + samples[held + len(STEP_LSB):], samples[held:held + len(STEP_LSB)]
     static_by_x = {x: (previous, h) for x, previous, h in static}
     residue_at = []
     for x, previous, h in stepped:

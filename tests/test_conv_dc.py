@@ -5,11 +5,13 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import conv_dc  # noqa: E402
+from measure import waveform  # noqa: E402
 
 
 def vector_nodes(line):
@@ -65,3 +67,71 @@ def test_stale_or_missing_library_is_refused(tmp_path, monkeypatch):
     os.utime(source, (library.stat().st_mtime - 10,) * 2)
     conv_dc.link_controller(tmp_path)
     assert (tmp_path / "controller.so").resolve() == library
+
+
+def test_analog_top_pins_and_meters():
+    text = (ROOT / "design" / "sar_afe.sp").read_text()
+    header = re.search(r"^\.subckt sar_afe ((?:.*\n\+.*)|.*)$", text, re.M).group(1)
+    ports = header.replace("\n+", " ").split()
+    assert len(ports) == len(conv_dc.AFE_NODES)
+    supplies = [port for port in ports if port.startswith(("vdd", "vref"))]
+    assert sorted(supplies) == sorted(conv_dc.SUPPLY_PINS)
+    # the deck joins each supply pin to the net of the same name, which its meter feeds
+    assert all(dict(zip(ports, conv_dc.AFE_NODES))[pin] == pin for pin in supplies)
+    deck = conv_dc.deck("header.spice", "cells.spice", "0 0", "0 0", [], [], clock=False)
+    for pin, rail in conv_dc.SUPPLY_PINS.items():
+        assert f"vmeter_{pin} {pin} {rail} 0\n" in deck
+    # every pin belongs to exactly one block
+    assert sorted(pin for pins in conv_dc.BLOCKS.values() for pin in pins) == sorted(conv_dc.SUPPLY_PINS)
+
+
+def metered(currents, time):
+    """Meter currents as ngspice gives them: a block that draws shows a negative branch current."""
+    return {pin: np.full_like(time, -amps) for pin, amps in currents.items()}
+
+
+def test_block_power_known_answer_in_both_orders():
+    time = np.linspace(0, 1e-6, 11)
+    currents = {"vdd_sampler": 1e-6, "vdd_drivers": 0.5e-6, "vdd_preamp": 3e-6, "vdd_latch": 0.25e-6,
+                "vref_drivers": 2e-6, "vref_vcm": 4e-6}
+    blocks = conv_dc.block_power(time, metered(currents, time), {"vdd": 1.2, "vref": 1.0}, 0, 1e-6)
+    assert blocks["preamp"] == pytest.approx(3.6e-6)
+    assert blocks["drivers"] == pytest.approx(0.6e-6 + 2e-6)
+    assert blocks["vcm"] == pytest.approx(4e-6)
+    currents["vdd_preamp"], currents["vref_vcm"] = currents["vref_vcm"], currents["vdd_preamp"]
+    blocks = conv_dc.block_power(time, metered(currents, time), {"vdd": 1.2, "vref": 1.0}, 0, 1e-6)
+    assert blocks["preamp"] == pytest.approx(4.8e-6) and blocks["vcm"] == pytest.approx(3e-6)
+
+
+def test_block_power_needs_every_pin():
+    time = np.linspace(0, 1e-6, 11)
+    data = metered({pin: 1e-6 for pin in conv_dc.SUPPLY_PINS}, time)
+    del data["vdd_latch"]
+    with pytest.raises(KeyError):
+        conv_dc.block_power(time, data, {"vdd": 1.2, "vref": 1.0}, 0, 1e-6)
+
+
+def test_blocks_must_add_up_to_the_supplies():
+    conv_dc.check_sum({"a": 2e-6, "b": 3e-6}, 5e-6)
+    with pytest.raises(ValueError):
+        conv_dc.check_sum({"a": 2e-6, "b": 3e-6}, 10e-6)
+    with pytest.raises(ValueError):
+        conv_dc.check_sum({"a": 2e-6}, 5e-6)
+
+
+def test_static_power_skips_the_strobes():
+    time = np.linspace(0, 2e-6, 20001)
+    strobes = [0.5e-6, 1.0e-6, 1.5e-6]
+    # 2 uA at rest and 100 uA for 20 ns after every strobe, from 1.0 V
+    drawn = np.full_like(time, 2e-6)
+    for strobe in strobes:
+        drawn[(time >= strobe) & (time < strobe + 20e-9)] = 100e-6
+    pairs = [(1.0, -drawn)]
+    assert conv_dc.static_power(time, pairs, strobes, 0.2e-6, 1.8e-6) == pytest.approx(2e-6, rel=1e-3)
+    assert waveform.average_power(time, pairs, 0.2e-6, 1.8e-6) > 4e-6
+    # only strobes inside the window count
+    drawn[(time > 1.4e-6) & (time < 1.5e-6)] = 8e-6
+    assert conv_dc.static_power(time, [(1.0, -drawn)], strobes, 0.2e-6, 1.2e-6) == pytest.approx(2e-6, rel=1e-3)
+    assert conv_dc.static_power(time, [(1.0, -drawn)], strobes, 0.2e-6, 1.8e-6) == pytest.approx(4e-6, rel=1e-3)
+    with pytest.raises(ValueError):
+        conv_dc.static_power(time, pairs, strobes, 1.6e-6, 1.8e-6)

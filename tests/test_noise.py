@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -127,6 +129,15 @@ def test_worst_common_mode_in_both_orders():
         noise.worst({})
 
 
+def test_lowest_gain_in_both_orders():
+    low, high = {"gain": 5.5}, {"gain": 9.8}
+    assert noise.lowest_gain({0.40: high, 0.58: low}) == (0.58, 5.5)
+    assert noise.lowest_gain({0.58: low, 0.40: high}) == (0.58, 5.5)
+    assert noise.lowest_gain({0.40: low, 0.58: high}) == (0.40, 5.5)
+    with pytest.raises(ValueError):
+        noise.lowest_gain({})
+
+
 def test_common_modes_list(tmp_path):
     path = tmp_path / "common_modes.txt"
     path.write_text("* common modes of the estimate\n0.40\n0.5\n")
@@ -170,3 +181,45 @@ def test_estimates_use_the_common_modes_as_written(tmp_path):
     assert noise.worst(estimates)[0] == 0.4
     # twice the density at 0.40 V gives twice the preamplifier's share there
     assert estimates[0.4]["output_rms"] == pytest.approx(2 * estimates[0.5]["output_rms"], rel=1e-9)
+
+
+# The preamplifier's load fault
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def rhigh_squares(line):
+    """Squares of an rhigh instance from its w, l and b, as the kit's model computes its length."""
+    size = {key: float(value.rstrip("u")) for key, value in re.findall(r"\b(w|l|b)=([\d.]+u?)", line)}
+    width = size["w"] - 0.04
+    length = (size["b"] + 1) * size["l"] + (2 / 1.85 * width + 0.18) * size["b"]
+    return length / width
+
+
+def load_squares(text, output):
+    """Squares of rhigh from vdd to output through the preamplifier's load chain."""
+    loads = [line.split() for line in text.splitlines() if line.startswith("xrload" + output[-1])]
+    node, total = "vdd", 0.0
+    while node != output:
+        step = next((parts for parts in loads if parts[1] == node), None)
+        if step is None:
+            raise ValueError(f"no load from {node}")
+        total += rhigh_squares(" ".join(step))
+        node = step[2]
+    return total
+
+
+def test_load_fault_applies_and_cuts_the_loads_to_a_tenth(tmp_path):
+    (tmp_path / "design").mkdir()
+    original = (ROOT / "design" / "preamp.sp").read_text()
+    (tmp_path / "design" / "preamp.sp").write_text(original)
+    subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "preamp_load_tenth.patch")], cwd=tmp_path, check=True)
+    planted = (tmp_path / "design" / "preamp.sp").read_text()
+    for output in ("outp", "outn"):
+        assert 0.07 < load_squares(planted, output) / load_squares(original, output) < 0.14
+
+
+def test_load_chain_refuses_a_broken_chain():
+    assert load_squares("xrloadp vdd outp vss rhigh w=0.5u l=7.5u b=4\n", "outp") == pytest.approx(87.4, rel=0.01)
+    with pytest.raises(ValueError):
+        load_squares("xrloadp vdd mid vss rhigh w=0.5u l=7.5u b=4\n", "outp")

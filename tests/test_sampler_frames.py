@@ -70,8 +70,27 @@ def test_sampler_netlist_gives_every_device():
     assert "xsamp.xside_p.xs13" in names and "xsamp.xside_n.xs0" in names
     assert sum(frames.group(name) == "switch" for name in names) == 28
     assert sum(frames.group(name) == "top_switch" for name in names) == 3
+    assert sum(frames.group(name) == "top_off" for name in names) == 5
+    assert sum(frames.group(name) == "vcm_switch" for name in names) == 2
     switch = devices[names.index("xsamp.xside_n.xs13")]
     assert switch[2] == ["bp_n13", "xsamp.gate_n", "vinn", "0"]
+    short = devices[names.index("xsamp.xtop_short")]
+    assert short[1] == "sg13_hv_nmos" and short[2] == ["top_p", "xsamp.top_gate", "top_n", "0"]
+
+
+def test_thick_oxide_devices_are_watched():
+    netlist = ".subckt pair a b g vss\nxh a g b vss sg13_hv_nmos w=1u l=0.45u\nxr a b vss rhigh w=0.5u l=10u\n.ends pair\n"
+    devices = frames.flatten(frames.read_subcircuits(netlist), "pair", ["n1", "n2", "n3", "0"], "xdut")
+    assert devices == [("xdut.xh", "sg13_hv_nmos", ["n1", "n3", "n2", "0"])]
+
+
+@pytest.mark.parametrize("name, family", [
+    ("xsamp.xtop_short", "top_switch"), ("xsamp.xtop_p", "top_switch"), ("xsamp.xtop_follow_n", "top_off"),
+    ("xsamp.xtop_iso", "top_off"), ("xsamp.xtop_off_hv", "top_off"), ("xsamp.xcm_on_p", "vcm_switch"),
+    ("xsamp.xboot_top.xmtop", "top_boot"), ("xsamp.xside_p.xs3", "switch"), ("xsamp.xt_n", "buffer"),
+])
+def test_families(name, family):
+    assert frames.group(name) == family
 
 
 def levels_at(points, time):
@@ -215,3 +234,11 @@ def test_input_below_vss_is_printed_apart(tmp_path, order):
     assert figure(text, "max_input_logic_v") == pytest.approx(1.3, abs=0.01)
     assert figure(text, "max_input_logic_us") == pytest.approx(0.3, abs=0.005)
     assert figure(text, "max_boot_v") == pytest.approx(1.2, abs=0.01)
+
+
+def test_thick_oxide_keeps_out_of_the_thin_oxide_worst():
+    devices = [("x.thin", "sg13_lv_nmos", ["d1", "g1", "s1", "0"]), ("x.thick", "sg13_hv_nmos", ["d2", "g2", "s2", "0"])]
+    lines = frames.worst_lines(devices, "from=0 to=1u")
+    assert "if ps0 > max_terminal_v" in lines
+    assert "if ps1 > max_terminal_v" not in lines
+    assert "if ps1 > max_thick_oxide_v" in lines

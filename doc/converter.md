@@ -59,6 +59,66 @@ The crossing runs (`make crossings`) use the same script with `--common-mode 0.4
 `--full-scale`, and report top_min_v there, where the first trial of a full-scale input takes a
 top plate furthest below vss.
 
+## conv_fs
+
+benches/conv_fs.py converts inputs 3% inside both ends of full scale at the low end, the middle and the high end of the input common-mode range, and watches the terminal voltages of every device of the sampler and the drivers over the same run. It uses conv_dc's deck, controller, timing and reset weights with cal_en low, so the codes come from nominal weights and step-1 frames. The array is the extracted one and the other blocks are schematics.
+
+| Frame | Input | Common mode | vinp, vinn | Ideal code |
+|---|---|---|---|---|
+| 0 | 0 V | 0.50 V | 0.500, 0.500 V | 512 (settling, not counted) |
+| 1 | −0.97 V | 0.50 V | 0.015, 0.985 V | 15.36 |
+| 2 | +0.97 V | 0.50 V | 0.985, 0.015 V | 1008.64 |
+| 3 | −0.97 V | 0.45 V | −0.035, 0.935 V | 15.36 |
+| 4 | +0.97 V | 0.45 V | 0.935, −0.035 V | 1008.64 |
+| 5 | −0.97 V | 0.55 V | 0.065, 1.035 V | 15.36 |
+| 6 | +0.97 V | 0.55 V | 1.035, 0.065 V | 1008.64 |
+
+The ideal code is vin/(2 vref) × 1024 + 512. We stay 0.03 V inside full scale because ±1.0 V clips at codes 0 and 1023 and would hide an error towards the rail, while ±0.97 V leaves about 15 codes either way. Near full scale the first trials take a top plate furthest from VCM, below vss at a 0.55 V common mode, where the off top-plate switches leak. At 0.45 V the low side of the input sits 35 mV below vss. The signs alternate, so every step after frame 1 is 1.94 V, down into each −0.97 V frame and up into each +0.97 V frame, and between frames 4 and 5 each side moves by 1.07 V as the common mode goes from 0.45 to 0.55 V. The step lands in tracking as in conv_dc. The seven frames took 6 to 9 minutes of one core at each corner, on a machine shared with other simulations.
+
+Only the nodes the figures need are saved: the codes, samp_top, the top plates and every terminal of the watched devices (about 220 vectors, 140 MB of text at tt). Each device is split into families for the breakdown:
+
+| Family | Devices |
+|---|---|
+| boot, top_boot | the plate switches' bootstraps and the top-plate bootstrap |
+| switch | the 28 bottom-plate switches |
+| top_switch, top_off, vcm_switch | the top-plate switches, their off gate and the VCM divider's switches |
+| buffer | the sampler's other logic |
+| driver enable | the shared enable (dacdrv_enable) |
+| driver output | the four devices of each driver's two output stacks |
+| driver logic | the rest of each driver (input buffer, bit delay, data gate drivers) |
+| thick oxide | any sg13_hv device, printed apart and left out of stress_max_v because its rating is far above the plan's 1.32 V |
+
+| Figure | Definition |
+|---|---|
+| full_scale_error_lsb | Largest \|code − ideal\| over frames 1 to 6 (row full_scale_code_error, at most 1 LSB at every corner) |
+| stress_max_v | Largest voltage between drain, gate and source of any thin-oxide device watched, from the start of frame 1's tracking to the last code |
+| stress_bulk_max_v | The same for pairs with the bulk, printed apart as in conv_cal |
+| stress_FAMILY_v | The largest pair within one family (spaces become underscores) |
+
+Each frame gets a line with its code, ideal code, error and the top plates' common mode when samp_top falls. Each stress figure has a comment line with the device, the terminal pair, the moment and the frame, and each frame gets the worst pair of the sampler and of the drivers. The power-up and the settling frame are printed but kept out of the stress figures, because the plates start anywhere there. The stress figures have no row. The plan's 1.32 V stands in signoff/pending for the sampler and the self-calibration frame.
+
+The figures below come from `signoff sim signoff/adc.toml conv_fs --corner C --samples 0` at each corner, with the extracted array and schematic blocks, on the sampler with the top-plate off gate (xtop_off, xtop_iso, xtop_follow) and the switched preamplifier. The three runs used the same netlist.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Codes of −0.97 V at 0.50, 0.45 and 0.55 V | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 |
+| Codes of +0.97 V at 0.50, 0.45 and 0.55 V | 1009, 1009, 1009 | 1008, 1009, 1008 | 1008, 1008, 1008 |
+| full_scale_error_lsb | 0.36 | 0.64 | 0.64 |
+| Top plates' common mode at the samples, frames 1 to 6 (V) | 0.4936 to 0.5055 | 0.4923 to 0.5103 | 0.4959 to 0.5031 |
+| stress_max_v (driver logic, V) | 1.594 | 1.452 | 1.750 |
+| stress_driver_enable_v | 1.487 | 1.343 | 1.635 |
+| stress_driver_output_v | 1.512 | 1.367 | 1.633 |
+| stress_boot_v | 1.260 | 1.150 | 1.374 |
+| stress_switch_v | 1.269 | 1.218 | 1.296 |
+| stress_top_boot_v | 1.249 | 1.176 | 1.334 |
+| stress_top_switch_v | 1.169 | 1.135 | 1.219 |
+| stress_top_off_v | 1.210 | 1.098 | 1.327 |
+| stress_buffer_v, stress_vcm_switch_v | 1.221 | 1.137 | 1.331 |
+| stress_thick_oxide_v | 1.457 | 1.384 | 1.464 |
+| stress_bulk_max_v | 2.174 | 2.064 | 2.270 |
+
+At every corner the largest pair is drain to source of a driver's bit-delay NMOS (xdrvN.xbit_delay_n), whose output swings past the rails on every bit edge, and the enable's own delay stage (xen_delay_n) follows it (see the failure note on the drivers' delay stages). The drivers' output stacks give the figure that conv_cal found in its self-calibration frame, xdrv12.xop_ne from drain to gate, here in an ordinary conversion at 0.45 V at tt and ff_hot. Of the sampler's own devices only ff_hot is over 1.32 V, where vdd is 1.32 V itself: a plate bootstrap's xmpg_start sees 1.374 V from pgate to samp_buf as tracking ends in the frames at 0.45 and 0.55 V.
+
 ## Run time
 
 A conv_dc run simulates 96 us (9.6 frames with reset and the last code). In the .ci/run of commit

@@ -95,9 +95,12 @@ top plate furthest below vss.
 The eight DC inputs convert as at the 0.5 V common mode. With a 0.55 V common mode the first
 trial of a full-scale input takes a top plate to -0.173 V at 105 C, and the full-scale codes come
 out short: +1.0 V converts to 1019 and -1.0 V to 1. At 0.45 V the same inputs give 0 and 1023.
-This matches the charge loss through the top-plate switches' junctions that the second review
-predicted (V2), but no further run isolated the cause. It is not mended and stands on the pending
-list. The 0.55 V run also
+The charge is lost through the channel of the off shorting switch, whose source the plate becomes
+(Vgs = +0.18 V), and not through its junctions as the second review (V2) supposed. The shorting
+switch is now thick oxide and the switches' gate follows a plate below vss (doc/frontend.md). With
+that sampler conv_cm_high and conv_cm_low at ff_hot convert -1.0 and +1.0 V to 0 and 1023 and
++0.88 V to 962 (code_error_lsb 0.713), and conv_cm_high at tt gives 0 and 1023 (0.798). The tables
+on this page keep the figures of the earlier design. The 0.55 V run also
 puts the top plates' common mode at the strobes down to 0.418 V. The comparator's benches then
 stepped down to 0.42 V only, so they were extended to 0.40 V. At 0.40 V the noise estimate is
 111.2, 86.4 and 158.9 uV at tt, ss_cold and ff_hot (comp_noise, schematic, `signoff sim` at each

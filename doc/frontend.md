@@ -10,9 +10,34 @@ The plate switches do not sit on the bootstrap's own node (boost) but behind a 2
 
 The plate switches are scaled with their plates so that every plate has about the same switch time constant (0.7 ns at tt from the sizing table). c13 gets 4u, c12 to c8 scale their width down, and below the minimum width c7 to c0 grow their length instead, up to 0.5u.
 
-The top plates are shorted together by a 4u NMOS, which carries the differential tracking current, and tied to VCM by two 1u NMOS, which only set the common mode. Their gate is boosted to VCM + vdd by a second bootstrap referenced to VCM, because a plain vdd gate leaves only 0.58 V of drive at ss_cold.
+The top plates are shorted together by an 8u/0.45u thick-oxide NMOS (sg13_hv_nmos), which carries the differential tracking current, and tied to VCM by two 1u thin-oxide NMOS, which only set the common mode. Their gate (top_gate) is boosted to VCM + vdd by a second bootstrap referenced to VCM, because a plain vdd gate leaves only 0.58 V of drive at ss_cold.
 
-VCM comes from two 65 kΩ rhigh resistors on vref (7.7 µA at tt) with a 2 pF cap_cmim decoupler. The top plates meet VCM only while tracking, 1.72 µs a frame, and must then sit within 25 mV of vref/2. With 33 kΩ against the 15.8 pF of top plates and the decoupler, the time constant is 0.58 µs at tt, so an error of 0.2 V (a top plate left anywhere by power-up, or a 50 mV step of the input common mode carried onto the plates) is below 5 mV at the end of the same tracking phase. The first divider of 2.6 MΩ halves needed about 14 frames for this, and the top plates followed the input's common mode and their own leakage (see the failure note on top plates sampled away from VCM). A bigger decoupler would only slow the recovery, and 7.7 µW fits the 50 µW of the analog blocks.
+### Top-plate switches while converting
+
+Near full scale, the first trial of each pass pushes one top plate below vss. At ff_hot with a 0.55 V input common mode it reaches −0.21 V at the edge and sits near −0.06 V for the rest of the trial, while the other plate is near 1 V. A switch whose gate sits at vss then has the plate as its source and a positive Vgs. The first sampler, with a 4u/0.13u thin-oxide shorting switch, lost 57 fC there (3.8 LSB at +0.97 V), almost all of it through the shorting switch's channel. Two measures now keep that charge, and the failure note on a top plate below vss records the attempts.
+
+- The shorting switch is thick oxide. At Vgs = 0 it leaks about 30 times less than the thin-oxide switch, and 68 times less with its source 0.18 V below vss. This alone brought the codes back.
+- top_gate follows the lower plate while that plate is below vss, so no top-plate switch sees a positive Vgs at all.
+
+The gate is driven by these devices.
+
+| Device | Size | Gate | Function |
+|---|---|---|---|
+| xrtop_gate | rhigh, 100 kΩ | | slows the boosted gate (top_boost to top_drive) to about 3 ns |
+| xtop_iso | lv PMOS 1u, well on top_gate | VCM | passes top_drive to top_gate while tracking |
+| xtop_off_hv, xtop_off | hv NMOS 0.5u/0.45u over lv NMOS 1u | top_late, topb | pull top_gate to vss for about 5 ns after samp_top falls |
+| xtop_follow_p | hv NMOS 0.3u/0.45u, top_gate to top_p | top_n | ties top_gate to top_p when top_n is a threshold above it |
+| xtop_follow_n | hv NMOS 0.3u/0.45u, top_gate to top_n | top_p | ties top_gate to top_n when top_p is a threshold above it |
+
+When samp_top falls, the bootstrap pulls top_boost to vss and top_gate follows through the resistor and xtop_iso down to about VCM plus a PMOS threshold. The off stack then takes it to vss before top_late falls, and top_gate floats from there on. The bootstrap keeps top_drive at vss while converting, and xtop_iso, whose source is then top_drive and whose gate is VCM, stays off however low top_gate goes, so nothing pulls the gate back up. When the drivers push top_p below vss, top_n rises by about as much, and xtop_follow_p (gate on top_n) ties top_gate to top_p within a few ns. xtop_follow_n has its gate on the low plate and stays off, so the high plate is never connected to top_gate and no channel runs between the plates. The same holds with the roles swapped. The off stack's gate side is thick oxide, because its source may be top_gate at a plate below vss once top_late is low.
+
+While both plates sit near VCM the followers are nearly off, but at ff_hot they still lift top_gate to about 0.28 V over a conversion, about 0.2 V below the plates (a copy of sampler_track's deck that also saved top_gate). This is harmless for the thick-oxide switch. Before the switch was thick oxide, it was not: the followers also tied the gate to a plate sitting just above vss in the trials after the dip, which left the thin-oxide switch at Vgs = 0, and only two of the four lost codes came back.
+
+sampler_track prints top_off_vgs_v, the Vgs of the off top-plate switches while a plate sits below vss (see Results).
+
+VCM comes from two 65 kΩ rppd resistors on vref with a 2 pF cap_cmim decoupler. The top plates meet VCM only while tracking, 1.72 µs a frame, and must then sit within 25 mV of vref/2. With 33 kΩ against the 15.8 pF of top plates and the decoupler, the time constant is 0.58 µs at tt, so an error of 0.2 V (a top plate left anywhere by power-up, or a 50 mV step of the input common mode carried onto the plates) is below 5 mV at the end of the same tracking phase. The first divider of 2.6 MΩ halves needed about 14 frames for this, and the top plates followed the input's common mode and their own leakage (see the failure note on top plates sampled away from VCM). A bigger decoupler would only slow the recovery.
+
+The divider runs only while top_on is high, through a 2u PMOS from vref (gate topb) and a 1u NMOS to vss (gate top_on), and the decoupler holds VCM in between. It draws 7.7 µA while on and 1.32 µW on average at tt (power_vcm_uw of conv_dc's deck), against 7.65 µW when it ran all the time. While converting, VCM droops by about 30 mV at ff_hot through the off devices on it, and the next tracking phase restores it. The halves were rhigh, which rises by about 45% from tt to ss_cold and left the first frame after power-up 36 mV low there. rppd moves by about 10% over the corners.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -20,7 +45,7 @@ VCM comes from two 65 kΩ rhigh resistors on vref (7.7 µA at tt) with a 2 pF ca
 | top_p, top_n | inout | Top plates of the two banks |
 | bp_p0..13, bp_n0..13 | inout | Bottom plates |
 | samp | input | Bottom-plate switches on while high and samp_top, delayed by about 5 ns, is high (vdd logic) |
-| samp_top | input | Top-plate switches on while high (vdd logic) |
+| samp_top | input | Top-plate switches and the VCM divider on while high (vdd logic) |
 | vref | supply | VCM divider |
 | vdd, vss | supply | |
 
@@ -28,7 +53,7 @@ VCM comes from two 65 kΩ rhigh resistors on vref (7.7 µA at tt) with a 2 pF ca
 
 One dacdrv drives a capacitor pair with two clocked inverters on vref, one for each bank. Each is a stack of two PMOS from vref and two NMOS to vss. The outer devices take the bit (bitb for outp, bit for outn) and the inner ones, next to the plate, take the shared enable (enb_int for the PMOS, en_int for the NMOS). While the enable is low both stacks are off and the plates float for the sampler, and while it is high outp follows in and outn its complement. A disabled stack keeps its inner nodes at the rails, so it shares no charge with the plate when it turns on. The PMOS have their bulk on vref, and a gate high level of vdd only turns them harder off. The parameter `fingers` sets the stacks, one finger being two 1u NMOS and two 2u PMOS in series, as strong as one 0.5u NMOS and 1u PMOS inverter. The array uses 8 fingers for c13, 4 for c12, 2 for c11 and 1 for c10 to c0. A driver has sixteen transistors.
 
-The controller changes en and a bit on the same clock edge, at the first trial (en and dac13 rise) and at the end of the conversion (en and every bit fall), so the drivers order them themselves. One dacdrv_enable (design/dacdrv_enable.sp) serves all fourteen drivers. It forms off = nand(en, en_late), where en_late trails en by two 1 um stages, and drives en_int from off and enb_int from its complement. The enable lines turn the stacks off through wide devices (12u NMOS on en_int, 24u PMOS on enb_int) and on through narrow ones (2u and 4u). At turn-on the two cross mid-supply within 30 ps of each other at every corner, enb_int first (dacdrv_settle, t_on_en and t_on_enb). Each driver passes its bit through an inverter and a 1 um stage before the data gates. At turn-on the enable therefore rises after the new bit has reached the data gates (0.37 ns at tt), and at turn-off it falls before the falling bit arrives (0.15 ns).
+The controller changes en and a bit on the same clock edge, at the first trial (en and dac13 rise) and at the end of the conversion (en and every bit fall), so the drivers order them themselves. One dacdrv_enable (design/dacdrv_enable.sp) serves all fourteen drivers. It forms off = nand(en, en_late), where en_late trails en by two RC stages (50 kohm of rhigh into 20 fF, then a 0.13 um inverter), and drives en_int from off and enb_int from its complement. The enable lines turn the stacks off through wide devices (12u NMOS on en_int, 24u PMOS on enb_int) and on through narrow ones (2u and 4u). At turn-on the two cross mid-supply within 30 ps of each other at every corner, enb_int first (dacdrv_settle, t_on_en and t_on_enb). Each driver passes its bit through an inverter and one such RC stage before the data gates. At turn-on the enable therefore rises after the new bit has reached the data gates (1.09 ns at tt, 0.66 ns at ff_hot), and at turn-off it falls before the falling bit arrives (1.04 ns at tt, 0.50 ns at ff_hot, dacdrv_settle, schematic). The stages were long-channel inverters before, whose outputs swung 0.4 V past the rails (doc/failures/delay_stage_overshoot.md).
 
 The first driver had no such order and let every PMOS turn on about 0.1 ns before every NMOS, which pulled the c13 plate of side n up to 0.76 V at the first trial (see the failure note on DAC drivers pulling the wrong way at the first trial). The next one built the order from nand and nor pre-drivers, 28 transistors a driver, and those made up three quarters of the converter's transistors. The clocked inverters need no pre-drivers, and a conv_dc run at tt took 6.1 minutes for the converter's deck against 9.4 with the pre-drivers, with the same codes (`signoff sim signoff/adc.toml conv_dc --corner tt`, extracted array). Making the lower drivers weaker, so that the floating array moves less at the first trial, was tried and not kept (see the failure note on weaker lower drivers).
 
@@ -77,8 +102,31 @@ drive at the end of tracking is about 22 mV lower at tt and 26 mV lower at ff_ho
 did not grow with it. With the pre-driver DAC drivers, max_terminal_v of sampler_track came from the top plates at the
 first trial (1.546 V at tt) and top_p fell to -0.342 V there. The clocked-inverter drivers turn
 on more gently, so the top plates stay within 1.131 V at tt (max_top) and top_p within -0.190 V,
-and the worst pair is now the bootstrap's own guard. Static power at tt is about 7.7 uW for the sampler, almost
+and the worst pair is now the bootstrap's own guard. Static power at tt was about 7.7 uW for the sampler, almost
 all of it the VCM divider, and the resistors add none.
+
+The sampler columns above are from the sampler with the thin-oxide 4u top-plate switch and the divider
+running all the time. The present sampler (thick-oxide shorting switch, top_gate following a plate below
+vss, switched rppd divider) gives the following with the same command. The current from vref is taken
+while tracking, when the divider is on, and is 17% of the frame's average.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| track_tau_ns (across c13) | 5.99 | 15.57 | 6.16 | 20 |
+| track_error_mv | 0.061 | 0.012 | 0.053 | |
+| droop_mv | 95 | 80 | 148 | |
+| max_terminal_v (V) | 1.215 | 1.205 | 1.325 | 1.32 (plan) |
+| max_top, top-plate switches (V) | 1.135 | 1.205 | 1.202 | |
+| top_p_min in the frame (V) | −0.270 | −0.261 | −0.215 | |
+| top_off_vgs_v (mV) | −0.005 | −0.003 | −0.006 | |
+| sampler current from vref while tracking (uA) | 7.72 | 7.02 | 8.43 | |
+
+top_off_vgs_v is the Vgs of the off top-plate switches (top_gate less the lowest of top_p, top_n and VCM)
+150 ns into the first trial of pass A and of pass B, where top_p sits below vss, the larger of the two. The
+edges themselves are left out, because top_gate takes a few ns to catch a plate that falls by 0.5 V in a ns.
+With the gate tied to vss while converting (the planted fault top_gate_vss, on a copy of the tree) it reads
++28.6 mV at ff_hot. The time constant at ss_cold is set by the thick-oxide shorting switch, whose
+threshold is highest there.
 
 The dacdrv_settle rows are from the clocked-inverter drivers with their shared enable (`signoff sim signoff/adc.toml dacdrv_settle --corner C --samples 0`, schematic drivers on the extracted array), with the pre-driver version's figures in the columns after them. The "no resistor" headings belong to the sampler rows only. The bench hangs the c13 driver and thirteen load drivers, with the fingers of the array, on one dacdrv_enable, so its static current is that of the whole set. It also runs a second c13 driver whose en and bit rise together at 100 ns and fall together at 400 ns, from released plates at 0.5 V, and prints the wrong-way move of its plates at each edge and the order of the internal enable against the bit. At turn-off the plate now moves by 1.5 to 1.8 mV. That is the gate charge of the enable devices next to the plate, which turn off while the bit still holds, and the sampler tracks the plate again right after, so no code sees it.
 
@@ -93,13 +141,15 @@ at vss, the other at vref) and the input already on the other side. Side n steps
 then up, side p by 0.9 V up and then down, so both directions of a full-scale step are covered with
 the common mode swinging across its whole range. At the falling edge of 31 every dac bit drops with
 en, as in the controller. The run starts from the operating point with every control low, so frame 0
-sees the top plates wherever power-up left them. The last frame only tracks and samples.
+sees the top plates wherever power-up left them. With the divider off, VCM and top_gate then have no DC
+path, and the operating point failed at ss_cold, so the deck puts 1e12 ohm from every node to ground
+(`.option rshunt`, at most 1.3 pA a node). The last frame only tracks and samples.
 
-The deck watches every MOS device of the sampler (78) through B-sources that hold its largest
-gate-drain, gate-source and drain-source voltage and its gate-to-bulk voltage. It prints the largest
-pair (max_terminal_v) with its device, its moment and its frame, the largest of each family (plate
-switches, their bootstraps, the top-plate bootstrap, the top-plate switches and the buffers), and
-max_bulk_v. The input range lets vinn reach −0.05 V (full scale at a 0.45 V common mode), and four
+The deck watches every MOS device of the sampler (85, thin and thick oxide) through B-sources that
+hold its largest gate-drain, gate-source and drain-source voltage and its gate-to-bulk voltage. It
+prints the largest pair (max_terminal_v) with its device, its moment and its frame, the largest of each
+family (plate switches, their bootstraps, the top-plate bootstrap, the top-plate switches, the devices
+that drive top_gate while converting, the divider's switches and the buffers), and max_bulk_v. The input range lets vinn reach −0.05 V (full scale at a 0.45 V common mode), and four
 devices of each bootstrap then hold vdd logic against the input while tracking (xmbottom_start,
 xmpg_start, xmpg_off, xmg_pull). Their pair is vdd less the input whatever the circuit does, so the
 deck leaves the input's own excursion below vss out of their share in max_terminal_v and prints their
@@ -116,22 +166,32 @@ exceeded on one side by the three frames, and the two sides are the same circuit
 went from 5 ns to 20 ns. On a two-frame deck at tt the figures moved by less than 1 mV with it.
 
 `signoff sim signoff/adc.toml sampler_frames --corner C --samples 0 --schematic` gave the following
-with the current sampler and the clocked-inverter drivers.
+with the present sampler (thick-oxide shorting switch, top_gate following a plate below vss, switched
+rppd divider) and the clocked-inverter drivers.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| max_terminal_v (V) | 1.228 | 1.174 | 1.342 | 1.32 (plan) |
-| device of max_terminal_v | xboot_top.xmpg_hold | xboot_top.xmpg_hold | xmbottom of side n | |
-| moment (us) | 20.470, start of tracking, frame 2 | 10.470, start of tracking, frame 1 | 12.192, end of tracking, frame 1 | |
-| max_switch_v, plate switches (V) | 1.154 | 1.163 | 1.313 | |
-| max_boot_v, their bootstraps (V) | 1.217 | 1.132 | 1.342 | |
-| max_top_boot_v (V) | 1.228 | 1.174 | 1.326 | |
-| max_top_switch_v (V) | 1.141 | 1.056 | 1.225 | |
-| max_buffer_v, control logic (V) | 1.215 | 1.118 | 1.329 | |
-| max_input_logic_v, vdd logic against the input (V) | 1.273 | 1.174 | 1.386 | |
-| input_min_v (V) | −0.063 | −0.069 | −0.056 | |
-| max_bulk_v, gate to bulk (V) | 2.19 | 2.08 | 2.29 | |
-| bottom_open_ns, bottom after top switches | 7.53 | 12.4 | 4.55 | |
+| max_terminal_v (V) | 1.441 | 1.373 | 1.431 | 1.32 (plan) |
+| device of max_terminal_v | xtop_off_hv | xtop_off_hv | xtop_off_hv | |
+| moment (us) | 2.188, end of tracking, frame 0 | 2.188, end of tracking, frame 0 | 22.188, end of tracking, frame 2 | |
+| max_switch_v, plate switches (V) | 1.210 | 1.203 | 1.315 | |
+| max_boot_v, their bootstraps (V) | 1.218 | 1.129 | 1.343 | |
+| max_top_boot_v (V) | 1.230 | 1.170 | 1.326 | |
+| max_top_switch_v (V) | 1.166 | 1.193 | 1.242 | |
+| max_top_off_v, devices that drive top_gate while converting (V) | 1.441 | 1.373 | 1.431 | |
+| max_vcm_switch_v, divider switches (V) | 1.209 | 1.112 | 1.324 | |
+| max_buffer_v, control logic (V) | 1.215 | 1.112 | 1.329 | |
+| max_input_logic_v, vdd logic against the input (V) | 1.273 | 1.170 | 1.386 | |
+| input_min_v (V) | −0.063 | −0.070 | −0.058 | |
+| max_bulk_v, gate to bulk (V) | 2.19 | 2.08 | 2.28 | |
+| bottom_open_ns, bottom after top switches | 7.57 | 12.53 | 4.58 | |
+| top_cm_f0, top_cm_f1, top_cm_f2 (V) | 0.4975, 0.4937, 0.5020 | 0.4783, 0.4891, 0.5053 | 0.4972, 0.4954, 0.5001 | |
+| top_cm_error_mv | 6.3 | 21.7 | 4.6 | 25 |
+| sampler_vref_ua, average over a frame | 1.40 | 1.31 | 1.52 | |
+
+Without the off stack (xtop_off_hv, see the open points), the largest pair is 1.230 V at tt
+(xboot_top.xmpg_hold), 1.203 V at ss_cold (a plate switch) and 1.343 V at ff_hot (xmbottom of side n),
+as before. The previous sampler gave max_terminal_v of 1.228, 1.174 and 1.342 V.
 
 The three attempts at this figure are recorded in the failure note on plate switches overstressed
 at the start of tracking. With the five frames and no gate resistors, max_terminal_v was 1.351 V at
@@ -146,10 +206,10 @@ clocked-inverter drivers they are at 1.141, 1.056 and 1.225 V (max_top_switch_v 
 ff_hot, vdd is itself 1.32 V, and every device that holds the full supply reads 1.320 V plus 1 to
 10 mV at its switching edges.
 
-The top plates sample within 1 mV of vref/2 in every frame at ff_hot and within 10 mV at tt. At
-ss_cold the divider is slower (about 93 kohm a half at −40 C), and the first frame after power-up
-samples 36 mV low. From the second frame on it is within 19 mV, so the datasheet should say that
-the first conversion after power-up is not valid at −40 C.
+The top plates sample within 5 mV of vref/2 in every frame at ff_hot and within 7 mV at tt. At
+ss_cold the first frame after power-up samples 21.7 mV low and the later ones within 11 mV. With
+rhigh halves, which rise to about 94 kohm at ss_cold, frame 0 was 36 mV low (see the failure note on
+the first frame's common mode). conv_dc's frame 0 tracks longer and is within 4.9 mV at every corner.
 
 The whole converter (`make cosim`, then `signoff sim signoff/adc.toml conv_dc --corner ff_hot
 --at vdd=1.08`, schematic, before the gate resistors) converts −0.9 V to code 51 (ideal 51.2), and all eight inputs within
@@ -160,9 +220,23 @@ first divider (limit 50 uW). With the gate resistors, `signoff sim signoff/adc.t
 --samples 0 --schematic` gives the same codes, code_error_lsb 0.713, power 22.9 uW and top_cm_error_mv
 8.4. conv_dc has not been run with them at the other corners or with mismatch.
 
+### Whole converter near full scale
+
+The codes below come from conv_dc's deck with its eight DC inputs replaced by +0.97 and −0.97 V, followed by −1.0 and +1.0 V (a scratch copy of the bench, not committed), on the present sampler and the extracted array. The ideal code is vin/(2 vref)·1024 + 512, so +0.97 V is 1008.6 and −0.97 V is 15.4. Each cell gives the codes of +0.97, −0.97, +1.0 and −1.0 V.
+
+| Input common mode | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.45 V | 1009, 15, 1023, 0 | 1009, 15, 1023, 0 | 1008, 15, 1023, 0 |
+| 0.50 V | 1009, 15, 1023, 0 | 1008, 15, 1023, 0 | 1008, 15, 1023, 0 |
+| 0.55 V | 1009, 15, 1023, 0 | 1008, 15, 1023, 0 | 1008, 15, 1023, 0 |
+
+The sampler with the thin-oxide switch and its gate at vss gave 1004, 16, 1018 and 1 at 0.55 V and ff_hot in the same deck. `signoff sim crossings/adc.toml conv_cm_high --corner ff_hot --samples 0` (codes read from the converter's deck, the model's decks not run) converts all eight DC inputs within one code of ideal, +0.88 V to 962 (ideal 962.6), −1.0 V to 0 and +1.0 V to 1023, with code_error_lsb 0.713 and top_cm_error_mv 1.82. conv_cm_low at ff_hot (0.45 V) gives the same full-scale codes, code_error_lsb 0.713, top_cm_error_mv 1.84 and model_diff_lsb 1. conv_cm_high at tt gives 1023 and 0 at ±1.0 V, code_error_lsb 0.798 and top_cm_error_mv 2.69. At ss_cold conv_cm_high stopped at 25.9 µs with ngspice's timestep too small (see the open points).
+
+The top plates' common mode at the sampling instant of frame 0, the frame that starts at power-up (reset released at 2.75 clock periods after a 100 ns supply ramp), was within 4.9 mV of vref/2 in all of these runs (0.4951 V at ss_cold and 0.45 V, the worst), and within 3.1 mV in every later frame (top_cm_error_mv). The divider draws 1.32 µW at tt, 1.21 µW at ss_cold and 1.45 µW at ff_hot (power_vcm_uw).
+
 ## Open points
 
-max_terminal_v in sampler_frames is within the plan's 1.32 V at tt and ss_cold and over it at ff_hot, so the stress figure is not a row of the sign-off yet. Two cases are left, none of them in the plate switches at the start of tracking or in the top-plate switches at the first trial any more.
+max_terminal_v in sampler_frames is over the plan's 1.32 V at every corner, in the off stack of top_gate (below), so the stress figure is not a row of the sign-off yet. Without it, the sampler's pairs are within 1.32 V at tt and ss_cold and over it at ff_hot, and two cases are left there, none of them in the plate switches at the start of tracking or in the top-plate switches at the first trial any more.
 
 The first is the input range. With the input common mode at 0.45 V, vinn reaches −0.05 V at full scale, and the four bootstrap devices that hold vdd logic against the input see vdd less the input, 1.386 V at ff_hot and 1.273 V at tt (max_input_logic_v). This is inherent in a bootstrap run from vdd logic with an input that may go below vss. Stacking every such device and limiting the gate drive of those that turn on against the input would remove it, at the cost of four more devices a bootstrap and new transients to check. It is not done.
 
@@ -172,4 +246,8 @@ The frame after power-up no longer stresses the top-plate switches. On a two-fra
 
 The pairs with the bulk are not held to 1.32 V. A bootstrapped NMOS in the shared p-substrate has its gate at vin + vdd (2.2 V at ff_hot) while on, across an inverted channel, and the guard NMOS drain junction sees the same voltage. Holding those pairs too would need an isolated p-well, which is outside the device set used here.
 
-The off current of the top-plate switches is the main leakage risk at ff_hot, about 2 nA/µm with Vgs at 0 and 19 nA/µm while a top plate is 85 mV below vss, so they are kept at 4u and 1u. A top plate dips to −0.38 V at ff_hot (top_p_min in sampler_track) for about a ns when the drivers first turn on, in the driver jump described above.
+The off stack that pulls top_gate to vss (xtop_off_hv over xtop_off) sees the boosted gate, about 1.43 V at ff_hot and 1.44 V at tt, from drain to source for about a ns after samp_top falls (sampler_frames, max_top_off_v), because xtop_off turns on with topb while top_gate still sits at VCM + vdd. The device is thick oxide, but the figure is over the plan's 1.32 V. Turning xtop_off on about 3 ns later, once the resistor and xtop_iso have taken top_gate down to VCM plus a threshold, would remove it. No signal of the sampler rises there yet, and it is not done.
+
+conv_cm_high at ss_cold stopped at 25.9 µs, in the third frame, with ngspice's timestep too small, and a rerun of its deck stopped at the same point. The same deck cut at 30 µs ran through with 1e12 ohm from every node to ground, with the divider on all the time, and with top_gate tied back to the resistor, so the two nodes that now float at −40 C while converting (top_gate and VCM, held only by femtoamps) are the suspects. The deck with the four ±0.97 V and ±1.0 V frames ran at ss_cold at all three common modes. A weak DC path on one of the two nodes would be the fix to try.
+
+The followers tie top_gate to a plate only when the other plate is a thick-oxide threshold above it (about 0.55 V at ff_hot). The plates go below vss only near full scale, where they are about 1 V apart, so this has not mattered in any run. While both plates sit near VCM the followers still lift top_gate slowly, to about 0.28 V at ff_hot by the end of a conversion. With the planted fault top_gate_vss (the gate back at vss while converting), conv_cm_high at ff_hot gives the same codes, because the thick-oxide switch alone keeps the charge at that corner, so the fault is aimed at sampler_track's top_off_vgs_v.
