@@ -107,6 +107,11 @@ def cosim_controller():
     ]
 
 
+def power_up(level, rise=100, piece=5):
+    """PWL points of a linear ramp from 0 to the parameter level in rise ns, in pieces of piece ns."""
+    return " ".join(f"{time}n {{{level}*{time / rise:g}}}" for time in range(0, rise + 1, piece))
+
+
 def deck(header, cells, input_p, input_n, controller, analysis, title="conv_dc: whole converter with the controller in the loop",
          clock=True, modes=None):
     """The converter's deck. Decks that must draw the same mismatch as conv_dc are built here too,
@@ -119,13 +124,18 @@ def deck(header, cells, input_p, input_n, controller, analysis, title="conv_dc: 
         f'.include "{header}"',
         f'.include "{cells}"',
         *map(parent_text, PARENTS),
+        "* top_gate and vcm float while converting. 1 Tohm from every node stands in for the junction leakage",
+        "* that the models lack at -40 C. Without it conv_dc stopped at ss_cold with 'Timestep too small'.",
+        ".options rshunt=1e12",
         f".param period={PERIOD}",
         "* supplies and reference from the bench",
         "* Both ramp up from zero in 100 ns, as at power-up. With them up at the start the operating point",
         "* of one mismatch sample failed in gmin and source stepping, while a zero start always solves.",
-        "vsup vdd_source 0 pwl(0 0 100n {vdd})",
+        "* The ramp is written in 5 ns pieces, so the solver keeps short steps through it. In one piece the",
+        "* model's comparator deck stopped at ss_cold with 'Timestep too small' 35 ns in.",
+        f"vsup vdd_source 0 pwl({power_up('vdd')})",
         "rsup vdd_source vdd 1",
-        "vref vref_source 0 pwl(0 0 100n {vref})",
+        f"vref vref_source 0 pwl({power_up('vref')})",
         "rref vref_source vref 10",
         "* a 0 V meter for every supply pin of the analog top",
         *[f"vmeter_{pin} {pin} {rail} 0" for pin, rail in SUPPLY_PINS.items()],

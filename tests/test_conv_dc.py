@@ -135,3 +135,13 @@ def test_static_power_skips_the_strobes():
     assert conv_dc.static_power(time, [(1.0, -drawn)], strobes, 0.2e-6, 1.8e-6) == pytest.approx(4e-6, rel=1e-3)
     with pytest.raises(ValueError):
         conv_dc.static_power(time, pairs, strobes, 1.6e-6, 1.8e-6)
+
+
+def test_power_up_is_one_straight_ramp_in_pieces():
+    points = conv_dc.power_up("vdd").split()
+    times = [float(word.rstrip("n")) for word in points[0::2]]
+    levels = [float(word.strip("{}").split("*")[1]) for word in points[1::2]]
+    assert times[0] == 0 and times[-1] == 100 and levels[0] == 0 and levels[-1] == 1
+    assert all(b - a == 5 for a, b in zip(times, times[1:]))
+    assert levels == pytest.approx([time / 100 for time in times])
+    assert points[1] == "{vdd*0}" and points[15] == "{vdd*0.35}"

@@ -80,7 +80,7 @@ the list of open items in signoff/pending, which CI prints.
 | Command | What it does |
 |---|---|
 | `make` | Installs the pinned Python packages (requirements.txt), builds the sizing tables, checks the generated array netlist, weights and sampler stress deck, builds the controller's d_cosim library and draws the array |
-| `make convert` | Runs the whole converter on transistors at typical on the eight DC inputs and prints their codes |
+| `make convert` | Runs the whole converter on transistors at typical, nominal devices only, on a 0 V settling frame and the eight DC inputs, and prints each input with its ideal code and its code (about 10 minutes of one core) |
 | `make -j4 test` | Runs the project's own tests and `signoff run` on every configuration in signoff/ |
 | `make layout` | Draws the array into build/layout/cdac.gds and renders layout/cdac.png |
 | `make crossings` | Runs each block's shortest bench at the crossed corners and the whole converter at the edges of the input common mode, outside CI (doc/crossings.md) |

@@ -99,7 +99,7 @@ The charge is lost through the channel of the off shorting switch, whose source 
 (Vgs = +0.18 V), and not through its junctions as the second review (V2) supposed. The shorting
 switch is now thick oxide and the switches' gate follows a plate below vss (doc/frontend.md). With
 that sampler conv_cm_high and conv_cm_low at ff_hot convert -1.0 and +1.0 V to 0 and 1023 and
-+0.88 V to 962 (code_error_lsb 0.713), and conv_cm_high at tt gives 0 and 1023 (0.798). The tables
++0.88 V to 962 (code_error_lsb 0.713), and conv_cm_high at tt gives 0 and 1023 (0.798). conv_cm_high at ss_cold stopped with 'Timestep too small' at 25.9 us, and ran through with 1 Tohm from every node to vss, converting every input as at 0.5 V (code_error_lsb 0.713, 0 and 1023 at full scale). The decks now carry that shunt with a supply ramp in 5 ns pieces (doc/failures/conv_fs_cold_power_up.md), and conv_cm_high was not run again with both. The tables
 on this page keep the figures of the earlier design. The 0.55 V run also
 puts the top plates' common mode at the strobes down to 0.418 V. The comparator's benches then
 stepped down to 0.42 V only, so they were extended to 0.40 V. At 0.40 V the noise estimate is

@@ -1,11 +1,11 @@
-# Converter run lost at power-up at ss_cold
+# Converter decks stopped by the solver at ss_cold
 
-conv_fs at ss_cold stopped 40 ns into the supply ramp with "Timestep too small" and gave no codes (`signoff sim signoff/adc.toml conv_fs --corner ss_cold --samples 0`). It happened twice: once on a tree with the comparator change half done, and once with `.options rshunt=1e12` in the converter's deck. The shunt was tried because top_gate and vcm now float while converting, and conv_cm_high at ss_cold (make crossings) had stopped at 25.9 us without it.
+With the new sampler, whose top_gate and vcm float while converting, the converter's decks at ss_cold stopped with "Timestep too small" in three places: conv_fs 40 ns into the supply ramp, the model's comparator deck 35 ns into it, and conv_dc at 86.6 us, in the middle of the last frame (make crossings' conv_cm_high stopped at 25.9 us). The operating point also failed in gmin and source stepping, and a transient operating point stood in for it.
 
 ## Cause
 
-Not found. With the final blocks and no shunt, the operating point at ss_cold fails in gmin and source stepping, ngspice falls back on a transient operating point, and the run goes through. With the shunt the operating point solves, and the transient then stops in the ramp next to the VCM divider's rppd resistors, whose model warns that their voltage is past its vmax. So the shunt moved the failure instead of removing it.
+The solver, as far as these runs show. Swapping in the previous sampler or the previous drivers each let the comparator deck through, and so did a smaller gmin or a 1 ns step limit, so no one block holds a fault that the runs could point at. At -40 C the kit's models leave the floating nodes with almost no leakage.
 
 ## Fix
 
-None in the circuit. The converter's decks carry no shunt. conv_fs, conv_dc and conv_cal run through at ss_cold without it (`signoff sim` at ss_cold, extracted array). conv_cm_high at ss_cold stays listed in signoff/pending.
+The converter's decks (conv_dc.deck, which conv_fs, conv_cal and the model's parameter decks share) now ramp the supplies in 5 ns pieces of the same 100 ns ramp, and put 1 Tohm from every node to vss (`.options rshunt=1e12`, at most 1.3 pA at the highest node), standing in for the junction leakage the models lack. Each alone was not enough: the shunt with the single ramp stopped conv_fs at 40 ns, and the pieces without the shunt stopped conv_dc at 86.6 us. With both, conv_dc and conv_fs ran through at ss_cold (`signoff sim` at ss_cold on a copy of the tree, extracted array).
