@@ -283,8 +283,8 @@ def main():
     drivers_from_vref = waveform.average_power(time, [(vref, data["vref_drivers"])], start, stop_window)
     print(f"code_error_lsb = {error:.3f}")
     print(f"power_uw = {power * 1e6:.3f}")
-    for block, watts in blocks.items():
-        print(f"power_{block}_uw = {watts * 1e6:.3f}")
+    for name, watts in blocks.items():
+        print(f"power_{name}_uw = {watts * 1e6:.3f}")
     print(f"* drivers: {(blocks['drivers'] - drivers_from_vref) * 1e6:.3f} uW from vdd, {drivers_from_vref * 1e6:.3f} uW from vref")
     print(f"power_static_uw = {static_power(time, supplies, strobes, start, stop_window) * 1e6:.3f}")
     # The settling frame after reset is left out of the error and counted by the settling figure.

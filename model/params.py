@@ -208,8 +208,11 @@ def build_deck(header, cells, vdd, vref, common_mode=0.5, weights=None, comparat
         ]
     name = "model_comparator" if comparator else "model_params"
     vectors = " ".join(f"v({probe})" for probe in probes)
-    # While the plates track, only the largest step bounds the solver, so it may reach 50 ns.
-    analysis = [f"save {vectors}", f"tran 10n {stop:.4e} 0 50n", f"wrdata {name}.txt {vectors}"]
+    # While the plates track, only the largest step bounds the solver, so it may reach 50 ns. The comparator's
+    # deck, with its plates forced, keeps to 1 ns: with 50 ns one mismatch sample stopped at tt with
+    # 'Timestep too small' as samp_top fell.
+    largest = "1n" if comparator else "50n"
+    analysis = [f"save {vectors}", f"tran 10n {stop:.4e} 0 {largest}", f"wrdata {name}.txt {vectors}"]
     title = f"{name}: {'comparator threshold' if comparator else 'block parameters'} of the model from the analog top"
     text = conv_dc.deck(header, cells, plan.input_pwl(+1, common_mode), plan.input_pwl(-1, common_mode),
                         controller, analysis, title=title, clock=False)

@@ -122,16 +122,21 @@ The first three come from the model run at tt of the sign-off above (.ci/run of 
 
 ## Power
 
-The analog blocks and the reference draw 22.3 uW at tt while converting (conv_dc, mean over the eight measured frames). Of this, 11.1 uW comes from vdd and 11.1 uW from vref (split from the same run's saved supply currents over the same window). The VCM divider's two 65 kohm halves take 7.7 uW of the vref share by design, and the rest of vref is the charge that the drivers move on the array. The vdd share feeds the preamplifier and its bias, the latch, the drivers' bit and enable stages and the sampler's bootstraps, which this run does not separate.
+The analog blocks and the reference draw @total_tt@ uW at tt while converting (conv_dc, mean over the eight measured frames), within the project's own budget of 12 uW (row power_target) and the specification's 50 uW. Every block has its own supply pin, and the converter's testbench feeds each through a 0 V meter from the one supply and the one reference, so the same run splits the total by block.
 
-| Supply | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|
-| vdd | 11.1 uW | 5.4 uW | 24.9 uW | conv_dc, extracted array |
-| vref | 11.1 uW | 9.0 uW | 15.6 uW | conv_dc, extracted array |
-| Analog total | 22.3 uW | 14.3 uW | 40.5 uW | conv_dc, extracted array (limit 50 uW at tt) |
-| Controller | 527 uW | | | ctrl_flow, routed netlist at the typical library, 3.2 MHz, the .ci/run above |
+| Block | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Sampler (bootstraps, switch control) | @sampler@ |
+| VCM divider, from vref | @vcm@ |
+| DAC drivers and their shared enable, vdd and vref | @drivers@ |
+| Preamplifier | @preamp@ |
+| Latch | @latch@ |
+| Analog total | @total@ |
+| Static part, 30 to 5 ns before each strobe | @static@ |
 
-The controller is logic and is not part of the analog figure. It clocks all of its 1240 flip-flops in every cycle, including the 364 that hold the weights and change in only 14 clocks of a calibrating frame and the 432 that remember the levels of recent background steps, so clock gating would remove most of its power. The flops and the clock tree take 224 and 258 uW of the 527 uW.
+All figures are in uW, from conv_dc on the extracted array with the other blocks' schematics, in the .ci/run named under Results. Most of what is left is the charge that the drivers move on the array, which the conversion needs. The preamplifier's tail conducts only while the latch is in reset or undecided (the latch's active output), so it draws about 3.9 uA for about half of each decision clock and its 0.45 uA bias branch the rest of the time (doc/comparator.md). The VCM divider conducts only while the top plates track, 17% of the frame. Before both changes the total was 22.3 uW at tt, 82% of it static. The static part at ff_hot is mostly the preamplifier's bias and the leakage of the hot corner.
+
+The controller is logic and is not part of the analog figure. The stock flow reports @ctrl_power@ uW for it at the typical library and 3.2 MHz (ctrl_flow, the same run), about sixty times the analog blocks. It clocks all of its 1240 flip-flops in every cycle, including the 364 that hold the weights and change in only 14 clocks of a calibrating frame and the 432 that remember the levels of recent background steps, so clock gating would remove most of its power.
 
 ## Area
 
@@ -148,6 +153,9 @@ The sign-off runs each of these on a copy of the project and must see the named 
 | c11_unit_on_c10: one unit of c11 wired to c10 in the layout script | layout | LVS of signoff/cdac.toml |
 | lms_sign_inverted: the sign of the LMS update inverted | logic | ctrl_bench |
 | dither_every_frame: the dither's weight stepping towards the pass difference in every frame again | logic, carried by the model | dc_hold_short_drift, one seed at tt (0.2353 LSB against 0.05 LSB) |
+| top_gate_vss: the top-plate switches' gate tied back to the bootstrap's resistor, so it sits at vss while converting | circuit | top_switch_off_vgs, sampler_track at every corner |
+
+The full-scale row full_scale_code_error does not catch top_gate_vss, because the thick-oxide shorting switch alone keeps the codes near full scale (conv_cm_high at ff_hot on a patched copy: -1.0 V at 0, +1.0 V at 1023 and +0.88 V at 962, as without the patch), so the fault aims at the row that states what the off gate is for. With the patch top_off_vgs_v was +28.6 mV at ff_hot against -6 uV without it (sampler_track, schematic).
 
 The bootstrap fault leaves about 0.57 vdd of boost, which still tracks the input at tt and ff_hot (the model's sampler fit moved by under 0.1 LSB there). At ss_cold, with 1.08 V and cold thresholds, the sampler's third-order term grows to 42 LSB at full scale, and the model's SNDR there is the row that catches it.
 
@@ -157,9 +165,9 @@ signoff/pending lists every item that is not met, with its figure and reason. Fo
 
 | Item | Figure | Limit |
 |---|---|---|
-| Thin-oxide stress in the sampler with the input 50 mV below vss (plan limit, schematic) | 1.342 V at ff_hot | 1.32 V |
-| Full scale with a 0.55 V input common mode at ff_hot (crossing run conv_cm_high, extracted array) | +1.0 V gives 1019, -1.0 V gives 1, +0.88 V gives 961 against 962.6 | 1023 and 0 |
-| Comparator noise budget of the plan at the hot corners (estimate from .noise, schematic) | 161.9 uV at ff_hot | 150 uV (the specification's 300 uV is met) |
-| Thin-oxide stress in a DAC driver's output NMOS when c13 drops and c12 rises (conv_cal, extracted array) | 1.498 V at tt, 1.617 V at ff_hot, in every frame | 1.32 V |
+| Thin-oxide stress in the sampler with the input 50 mV below vss (plan limit, sampler_frames, schematic) | 1.344 V at ff_hot (conv_fs: 1.374 V in a bootstrap's xmpg_start) | 1.32 V |
+| Comparator noise budget of the plan at the hot corners (estimate from .noise, schematic) | @noise_ff@ uV at ff_hot | 150 uV (the specification's 300 uV is met) |
+| Thin-oxide stress in a DAC driver's output NMOS while a plate floats through the drivers' handover (conv_fs, extracted array) | @drv_tt@ V at tt, @drv_ff@ V at ff_hot, in every frame | 1.32 V |
+| The same in a self-calibration frame, when c13 drops and c12 rises (conv_cal, extracted array) | @cal_tt@ V at tt, @cal_ff@ V at ff_hot | 1.32 V |
 | Self-calibration with a comparator offset of +1.7 LSB (model, scratch runs) | INL 0.514 LSB on one seed of three | 0.5 LSB |
 | INL stretch row (model) | 0.341 LSB at ss_cold, 0.333 LSB at ff_hot | 0.3 LSB |

@@ -8,4 +8,4 @@ The solver, as far as these runs show. Swapping in the previous sampler or the p
 
 ## Fix
 
-The converter's decks (conv_dc.deck, which conv_fs, conv_cal and the model's parameter decks share) now ramp the supplies in 5 ns pieces of the same 100 ns ramp, and put 1 Tohm from every node to vss (`.options rshunt=1e12`, at most 1.3 pA at the highest node), standing in for the junction leakage the models lack. Each alone was not enough: the shunt with the single ramp stopped conv_fs at 40 ns, and the pieces without the shunt stopped conv_dc at 86.6 us. With both, conv_dc and conv_fs ran through at ss_cold (`signoff sim` at ss_cold on a copy of the tree, extracted array).
+The converter's decks (conv_dc.deck, which conv_fs, conv_cal and the model's parameter decks share) now ramp the supplies in 5 ns pieces of the same 100 ns ramp, and put 1 Tohm from every node to vss (`.options rshunt=1e12`, about 2 pA at the boosted gates), standing in for the junction leakage the models lack. Each alone was not enough: the shunt with the single ramp stopped conv_fs at 40 ns, and the pieces without the shunt stopped conv_dc at 86.6 us. With both, conv_dc and conv_fs ran through at ss_cold (`signoff sim` at ss_cold on a copy of the tree, extracted array).
