@@ -44,31 +44,26 @@ doc/datasheet.md holds every row at every corner with its source and the run tha
 the curves. The table below agrees with it. Transistor rows come from the converter on
 transistors with the array extracted from its layout, model rows from the real-number model
 with parameters from block simulations at the same corner, worst of three weight-mismatch seeds.
-signoff/pending lists every open item with its figure and reason. The figures come from the
-.ci/run of commit 1556840 on a clean clone, which exited 0 in 1301 s and 131 core-minutes
-(signoff/adc.toml and signoff/cdac.toml both SIGNOFF PASS).
+signoff/pending lists every open item with its figure and reason. The figures come from
+the .ci/run of commit 7a63dfa on a clean clone (1946 s of wall time, 218 core-minutes, exit 2: signoff/adc.toml met all 52 rows and 4 of 5 planted faults and ended SIGNOFF FAIL on the fault top_gate_vss, now on the pending list, and signoff/cdac.toml was not reached).
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
-|---|---|---|---|---|---|---|
-| dc_code_error (eight DC inputs, endpoint fit) | 3 LSB | 0.713 | 0.713 | 0.663 | extracted array | met |
-| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.713, 0.539, 0.539 | | | extracted array | met |
-| comp_decision_time at 1 mV | 20 ns | 0.653 | 1.110 | 0.454 | schematic | met |
-| comp_noise, estimate from .noise | 300 uV | 111.2 | 86.4 | 161.9 | schematic | met |
-| power, analog blocks and reference | 50 uW | 22.3 | | | extracted array | met |
-| sndr after 300,000 conversions | 57 dB | 60.47 | 60.50 | 60.35 | model | met |
-| inl after calibration | 0.5 LSB | 0.277 | 0.341 | 0.333 | model | met |
-| dnl after calibration, missing codes | 0.5 LSB, 0 | 0.399, 0 | 0.392, 0 | 0.494, 0 | model | met |
-| model_agreement, eight DC inputs | 1 LSB | 1 | 1 | 1 | model against transistors | met |
-| quiet_start_inl (own row) | 0.5 LSB | 0.261 | 0.312 | 0.316 | model | met |
-| dc_hold_inl, DC with cal_en high after calibration (own row) | 0.5 LSB | 0.315 | 0.315 | 0.334 | model | met |
-| tone_hold_inl, a tone repeating every 100 conversions (own row) | 0.5 LSB | 0.277 | 0.297 | 0.333 | model | met |
-| periodic_inl, after start-up self-calibration (own row) | 0.5 LSB | 0.298 | 0.321 | 0.358 | model | met |
-| small_slow_inl, -20 dBFS 470 Hz after self-calibration (own row) | 0.5 LSB | 0.298 | 0.291 | 0.307 | model | met |
-| selfcal_conversions (own row) | 50,000 | 1000 | 1000 | 1000 | model | met |
-| cal_model_agreement, step-2 and self-calibration frames (own row) | 1 LSB | 0.180 | 0.180 | 0.334 | model against transistors | met |
-| inl_stretch (stretch row) | 0.3 LSB | 0.277 | 0.341 | 0.333 | model | missed at two corners |
-| ctrl_bench, ctrl_reset | 0 | 0, 0 | | | RTL | met |
-| ctrl_route, ctrl_setup_slack, ctrl_hold_slack | 0, 0 ns, 0 ns | 0, 103.22, 0.1877 | | | stock OpenROAD flow | met |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| dc_code_error (eight DC inputs, endpoint fit) | 3 LSB | 0.798 | 0.713 | 0.713 | extracted array |
+| full_scale_code_error, +-0.97 V at 0.45 to 0.55 V common mode (own row) | 1 LSB | 0.36 | 0.64 | 0.64 | extracted array |
+| comp_decision_time at 1 mV | 20 ns | 0.6798 | 1.1507 | 0.4722 | schematic |
+| comp_noise, estimate from .noise | 300 uV | 116.19 | 91.81 | 166.27 | schematic |
+| power, analog blocks and reference (own budget 12 uW) | 50 uW | 8.638 |  |  | extracted array |
+| sndr after 300,000 conversions | 57 dB | 60.37 | 60.48 | 60.35 | model |
+| sndr_cm_low, sndr_cm_high (own rows) | 57 dB | 60.38, 60.42 | 60.51, 60.52 | 60.31, 60.36 | model |
+| inl after calibration | 0.5 LSB | 0.307 | 0.272 | 0.348 | model |
+| dnl after calibration, missing codes | 0.5 LSB, 0 | 0.377, 0 | 0.345, 0 | 0.494, 0 | model |
+| model_agreement, eight DC inputs | 1 LSB | 1 | 0 | 1 | model against transistors |
+| dc_hold_inl, DC with cal_en high after calibration (own row) | 0.5 LSB | 0.332 | 0.301 | 0.348 | model |
+| periodic_inl, after start-up self-calibration (own row) | 0.5 LSB | 0.34 | 0.333 | 0.301 | model |
+| selfcal_conversions (own row) | 50,000 | 1000 | 1000 | 1000 | model |
+| inl_stretch (stretch row) | 0.3 LSB | 0.307 | 0.272 | 0.348 | model |
+| ctrl_setup_slack, ctrl_hold_slack | 0 ns, 0 ns | 102.812, 0.1869 |  |  | stock OpenROAD flow |
 
 ## Using it
 

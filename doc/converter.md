@@ -97,27 +97,26 @@ Only the nodes the figures need are saved: the codes, samp_top, the top plates a
 
 Each frame gets a line with its code, ideal code, error and the top plates' common mode when samp_top falls. Each stress figure has a comment line with the device, the terminal pair, the moment and the frame, and each frame gets the worst pair of the sampler and of the drivers. The power-up and the settling frame are printed but kept out of the stress figures, because the plates start anywhere there. The stress figures have no row. The plan's 1.32 V stands in signoff/pending for the sampler and the self-calibration frame.
 
-The figures below come from `signoff sim signoff/adc.toml conv_fs --corner C --samples 0` at each corner, with the extracted array and schematic blocks, on the sampler with the top-plate off gate (xtop_off, xtop_iso, xtop_follow) and the switched preamplifier. The three runs used the same netlist.
+The figures below come from the conv_fs runs of the .ci/run of commit 7a63dfa on a clean clone (1946 s of wall time, 218 core-minutes, exit 2: signoff/adc.toml met all 52 rows and 4 of 5 planted faults and ended SIGNOFF FAIL on the fault top_gate_vss, now on the pending list, and signoff/cdac.toml was not reached), with the extracted array and schematic blocks.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Codes of −0.97 V at 0.50, 0.45 and 0.55 V | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 |
-| Codes of +0.97 V at 0.50, 0.45 and 0.55 V | 1009, 1009, 1009 | 1008, 1009, 1008 | 1008, 1008, 1008 |
-| full_scale_error_lsb | 0.36 | 0.64 | 0.64 |
-| Top plates' common mode at the samples, frames 1 to 6 (V) | 0.4936 to 0.5055 | 0.4923 to 0.5103 | 0.4959 to 0.5031 |
-| stress_max_v (driver logic, V) | 1.594 | 1.452 | 1.750 |
-| stress_driver_enable_v | 1.487 | 1.343 | 1.635 |
-| stress_driver_output_v | 1.512 | 1.367 | 1.633 |
-| stress_boot_v | 1.260 | 1.150 | 1.374 |
-| stress_switch_v | 1.269 | 1.218 | 1.296 |
-| stress_top_boot_v | 1.249 | 1.176 | 1.334 |
-| stress_top_switch_v | 1.169 | 1.135 | 1.219 |
-| stress_top_off_v | 1.210 | 1.098 | 1.327 |
-| stress_buffer_v, stress_vcm_switch_v | 1.221 | 1.137 | 1.331 |
-| stress_thick_oxide_v | 1.457 | 1.384 | 1.464 |
-| stress_bulk_max_v | 2.174 | 2.064 | 2.270 |
+| full_scale_error_lsb | 0.360 | 0.640 | 0.640 |
+| stress_max_v | 1.4445 | 1.3063 | 1.5824 |
+| stress_driver_output_v | 1.4445 | 1.3063 | 1.5824 |
+| stress_driver_enable_v | 1.3727 | 1.2682 | 1.4577 |
+| stress_driver_logic_v | 1.2132 | 1.1219 | 1.3284 |
+| stress_boot_v | 1.2593 | 1.1502 | 1.3734 |
+| stress_switch_v | 1.2675 | 1.2156 | 1.2955 |
+| stress_top_boot_v | 1.2493 | 1.1767 | 1.3344 |
+| stress_top_switch_v | 1.1692 | 1.1350 | 1.2191 |
+| stress_top_off_v | 1.2103 | 1.0980 | 1.3267 |
+| stress_buffer_v | 1.2210 | 1.1368 | 1.3305 |
+| stress_vcm_switch_v | 1.2210 | 1.1368 | 1.3305 |
+| stress_thick_oxide_v | 1.4566 | 1.3840 | 1.4634 |
+| stress_bulk_max_v | 2.1741 | 2.0635 | 2.2700 |
 
-At every corner the largest pair is drain to source of a driver's bit-delay NMOS (xdrvN.xbit_delay_n), whose output swings past the rails on every bit edge, and the enable's own delay stage (xen_delay_n) follows it (see the failure note on the drivers' delay stages). The drivers' output stacks give the figure that conv_cal found in its self-calibration frame, xdrv12.xop_ne from drain to gate, here in an ordinary conversion at 0.45 V at tt and ff_hot. Of the sampler's own devices only ff_hot is over 1.32 V, where vdd is 1.32 V itself: a plate bootstrap's xmpg_start sees 1.374 V from pgate to samp_buf as tracking ends in the frames at 0.45 and 0.55 V.
+Every code at +-0.97 V lands within 0.64 LSB of its ideal at every corner and common mode. The largest thin-oxide pair is in a driver's output stack, xop_ne from drain to gate at the start of a pass, where the plate floats through the drivers' handover and follows its top plate below vss (signoff/pending, driver_output_stress). The drivers' delay stages, 1.45 to 1.75 V in the first runs of this bench, stay within a few mV of the rails since they became RC stages (doc/failures/delay_stage_overshoot.md). Of the sampler's own devices only ff_hot is over 1.32 V, where vdd is 1.32 V itself: a plate bootstrap's xmpg_start sees about 1.37 V from pgate to samp_buf as tracking starts after a full-scale step.
 
 ## Run time
 

@@ -73,40 +73,42 @@ rst_n loads the reset weights (the extracted array's input-referred weights at t
 
 ## Results
 
-Every row at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (.ci/run on a clean clone of commit 1556840, exit 0, 1301 s of wall time and 131 core-minutes, both SIGNOFF PASS). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
+Every row at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (the .ci/run of commit 7a63dfa on a clean clone (1946 s of wall time, 218 core-minutes, exit 2: signoff/adc.toml met all 52 rows and 4 of 5 planted faults and ended SIGNOFF FAIL on the fault top_gate_vss, now on the pending list, and signoff/cdac.toml was not reached)). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| dc_code_error, eight DC inputs, endpoint fit, nominal weights | 3 LSB | 0.713 | 0.713 | 0.663 | transistors, extracted array |
-| dc_code_error_low_supply, ff_hot at 1.08 V | 3 LSB | | | 0.663 | transistors, extracted array |
-| dc_code_error_mismatch, three fixed seeds at tt | 3 LSB | 0.713, 0.539, 0.539 | | | transistors, extracted array |
-| array_code_error, array alone (signoff/cdac.toml) | 3 LSB | 0.888 | 0.888 | 0.888 | extracted array |
-| comp_decision_time at 1 mV (ff_hot at 1.08 V: 0.652) | 20 ns | 0.653 | 1.110 | 0.454 | schematic with wire loads |
-| comp_noise, worst of 0.40 to 0.58 V common mode (ff_hot at 1.08 V: 174.9) | 300 uV | 111.2 | 86.4 | 161.9 | estimate from .noise, schematic |
-| power, analog blocks and reference | 50 uW | 22.3 | (14.3) | (40.5) | transistors, extracted array |
-| top_plate_common_mode, worst sampled frame (plan limit) | 25 mV | 0.43 | 1.50 | 0.16 | transistors, extracted array |
-| sndr, -1 dBFS at 48.9 kHz after 300,000 conversions | at least 57 dB | 60.47 | 60.50 | 60.35 | model |
-| inl after calibration | 0.5 LSB | 0.277 | 0.341 | 0.333 | model |
-| dnl after calibration | 0.5 LSB | 0.399 | 0.392 | 0.494 | model |
+| dc_code_error, eight DC inputs, endpoint fit, nominal weights | 3 LSB | 0.798 | 0.713 | 0.713 | transistors, extracted array |
+| dc_code_error_low_supply, ff_hot at 1.08 V | 3 LSB |  |  | 0.713 | transistors, extracted array |
+| full_scale_code_error, +-0.97 V at 0.45, 0.5 and 0.55 V common mode (own row) | 1 LSB | 0.36 | 0.64 | 0.64 | transistors, extracted array |
+| comp_decision_time at 1 mV | 20 ns | 0.6798 | 1.1507 | 0.4722 | schematic with wire loads |
+| comp_noise, worst of 0.40 to 0.58 V common mode | 300 uV | 116.19 | 91.81 | 166.27 | estimate from .noise, schematic |
+| power, analog blocks and reference | 50 uW | 8.638 |  |  | transistors, extracted array |
+| power_target (own row) | 12 uW | 8.638 |  |  | transistors, extracted array |
+| top_plate_common_mode, worst sampled frame (plan limit) | 25 mV | 2.73 | 3.04 | 1.85 | transistors, extracted array |
+| top_switch_off_vgs, off top-plate switches with a plate below vss (own row) | 5 mV | -4.7 uV | -2.9 uV | -5.9 uV | schematic |
+| sndr, -1 dBFS at 48.9 kHz after 300,000 conversions | at least 57 dB | 60.37 | 60.48 | 60.35 | model |
+| sndr_cm_low, sndr_cm_high, parameters at 0.45 and 0.55 V common mode (own rows) | at least 57 dB | 60.38, 60.42 | 60.51, 60.52 | 60.31, 60.36 | model |
+| inl after calibration | 0.5 LSB | 0.307 | 0.272 | 0.348 | model |
+| dnl after calibration | 0.5 LSB | 0.377 | 0.345 | 0.494 | model |
 | missing_codes | 0 | 0 | 0 | 0 | model |
-| model_agreement, eight DC inputs (mismatch samples at tt: 1, 0, 0) | 1 LSB | 1 | 1 | 1 | model against transistors |
-| quiet_start_sndr, _inl, _dnl | 57 dB, 0.5 LSB, 0.5 LSB | 60.48, 0.261, 0.367 | 60.47, 0.312, 0.383 | 60.38, 0.316, 0.361 | model |
-| dc_hold_sndr, _inl, _dnl, missing codes: DC held 300,000 conversions with cal_en high after the calibration, three levels | 57 dB, 0.5 LSB, 0.5 LSB, 0 | 60.35, 0.315, 0.424, 0 | 60.42, 0.315, 0.408, 0 | 60.26, 0.334, 0.430, 0 | model |
-| dc_hold_drift, largest weight change over a DC level | 0.05 LSB | 0.0004 | 0.0000 | 0.0006 | model |
-| tone_hold_sndr, _inl, _dnl, missing codes: a -1 dBFS tone repeating every 100 conversions, 300,000 conversions with cal_en high after the calibration | 57 dB, 0.5 LSB, 0.5 LSB, 0 | 60.39, 0.277, 0.383, 0 | 60.46, 0.297, 0.424, 0 | 60.26, 0.333, 0.430, 0 | model |
-| periodic_sndr, _inl, _dnl, missing codes: from reset, the start-up self-calibration, then the same tone with cal_en and selfcal high | 57 dB, 0.5 LSB, 0.5 LSB, 0 | 60.34, 0.298, 0.377, 0 | 60.46, 0.321, 0.383, 0 | 60.26, 0.358, 0.392, 0 | model |
-| small_slow_sndr, _inl, _dnl, missing codes: as periodic, with a -20 dBFS 470 Hz sine | 57 dB, 0.5 LSB, 0.5 LSB, 0 | 60.36, 0.298, 0.377, 0 | 60.50, 0.291, 0.383, 0 | 60.27, 0.307, 0.377, 0 | model |
+| model_agreement, eight DC inputs | 1 LSB | 1 | 0 | 1 | model against transistors |
+| quiet_start_sndr, _inl | 57 dB, 0.5 LSB | 60.37, 0.37 | 60.41, 0.336 | 60.32, 0.375 | model |
+| dc_hold_sndr, _inl, _dnl: DC held 300,000 conversions with cal_en high after the calibration, three levels | 57 dB, 0.5 LSB, 0.5 LSB | 60.4, 0.332, 0.408 | 60.45, 0.301, 0.367 | 60.23, 0.348, 0.446 | model |
+| dc_hold_drift, largest weight change over a DC level | 0.05 LSB | 0.0004 | 0.0004 | 0.0005 | model |
+| tone_hold_sndr, _inl, _dnl: a -1 dBFS tone repeating every 100 conversions with cal_en high after the calibration | 57 dB, 0.5 LSB, 0.5 LSB | 60.36, 0.378, 0.351 | 60.41, 0.29, 0.351 | 60.28, 0.317, 0.446 | model |
+| periodic_sndr, _inl, _dnl: from reset, the start-up self-calibration, then the same tone with cal_en and selfcal high | 57 dB, 0.5 LSB, 0.5 LSB | 60.33, 0.34, 0.392 | 60.38, 0.333, 0.392 | 60.26, 0.301, 0.392 | model |
+| small_slow_sndr, _inl, _dnl: as periodic, with a -20 dBFS 470 Hz sine | 57 dB, 0.5 LSB, 0.5 LSB | 60.32, 0.34, 0.408 | 60.41, 0.333, 0.408 | 60.26, 0.302, 0.415 | model |
 | selfcal_conversions, from reset until the frozen figures meet every limit | 50,000 | 1000 | 1000 | 1000 | model |
-| selfcal_top_plate_common_mode, first self-calibration frame (plan limit) | 25 mV | 0.20 | 0.79 | 0.13 | transistors, extracted array |
-| cal_model_agreement, (D_A + D_B)/2 of a step-2 and a self-calibration frame | 1 LSB | 0.180 | 0.180 | 0.334 | model against transistors |
-| sndr_stretch, inl_stretch (stretch rows) | 60 dB, 0.3 LSB | 60.47, 0.277 | 60.50, 0.341 (missed) | 60.35, 0.333 (missed) | model |
-| ctrl_bench failures (listed misses: 2) | 0 | 0 | | | RTL with real-number blocks |
-| ctrl_reset unknown outputs | 0 | 0 | | | RTL in Icarus |
-| ctrl_route, routing violations | 0 | 0 | | | stock OpenROAD flow |
-| ctrl_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 103.22 | | | stock OpenROAD flow |
-| ctrl_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.1877 | | | stock OpenROAD flow |
+| selfcal_top_plate_common_mode, first self-calibration frame (plan limit) | 25 mV | 2.51 | 2.48 | 1.75 | transistors, extracted array |
+| cal_model_agreement, (D_A + D_B)/2 of a step-2 and a self-calibration frame | 1 LSB | 0 | 0 | 0 | model against transistors |
+| sndr_stretch, inl_stretch (stretch rows) | 60 dB, 0.3 LSB | 60.37, 0.307 | 60.48, 0.272 | 60.35, 0.348 | model |
+| ctrl_bench failures (listed misses: 2) | 0 | 0 |  |  | RTL with real-number blocks |
+| ctrl_reset unknown outputs | 0 | 0 |  |  | RTL in Icarus |
+| ctrl_route, routing violations | 0 | 0 |  |  | stock OpenROAD flow |
+| ctrl_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 102.812 |  |  | stock OpenROAD flow |
+| ctrl_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.1869 |  |  | stock OpenROAD flow |
 
-Power is a row at tt only, and the figures in parentheses are printed by the same runs for reference. The model's figures are the worst of weight-mismatch seeds 1, 2 and 3. The DNL of 0.494 LSB at ff_hot is seed 1's, whose learnt weights lie within 0.03 LSB of the true ones. The same seed gives 0.383 LSB with exact weights, and the rest is the comparator's noise (0.091 LSB rms there) moving transitions of the ramp's histogram. dc_hold, tone_hold and the start of periodic and small_slow are the channel's own inputs, listed with their reasons in tests/cases/sensor_inputs.toml. The selfcal_conversions row checks at 500, 1000, 2000, 4000 and 8000 conversions, and every seed at every corner met the limits from 1000 on. Eight seeds at tt (`make model-seeds`, doc/records/model_seeds_tt.txt) gave SNDR 60.40 to 60.85 dB and INL 0.23 to 0.33 LSB from a normal start, met every limit on every one of the channel's own inputs (INL up to 0.434 LSB), and met the limits after 2000 conversions of self-calibration.
+The power rows hold at tt only, and the other corners' figures come from the same runs for reference. The model's figures are the worst of weight-mismatch seeds 1, 2 and 3. dc_hold, tone_hold and the start of periodic and small_slow are the channel's own inputs, listed with their reasons in tests/cases/sensor_inputs.toml. The selfcal_conversions row checks at 500, 1000, 2000, 4000 and 8000 conversions. Eight seeds at tt (`make model-seeds`, doc/records/model_seeds_tt.txt) were recorded with the previous preamplifier, sampler and drivers and were not run again, and gave SNDR 60.40 to 60.85 dB and INL 0.23 to 0.33 LSB from a normal start. full_scale_code_error, top_switch_off_vgs, power_target and the two common-mode edges of the model are new in this revision.
 
 ## Curves
 
@@ -122,21 +124,21 @@ The first three come from the model run at tt of the sign-off above (.ci/run of 
 
 ## Power
 
-The analog blocks and the reference draw @total_tt@ uW at tt while converting (conv_dc, mean over the eight measured frames), within the project's own budget of 12 uW (row power_target) and the specification's 50 uW. Every block has its own supply pin, and the converter's testbench feeds each through a 0 V meter from the one supply and the one reference, so the same run splits the total by block.
+The analog blocks and the reference draw 8.638 uW at tt while converting (conv_dc, mean over the eight measured frames), within the project's own budget of 12 uW (row power_target) and the specification's 50 uW. Every block has its own supply pin, and the converter's testbench feeds each through a 0 V meter from the one supply and the one reference, so the same run splits the total by block.
 
 | Block | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Sampler (bootstraps, switch control) | @sampler@ |
-| VCM divider, from vref | @vcm@ |
-| DAC drivers and their shared enable, vdd and vref | @drivers@ |
-| Preamplifier | @preamp@ |
-| Latch | @latch@ |
-| Analog total | @total@ |
-| Static part, 30 to 5 ns before each strobe | @static@ |
+| Sampler (bootstraps, switch control) | 0.056 | 0.040 | 0.298 | |
+| VCM divider, from vref | 1.323 | 1.214 | 1.450 | |
+| DAC drivers and their shared enable, vdd and vref | 3.816 | 3.915 | 4.807 | |
+| Preamplifier | 3.117 | 1.447 | 6.790 | |
+| Latch | 0.326 | 0.250 | 0.527 | |
+| Analog total | 8.638 | 6.865 | 13.872 | |
+| Static part, 30 to 5 ns before each strobe | 4.720 | 2.162 | 11.719 | |
 
 All figures are in uW, from conv_dc on the extracted array with the other blocks' schematics, in the .ci/run named under Results. Most of what is left is the charge that the drivers move on the array, which the conversion needs. The preamplifier's tail conducts only while the latch is in reset or undecided (the latch's active output), so it draws about 3.9 uA for about half of each decision clock and its 0.45 uA bias branch the rest of the time (doc/comparator.md). The VCM divider conducts only while the top plates track, 17% of the frame. Before both changes the total was 22.3 uW at tt, 82% of it static. The static part at ff_hot is mostly the preamplifier's bias and the leakage of the hot corner.
 
-The controller is logic and is not part of the analog figure. The stock flow reports @ctrl_power@ uW for it at the typical library and 3.2 MHz (ctrl_flow, the same run), about sixty times the analog blocks. It clocks all of its 1240 flip-flops in every cycle, including the 364 that hold the weights and change in only 14 clocks of a calibrating frame and the 432 that remember the levels of recent background steps, so clock gating would remove most of its power.
+The controller is logic and is not part of the analog figure. The stock flow reports 533.614 uW for it at the typical library and 3.2 MHz (ctrl_flow, the same run), about sixty times the analog blocks. It clocks all of its 1240 flip-flops in every cycle, including the 364 that hold the weights and change in only 14 clocks of a calibrating frame and the 432 that remember the levels of recent background steps, so clock gating would remove most of its power.
 
 ## Area
 
@@ -152,7 +154,7 @@ The sign-off runs each of these on a copy of the project and must see the named 
 | bootstrap_cap_tenth: the bootstrap capacitor of each sampler side ten times too small | circuit, carried by the model | sndr_low_overdrive, the model's SNDR at ss_cold |
 | c11_unit_on_c10: one unit of c11 wired to c10 in the layout script | layout | LVS of signoff/cdac.toml |
 | lms_sign_inverted: the sign of the LMS update inverted | logic | ctrl_bench |
-| dither_every_frame: the dither's weight stepping towards the pass difference in every frame again | logic, carried by the model | dc_hold_short_drift, one seed at tt (0.2353 LSB against 0.05 LSB) |
+| dither_every_frame: the dither's weight stepping towards the pass difference in every frame again | logic, carried by the model | dc_hold_short_drift, one seed at tt |
 | top_gate_vss: the top-plate switches' gate tied back to the bootstrap's resistor, so it sits at vss while converting | circuit | top_switch_off_vgs, sampler_track at every corner |
 
 The full-scale row full_scale_code_error does not catch top_gate_vss, because the thick-oxide shorting switch alone keeps the codes near full scale (conv_cm_high at ff_hot on a patched copy: -1.0 V at 0, +1.0 V at 1023 and +0.88 V at 962, as without the patch), so the fault aims at the row that states what the off gate is for. With the patch top_off_vgs_v was +28.6 mV at ff_hot against -6 uV without it (sampler_track, schematic).
@@ -166,8 +168,8 @@ signoff/pending lists every item that is not met, with its figure and reason. Fo
 | Item | Figure | Limit |
 |---|---|---|
 | Thin-oxide stress in the sampler with the input 50 mV below vss (plan limit, sampler_frames, schematic) | 1.344 V at ff_hot (conv_fs: 1.374 V in a bootstrap's xmpg_start) | 1.32 V |
-| Comparator noise budget of the plan at the hot corners (estimate from .noise, schematic) | @noise_ff@ uV at ff_hot | 150 uV (the specification's 300 uV is met) |
-| Thin-oxide stress in a DAC driver's output NMOS while a plate floats through the drivers' handover (conv_fs, extracted array) | @drv_tt@ V at tt, @drv_ff@ V at ff_hot, in every frame | 1.32 V |
-| The same in a self-calibration frame, when c13 drops and c12 rises (conv_cal, extracted array) | @cal_tt@ V at tt, @cal_ff@ V at ff_hot | 1.32 V |
+| Comparator noise budget of the plan at the hot corners (estimate from .noise, schematic) | 166.27 uV at ff_hot | 150 uV (the specification's 300 uV is met) |
+| Thin-oxide stress in a DAC driver's output NMOS while a plate floats through the drivers' handover (conv_fs, extracted array) | 1.4445 V at tt, 1.5824 V at ff_hot, in every frame | 1.32 V |
+| The same in a self-calibration frame, when c13 drops and c12 rises (conv_cal, extracted array) | 1.5276 V at tt, 1.5919 V at ff_hot | 1.32 V |
 | Self-calibration with a comparator offset of +1.7 LSB (model, scratch runs) | INL 0.514 LSB on one seed of three | 0.5 LSB |
-| INL stretch row (model) | 0.341 LSB at ss_cold, 0.333 LSB at ff_hot | 0.3 LSB |
+| INL stretch row (model) | 0.307 LSB at tt, 0.272 at ss_cold, 0.348 at ff_hot | 0.3 LSB |

@@ -236,7 +236,7 @@ The top plates' common mode at the sampling instant of frame 0, the frame that s
 
 ## Open points
 
-max_terminal_v in sampler_frames is over the plan's 1.32 V at every corner, in the off stack of top_gate (below), so the stress figure is not a row of the sign-off yet. Without it, the sampler's pairs are within 1.32 V at tt and ss_cold and over it at ff_hot, and two cases are left there, none of them in the plate switches at the start of tracking or in the top-plate switches at the first trial any more.
+max_terminal_v in sampler_frames covers the thin-oxide devices, and the thick-oxide ones are printed apart as max_thick_oxide_v, because their rating is far above the plan's 1.32 V. The thin-oxide pairs are within 1.32 V at tt and ss_cold (1.230 and 1.170 V) and over it at ff_hot (1.344 V), and two cases are left there, none of them in the plate switches at the start of tracking or in the top-plate switches at the first trial any more.
 
 The first is the input range. With the input common mode at 0.45 V, vinn reaches −0.05 V at full scale, and the four bootstrap devices that hold vdd logic against the input see vdd less the input, 1.386 V at ff_hot and 1.273 V at tt (max_input_logic_v). This is inherent in a bootstrap run from vdd logic with an input that may go below vss. Stacking every such device and limiting the gate drive of those that turn on against the input would remove it, at the cost of four more devices a bootstrap and new transients to check. It is not done.
 
@@ -246,8 +246,8 @@ The frame after power-up no longer stresses the top-plate switches. On a two-fra
 
 The pairs with the bulk are not held to 1.32 V. A bootstrapped NMOS in the shared p-substrate has its gate at vin + vdd (2.2 V at ff_hot) while on, across an inverted channel, and the guard NMOS drain junction sees the same voltage. Holding those pairs too would need an isolated p-well, which is outside the device set used here.
 
-The off stack that pulls top_gate to vss (xtop_off_hv over xtop_off) sees the boosted gate, about 1.43 V at ff_hot and 1.44 V at tt, from drain to source for about a ns after samp_top falls (sampler_frames, max_top_off_v), because xtop_off turns on with topb while top_gate still sits at VCM + vdd. The device is thick oxide, but the figure is over the plan's 1.32 V. Turning xtop_off on about 3 ns later, once the resistor and xtop_iso have taken top_gate down to VCM plus a threshold, would remove it. No signal of the sampler rises there yet, and it is not done.
+The off stack that pulls top_gate to vss (xtop_off_hv over xtop_off) sees the boosted gate, about 1.43 V at ff_hot and 1.44 V at tt, from drain to source for about a ns after samp_top falls (sampler_frames, max_top_off_v), because xtop_off turns on with topb while top_gate still sits at VCM + vdd. The device is thick oxide, so this is within its rating, though over the thin-oxide 1.32 V. Turning xtop_off on about 3 ns later, once the resistor and xtop_iso have taken top_gate down to VCM plus a threshold, would remove it. No signal of the sampler rises there yet, and it is not done.
 
-conv_cm_high at ss_cold stopped at 25.9 µs, in the third frame, with ngspice's timestep too small, and a rerun of its deck stopped at the same point. The same deck cut at 30 µs ran through with 1e12 ohm from every node to ground, with the divider on all the time, and with top_gate tied back to the resistor, so the two nodes that now float at −40 C while converting (top_gate and VCM, held only by femtoamps) are the suspects. The deck with the four ±0.97 V and ±1.0 V frames ran at ss_cold at all three common modes. A weak DC path on one of the two nodes would be the fix to try.
+conv_cm_high at ss_cold stopped at 25.9 µs with ngspice's timestep too small, where the two nodes that now float at −40 C while converting (top_gate and VCM) are held only by femtoamps. The converter's decks now put 1 Tohm from every node to vss and ramp the supplies in 5 ns pieces, and conv_dc, conv_fs and conv_cal run through at ss_cold (doc/failures/conv_fs_cold_power_up.md). A weak DC path on one of the two nodes in the circuit itself has not been tried.
 
 The followers tie top_gate to a plate only when the other plate is a thick-oxide threshold above it (about 0.55 V at ff_hot). The plates go below vss only near full scale, where they are about 1 V apart, so this has not mattered in any run. While both plates sit near VCM the followers still lift top_gate slowly, to about 0.28 V at ff_hot by the end of a conversion. With the planted fault top_gate_vss (the gate back at vss while converting), conv_cm_high at ff_hot gives the same codes, because the thick-oxide switch alone keeps the charge at that corner, so the fault is aimed at sampler_track's top_off_vgs_v.

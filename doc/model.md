@@ -19,16 +19,18 @@ The comparator's noise comes from a seeded xorshift generator with a Box-Muller 
 
 model/params.py builds two decks from conv_dc's own netlist and bench elements, with PWL sources through the controller's 500 ohm output resistance in place of the controller. Because ngspice draws mismatch in netlist order and sources draw none, the decks draw the same mismatch as conv_dc in every sample. Both decks hold the clock source at 0 V, because nothing but the controller uses it and its edges cost the solver some sixty time points a clock.
 
-The first deck samples one input a frame and reads the top plates half a clock after the DAC takes that input's code, as the first strobe of a conversion would. The first frame after power-up is not read (doc/failures/model_first_frame.md). The five sampled inputs are -434, -218, -8, 110 and 416 LSB, each after the code of the input before it, and then -434 after 416 and 416 after -434.
+The first deck samples one input a frame and reads the top plates half a clock after the DAC takes that input's code, as the first strobe of a conversion would. The first frame after power-up is not read (doc/failures/model_first_frame.md). The five sampled inputs are -434, -218, -8, 110 and 416 LSB, each after the code of the input before it, then -434 after 416 and 416 after -434, and last +496.64 after 416 and -496.64 after +496.64 (+-0.97 V), which only the sampler's fit uses, so that the fit reaches the ends of full scale.
 
 | Parameter | How it is measured |
 |---|---|
 | Weights W_i | After a sampled input, c_i is raised while the lower capacitors that sum to about its weight (its swap) are dropped, from a code that keeps both readings within an LSB of balance. The top-plate steps are added up from c0. Each weight is its top-plate step over the top-plate step per LSB of input |
-| Top-plate step per LSB | The linear term of a cubic fit of the sampled level against the five inputs |
+| Top-plate step per LSB | The linear term of a cubic fit of the sampled level against the seven held inputs |
 | f0 to f3 | The cubic fit, scaled so that f1 = 1 |
 | r0, r1 | The change of the sampled level at -434 and 416 LSB after a full-scale step, against the change of the previous input |
 | offset | A second deck forces the top plates to vref/2 plus and minus half of a staircase from -6 to +6 mV (0.5 mV steps within ±2 mV, 1 mV steps beyond) and strobes the comparator once a step. The threshold is midway between the highest step read 0 and the lowest read 1 |
 | noise | benches/comp_noise.sp on the same models and netlist, worst of the three common modes, estimate from .noise |
+
+The model bench runs both decks at the nominal input common mode of 0.5 V, and the first deck and the comparator's deck again at 0.45 and 0.55 V. Each edge's parameters get their own normal calibration and frozen records on the same three seeds, which give the rows sndr_cm_low and sndr_cm_high.
 
 The weights are read near balance because that is where the comparator decides. A capacitor raised alone swings the top plates by up to 0.43 V each, and the top plates' nonlinear parasitics then added about 0.25 LSB to c13 (doc/failures/model_weights_large_swing.md).
 
