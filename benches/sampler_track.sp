@@ -109,6 +109,9 @@ bvgs_top w_vgs_top 0 v=v(xsamp.top_gate)-min(min(v(top_p),v(top_n)),v(xsamp.vcm)
 .save v(w_vgs_top) v(vinp) v(vinp_src) v(bp_p13) v(across13) v(xsamp.gate_p) v(xsamp.xside_p.boost) v(vdd_s) v(w_switch) v(w_boot) v(w_guard) v(w_top) v(top_p) v(top_n) v(xsamp.vcm)
 + i(vsup_samp) i(vref_samp)
 .ic v(top_p)=0.5 v(top_n)=0.5
+* 1 Tohm from every node stands in for the junction leakage the models lack at -40 C. Without it the
+* sampler with its top-plate gate tied to vss failed its operating point at ss_cold.
+.options rshunt=1e12
 .tran 1n 11000n
 
 * tracking time constant of c13

@@ -45,7 +45,7 @@ the curves. The table below agrees with it. Transistor rows come from the conver
 transistors with the array extracted from its layout, model rows from the real-number model
 with parameters from block simulations at the same corner, worst of three weight-mismatch seeds.
 signoff/pending lists every open item with its figure and reason. The figures come from
-the .ci/run of commit 7a63dfa on a clean clone (1946 s of wall time, 218 core-minutes, exit 2: signoff/adc.toml met all 52 rows and 4 of 5 planted faults and ended SIGNOFF FAIL on the fault top_gate_vss, now on the pending list, and signoff/cdac.toml was not reached).
+the .ci/run of commit 7a63dfa on a clean clone (1946 s of wall time, 218 core-minutes, exit 2: signoff/adc.toml met all 52 rows and 4 of 5 planted faults and ended SIGNOFF FAIL on the fault top_gate_vss, whose rerun at ss_cold could not simulate, and signoff/cdac.toml was not reached; sampler_track has carried the converter decks' 1 Tohm shunt since, which that rerun needed).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|

@@ -97,7 +97,7 @@ Only the nodes the figures need are saved: the codes, samp_top, the top plates a
 
 Each frame gets a line with its code, ideal code, error and the top plates' common mode when samp_top falls. Each stress figure has a comment line with the device, the terminal pair, the moment and the frame, and each frame gets the worst pair of the sampler and of the drivers. The power-up and the settling frame are printed but kept out of the stress figures, because the plates start anywhere there. The stress figures have no row. The plan's 1.32 V stands in signoff/pending for the sampler and the self-calibration frame.
 
-The figures below come from the conv_fs runs of the .ci/run of commit 7a63dfa on a clean clone (1946 s of wall time, 218 core-minutes, exit 2: signoff/adc.toml met all 52 rows and 4 of 5 planted faults and ended SIGNOFF FAIL on the fault top_gate_vss, now on the pending list, and signoff/cdac.toml was not reached), with the extracted array and schematic blocks.
+The figures below come from the conv_fs runs of the .ci/run of commit 7a63dfa on a clean clone (1946 s of wall time, 218 core-minutes, exit 2: signoff/adc.toml met all 52 rows and 4 of 5 planted faults and ended SIGNOFF FAIL on the fault top_gate_vss, whose rerun at ss_cold could not simulate, and signoff/cdac.toml was not reached; sampler_track has carried the converter decks' 1 Tohm shunt since, which that rerun needed), with the extracted array and schematic blocks.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

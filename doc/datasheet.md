@@ -73,7 +73,7 @@ rst_n loads the reset weights (the extracted array's input-referred weights at t
 
 ## Results
 
-Every row at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (the .ci/run of commit 7a63dfa on a clean clone (1946 s of wall time, 218 core-minutes, exit 2: signoff/adc.toml met all 52 rows and 4 of 5 planted faults and ended SIGNOFF FAIL on the fault top_gate_vss, now on the pending list, and signoff/cdac.toml was not reached)). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
+Every row at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (the .ci/run of commit 7a63dfa on a clean clone (1946 s of wall time, 218 core-minutes, exit 2: signoff/adc.toml met all 52 rows and 4 of 5 planted faults and ended SIGNOFF FAIL on the fault top_gate_vss, whose rerun at ss_cold could not simulate, and signoff/cdac.toml was not reached; sampler_track has carried the converter decks' 1 Tohm shunt since, which that rerun needed)). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
