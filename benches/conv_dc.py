@@ -201,6 +201,26 @@ def static_power(time, pairs, strobes, start, stop):
     return sum(waveform.average_power(time, pairs, strobe - before, strobe - after) for strobe in chosen) / len(chosen)
 
 
+def read_codes(time, data, frames, vdd):
+    """Codes of every frame, and the instants at which the top plates were held; the frames must sit
+    where the input steps expect them, and no code may be a held one."""
+    held = waveform.crossings(time, data["samp_top"], vdd / 2, rising=False)
+    expected = [sample_time(frame) for frame in range(frames)]
+    if len(held) < frames or any(abs(a - b) > PERIOD / 4 for a, b in zip(held, expected)):
+        raise ValueError(f"samp_top fell at {held[:frames]} s, expected near {expected} s")
+
+    ready = waveform.crossings(time, data["valid"], vdd / 2)
+    wanted = [code_time(frame) for frame in range(frames)]
+    found = [next((t for t in ready if abs(t - w) < PERIOD / 2), None) for w in wanted]
+    if None in found:
+        raise ValueError(f"valid rose at {ready} s, expected near {wanted} s")
+    instants = [t + PERIOD / 2 for t in found]
+    codes = waveform.decode(time, [data[f"code{k}"] for k in range(9, -1, -1)], instants, vdd)
+    if waveform.decode(time, [data["code_held"]], instants, vdd).any():
+        raise ValueError("code_held is high with a code of the inputs, which never calibrate themselves")
+    return [int(code) for code in codes], held[:frames]
+
+
 def main():
     # The model's parameter decks are built from this file's deck, so they are imported here.
     sys.path.insert(0, str(ROOT / "model"))
@@ -231,25 +251,22 @@ def main():
     # The model's parameters come from the same netlist with sources in place of the controller,
     # so that they draw the same mismatch. They run after the converter's own deck, because the
     # sign-off gives each bench one core.
-    block = None if args.no_model else params.finish(params.start(folder / "model", header, cells, vdd, vref, args.common_mode))
+    # A mismatch sample (SIGNOFF_SEED set) leaves them out too: its rows read the code error alone,
+    # and the model's agreement is a row of the corners.
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    with_model = not (args.no_model or sample)
+    block = params.finish(params.start(folder / "model", header, cells, vdd, vref, args.common_mode)) if with_model else None
+    if sample and not args.no_model:
+        print(f"* mismatch sample {os.environ['SIGNOFF_SEED']}: the model's decks and codes are left out")
 
     data = waveform.read_columns(folder / "conv_dc.txt", SAVED)
     time = data["time"]
 
     # The controller's frames must sit where the input steps expect them.
-    held = waveform.crossings(time, data["samp_top"], vdd / 2, rising=False)
-    expected = [sample_time(frame) for frame in range(frames)]
-    if len(held) < frames or any(abs(a - b) > PERIOD / 4 for a, b in zip(held, expected)):
-        raise SystemExit(f"samp_top fell at {held[:frames]} s, expected near {expected} s")
-
-    ready = waveform.crossings(time, data["valid"], vdd / 2)
-    wanted = [code_time(frame) for frame in range(frames)]
-    found = [next((t for t in ready if abs(t - w) < PERIOD / 2), None) for w in wanted]
-    if None in found:
-        raise SystemExit(f"valid rose at {ready} s, expected near {wanted} s")
-    codes = waveform.decode(time, [data[f"code{k}"] for k in range(9, -1, -1)], [t + PERIOD / 2 for t in found], vdd)
-    if waveform.decode(time, [data["code_held"]], [t + PERIOD / 2 for t in found], vdd).any():
-        raise SystemExit("code_held is high with a code of the DC inputs, which never calibrate themselves")
+    try:
+        codes, held = read_codes(time, data, frames, vdd)
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
 
     # top plates' common mode when the charge is held, and at every strobe
     sampled = waveform.common_mode_at(time, data["top_p"], data["top_n"], held[:frames])

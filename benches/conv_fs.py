@@ -132,25 +132,6 @@ def read_results(path, nodes):
     return columns["time"], {node: columns[f"v({node})"] for node in nodes}
 
 
-def read_codes(time, data, frames, vdd):
-    """Codes of every frame, and the instants at which the top plates were held."""
-    held = waveform.crossings(time, data["samp_top"], vdd / 2, rising=False)
-    expected = [conv_dc.sample_time(frame) for frame in range(frames)]
-    if len(held) < frames or any(abs(a - b) > PERIOD / 4 for a, b in zip(held, expected)):
-        raise ValueError(f"samp_top fell at {held[:frames]} s, expected near {expected} s")
-
-    ready = waveform.crossings(time, data["valid"], vdd / 2)
-    wanted = [conv_dc.code_time(frame) for frame in range(frames)]
-    found = [next((t for t in ready if abs(t - w) < PERIOD / 2), None) for w in wanted]
-    if None in found:
-        raise ValueError(f"valid rose at {ready} s, expected near {wanted} s")
-    instants = [t + PERIOD / 2 for t in found]
-    codes = waveform.decode(time, [data[f"code{k}"] for k in range(9, -1, -1)], instants, vdd)
-    if waveform.decode(time, [data["code_held"]], instants, vdd).any():
-        raise ValueError("code_held is high with a code of the inputs, which never calibrate themselves")
-    return [int(code) for code in codes], held[:frames]
-
-
 def pair_text(found, frames=None):
     volts, name, pair, nodes, moment = found
     text = f"{volts:.4f} V, {pair[0]} {nodes[0]} to {pair[1]} {nodes[1]} of {name} at {moment * 1e6:.4f} us"
@@ -160,7 +141,7 @@ def pair_text(found, frames=None):
 def report(path, devices, vdd, vref, frames=FRAMES):
     """Printed lines of a run: each frame's code, the code error and the stress figures."""
     time, data = read_results(path, saved_nodes(devices))
-    codes, held = read_codes(time, data, len(frames), vdd)
+    codes, held = conv_dc.read_codes(time, data, len(frames), vdd)
     sampled = waveform.common_mode_at(time, data["xafe.top_p"], data["xafe.top_n"], held)
 
     lines = []

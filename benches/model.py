@@ -294,12 +294,16 @@ def main():
     # block parameters at this corner, at the nominal input common mode and at both edges
     began = time.perf_counter()
     (folder / "params").mkdir(exist_ok=True)
-    found = params.run(folder / "params", header, cells, vdd, vref)
-    edges = {}
-    if not args.hold_only:
-        started = {name: params.start(folder / f"params_{name}", header, cells, vdd, vref, common_mode)
-                   for name, common_mode in EDGE_COMMON_MODES.items()}
-        edges = {name: params.finish(run) for name, run in started.items()}
+    nominal = params.start(folder / "params", header, cells, vdd, vref)
+    # The comparator's deck forces the top plates about vref/2 while the drivers hold the bottom
+    # plates, so the input's common mode never reaches the comparator: the edges take the nominal
+    # threshold in volts and run the parameter deck alone. With a deck of their own, the edges'
+    # offsets equalled the nominal ones to 0.001 LSB at every corner (.ci/run of commit 7a63dfa).
+    started = {} if args.hold_only else {
+        name: params.start(folder / f"params_{name}", header, cells, vdd, vref, common_mode, comparator_deck=False)
+        for name, common_mode in EDGE_COMMON_MODES.items()}
+    found = params.finish(nominal)
+    edges = {name: params.finish(run, found["threshold_v"]) for name, run in started.items()}
     noise_volts = comparator_noise(folder / "noise", header, cells, temperature)
     for block in [found, *edges.values()]:
         block["noise_lsb"] = noise_volts / block["top_volts_per_lsb"]

@@ -284,12 +284,14 @@ def threshold(time, comp, reads, vdd):
     return (max(lows) + min(highs)) / 2
 
 
-def start(folder, header, cells, vdd, vref, common_mode=0.5):
-    """Starts both decks in the background, so that they can run beside the converter's own deck."""
+def start(folder, header, cells, vdd, vref, common_mode=0.5, comparator_deck=True):
+    """Starts the decks in the background, so that they can run beside the converter's own deck.
+    Without the comparator's deck, finish takes the threshold of another run at the same corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     started = {"folder": folder, "vdd": vdd, "vref": vref, "runs": {}}
-    for name, comparator in (("model_params", False), ("model_comparator", True)):
+    decks = (("model_params", False), ("model_comparator", True)) if comparator_deck else (("model_params", False),)
+    for name, comparator in decks:
         text, plan = build_deck(header, cells, vdd, vref, common_mode, comparator=comparator)
         (folder / f"{name}.sp").write_text(text)
         log = open(folder / f"{name}.log", "w")
@@ -298,7 +300,8 @@ def start(folder, header, cells, vdd, vref, common_mode=0.5):
     return started
 
 
-def finish(started):
+def finish(started, threshold_volts=None):
+    """Block parameters from the started decks; threshold_volts stands in for a comparator deck left out."""
     folder, data = started["folder"], {}
     for name, (process, log, plan) in started["runs"].items():
         code = process.wait()
@@ -308,8 +311,14 @@ def finish(started):
         data[name] = (waveform.read_columns(folder / f"{name}.txt", COMPARATOR_PROBES if name == "model_comparator" else PROBES), plan)
     waves, plan = data["model_params"]
     found = measure(waves["time"], waves["xafe.top_p"], waves["xafe.top_n"], plan.reads, plan.pairs, started["vref"])
-    waves, plan = data["model_comparator"]
-    volts = threshold(waves["time"], waves["comp"], plan.reads, started["vdd"])
+    if "model_comparator" in data:
+        waves, plan = data["model_comparator"]
+        volts = threshold(waves["time"], waves["comp"], plan.reads, started["vdd"])
+    elif threshold_volts is None:
+        raise ValueError("no comparator deck was run and no threshold was given")
+    else:
+        volts = threshold_volts
+    found["threshold_v"] = float(volts)
     found["offset_lsb"] = float(-volts / found["top_volts_per_lsb"])
     found["staircase_lsb"] = float(step_at(volts) / found["top_volts_per_lsb"])
     return found

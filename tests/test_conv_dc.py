@@ -145,3 +145,45 @@ def test_power_up_is_one_straight_ramp_in_pieces():
     assert all(b - a == 5 for a, b in zip(times, times[1:]))
     assert levels == pytest.approx([time / 100 for time in times])
     assert points[1] == "{vdd*0}" and points[15] == "{vdd*0.35}"
+
+
+def frames_of(codes, vdd=1.2, held_frame=None):
+    """samp_top, valid and the code lines of a run as the controller drives them."""
+    frames = len(codes)
+    edges = [edge + offset for frame in range(frames) for edge in (conv_dc.sample_time(frame), conv_dc.code_time(frame),
+             conv_dc.code_time(frame) + conv_dc.PERIOD) for offset in (-1e-10, 1e-10)]
+    time = np.union1d(np.linspace(0.0, conv_dc.code_time(frames - 1) + 2 * conv_dc.PERIOD, 400), edges)
+    tracking = np.ones_like(time, dtype=bool)
+    valid = np.zeros_like(time, dtype=bool)
+    code = np.zeros_like(time, dtype=int)
+    held = np.zeros_like(time)
+    for frame in range(frames):
+        tracking &= ~((time >= conv_dc.sample_time(frame)) & (time < conv_dc.sample_time(frame) + 20 * conv_dc.PERIOD))
+        window = (time >= conv_dc.code_time(frame)) & (time < conv_dc.code_time(frame) + conv_dc.PERIOD)
+        valid |= window
+        code[time >= conv_dc.code_time(frame)] = codes[frame]
+        if frame == held_frame:
+            held[window] = vdd
+    data = {"samp_top": vdd * tracking, "valid": vdd * valid, "code_held": held}
+    data.update({f"code{k}": vdd * (code >> k & 1) for k in range(10)})
+    return time, data
+
+
+def test_codes_of_every_frame_known_answer():
+    codes = [512, 51, 1020, 3]
+    time, data = frames_of(codes)
+    found, held = conv_dc.read_codes(time, data, len(codes), 1.2)
+    assert found == codes
+    assert list(held) == pytest.approx([conv_dc.sample_time(frame) for frame in range(len(codes))], abs=2e-10)
+
+
+def test_a_held_code_or_a_missing_frame_fails():
+    time, data = frames_of([512, 51, 1020], held_frame=1)
+    with pytest.raises(ValueError, match="code_held"):
+        conv_dc.read_codes(time, data, 3, 1.2)
+    time, data = frames_of([512, 51, 1020])
+    with pytest.raises(ValueError, match="samp_top"):
+        conv_dc.read_codes(time, data, 4, 1.2)
+    data["valid"] = 0 * time
+    with pytest.raises(ValueError, match="valid"):
+        conv_dc.read_codes(time, data, 3, 1.2)

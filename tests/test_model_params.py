@@ -109,3 +109,40 @@ def test_search_lands_within_the_lowest_weight():
         bits = params.search(level, weights)
         assert bits & 1
         assert abs(params.level_of(bits, weights) - level) < 2 * weights[1]
+
+
+class Done:
+    """A finished deck's process."""
+
+    def wait(self):
+        return 0
+
+
+def started_without_comparator(tmp_path):
+    weights = params.nominal_weights() * np.linspace(0.97, 1.03, 14)
+    plan, time, top_p, top_n = synthetic(weights)
+    rows = np.column_stack([time, top_p, time, top_n])
+    np.savetxt(tmp_path / "model_params.txt", rows)
+    log = open(tmp_path / "model_params.log", "w")
+    return {"folder": tmp_path, "vdd": VDD, "vref": VREF, "runs": {"model_params": (Done(), log, plan)}}
+
+
+def test_threshold_of_another_run_sets_the_offset(tmp_path):
+    # a threshold 0.9 mV above zero at the top plates is an offset of -0.9 mV / PER_LSB (about -0.512 LSB)
+    found = params.finish(started_without_comparator(tmp_path), threshold_volts=0.9e-3)
+    assert found["offset_lsb"] == pytest.approx(-0.9e-3 / PER_LSB, rel=1e-6)
+    assert found["threshold_v"] == pytest.approx(0.9e-3)
+    found = params.finish(started_without_comparator(tmp_path), threshold_volts=-0.4e-3)
+    assert found["offset_lsb"] == pytest.approx(0.4e-3 / PER_LSB, rel=1e-6)
+
+
+def test_no_comparator_deck_and_no_threshold_fails(tmp_path):
+    with pytest.raises(ValueError, match="no comparator deck"):
+        params.finish(started_without_comparator(tmp_path))
+
+
+def test_garbled_parameter_deck_output_fails(tmp_path):
+    started = started_without_comparator(tmp_path)
+    (tmp_path / "model_params.txt").write_text("0 0.5 0 0.5\nnot numbers\n")
+    with pytest.raises(ValueError, match="cannot read"):
+        params.finish(started, threshold_volts=0.0)

@@ -11,7 +11,9 @@ simulated from its extracted layout (doc/layout.md). Only the controller is logi
 benches/conv_dc.py is a command bench of signoff/adc.toml. At each corner and mismatch sample it
 writes one deck from `$SIGNOFF_HEADER` (models, temperature, parameters) and `$SIGNOFF_NETLIST`
 (the leaf blocks), adds the two parent subcircuits without their `.include` lines, and runs
-ngspice in the run folder.
+ngspice in the run folder. At the corners it then runs the model's two parameter decks for the
+agreement rows; a mismatch sample leaves them out and prints a comment line saying so, because its
+one row reads the code error alone.
 
 | Bench item | Value |
 |---|---|

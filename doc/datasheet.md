@@ -151,7 +151,7 @@ The sign-off runs each of these on a copy of the project and must see the named 
 | Fault | Kind | Caught by |
 |---|---|---|
 | preamp_load_tenth: the preamplifier's load resistors at a tenth of their value | circuit | comp_noise |
-| bootstrap_cap_tenth: the bootstrap capacitor of each sampler side ten times too small | circuit, carried by the model | sndr_low_overdrive, the model's SNDR at ss_cold |
+| bootstrap_cap_tenth: the bootstrap capacitor of each sampler side ten times too small | circuit, carried by the model | sndr_low_overdrive, the model's SNDR at ss_cold on one seed (model_hold) |
 | c11_unit_on_c10: one unit of c11 wired to c10 in the layout script | layout | LVS of signoff/cdac.toml |
 | lms_sign_inverted: the sign of the LMS update inverted | logic | ctrl_bench |
 | dither_every_frame: the dither's weight stepping towards the pass difference in every frame again | logic, carried by the model | dc_hold_short_drift, one seed at tt |
