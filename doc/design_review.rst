@@ -76,7 +76,11 @@ started, and the table shows where each fix is checked now.
        supply currents saved, the model on conv_dc's own inputs.
      - CI wall time printed by ``.ci/run``. With the model, its parameter decks and the
        controller's flow the run took 2712 s on a shared machine with the pre-driver drivers,
-       and 949 s on eight idle cores with the clocked-inverter drivers (commit ae5e191)
+       and 949 s on eight idle cores with the clocked-inverter drivers (commit ae5e191). With
+       conv_fs, the model's common-mode edges and five faults: 1946 s and 218 core-minutes
+       (commit 7a63dfa), then 1601 s and 188 core-minutes once mismatch samples left out the
+       model's decks, the edges reused the nominal comparator threshold and the bootstrap fault
+       reran model_hold (commit 3d35d20); the CPU time stays open as ci_time
    * - B4
      - Integrating input-referred noise density to 10 GHz gives about 1.6 mV for a preamplifier
        that passes about 92 uV.

@@ -99,7 +99,7 @@ Only the nodes the figures need are saved: the codes, samp_top, the top plates a
 
 Each frame gets a line with its code, ideal code, error and the top plates' common mode when samp_top falls. Each stress figure has a comment line with the device, the terminal pair, the moment and the frame, and each frame gets the worst pair of the sampler and of the drivers. The power-up and the settling frame are printed but kept out of the stress figures, because the plates start anywhere there. The stress figures have no row. The plan's 1.32 V stands in signoff/pending for the sampler and the self-calibration frame.
 
-The figures below come from the conv_fs runs of the .ci/run of commit 7a63dfa on a clean clone (1946 s of wall time, 218 core-minutes, exit 2: signoff/adc.toml met all 52 rows and 4 of 5 planted faults and ended SIGNOFF FAIL on the fault top_gate_vss, whose rerun at ss_cold could not simulate, and signoff/cdac.toml was not reached; sampler_track has carried the converter decks' 1 Tohm shunt since, which that rerun needed), with the extracted array and schematic blocks.
+The figures below come from the conv_fs runs of the .ci/run of commit 3d35d20 on a clean clone (1601 s of wall time, 188 core-minutes, exit 0: SIGNOFF PASS for signoff/adc.toml with 52 of 52 rows and 5 of 5 planted faults, and for signoff/cdac.toml; every row's figure equal to that of the earlier .ci/run of commit 7a63dfa but for top_switch_off_vgs, within 0.06 uV, once sampler_track took the 1 Tohm shunt), with the extracted array and schematic blocks.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -73,7 +73,7 @@ rst_n loads the reset weights (the extracted array's input-referred weights at t
 
 ## Results
 
-Every row at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (the .ci/run of commit 7a63dfa on a clean clone (1946 s of wall time, 218 core-minutes, exit 2: signoff/adc.toml met all 52 rows and 4 of 5 planted faults and ended SIGNOFF FAIL on the fault top_gate_vss, whose rerun at ss_cold could not simulate, and signoff/cdac.toml was not reached; sampler_track has carried the converter decks' 1 Tohm shunt since, which that rerun needed)). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
+Every row at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (the .ci/run of commit 3d35d20 on a clean clone (1601 s of wall time, 188 core-minutes, exit 0: SIGNOFF PASS for signoff/adc.toml with 52 of 52 rows and 5 of 5 planted faults, and for signoff/cdac.toml; every row's figure equal to that of the earlier .ci/run of commit 7a63dfa but for top_switch_off_vgs, within 0.06 uV, once sampler_track took the 1 Tohm shunt)). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -157,7 +157,7 @@ The sign-off runs each of these on a copy of the project and must see the named 
 | dither_every_frame: the dither's weight stepping towards the pass difference in every frame again | logic, carried by the model | dc_hold_short_drift, one seed at tt |
 | top_gate_vss: the top-plate switches' gate tied back to the bootstrap's resistor, so it sits at vss while converting | circuit | top_switch_off_vgs, sampler_track at every corner |
 
-The full-scale row full_scale_code_error does not catch top_gate_vss, because the thick-oxide shorting switch alone keeps the codes near full scale (conv_cm_high at ff_hot on a patched copy: -1.0 V at 0, +1.0 V at 1023 and +0.88 V at 962, as without the patch), so the fault aims at the row that states what the off gate is for. With the patch top_off_vgs_v was +28.6 mV at ff_hot against -6 uV without it (sampler_track, schematic).
+The full-scale row full_scale_code_error does not catch top_gate_vss, because the thick-oxide shorting switch alone keeps the codes near full scale (conv_cm_high at ff_hot on a patched copy: -1.0 V at 0, +1.0 V at 1023 and +0.88 V at 962, as without the patch), so the fault aims at the row that states what the off gate is for. With the patch top_off_vgs_v was +28.9, +31.1 and +25.4 mV at tt, ss_cold and ff_hot against -4.7, -2.8 and -5.8 uV without it (the fault's rerun in the .ci/run of commit 3d35d20, sampler_track, schematic).
 
 The bootstrap fault leaves about 0.57 vdd of boost, which still tracks the input at tt and ff_hot (the model's sampler fit moved by under 0.1 LSB there). At ss_cold, with 1.08 V and cold thresholds, the sampler's third-order term grows to 42 LSB at full scale, and the model's SNDR there is the row that catches it.
 
