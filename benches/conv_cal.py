@@ -242,7 +242,7 @@ def main():
         raise SystemExit(f"ngspice failed with exit code {done.returncode}; see {folder}/conv_cal.log")
 
     # model parameters from the same netlist, after the converter's deck
-    block = params.finish(params.start(folder / "model", header, cells, vdd, vref, 0.5))
+    block = params.run(folder / "model", header, cells, vdd, vref, 0.5)
 
     columns = waveform.read_named(folder / "conv_cal.txt", ["time"] + [f"v({node})" for node in nodes])
     time = columns["time"]

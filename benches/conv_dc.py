@@ -255,7 +255,7 @@ def main():
     # and the model's agreement is a row of the corners.
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     with_model = not (args.no_model or sample)
-    block = params.finish(params.start(folder / "model", header, cells, vdd, vref, args.common_mode)) if with_model else None
+    block = params.run(folder / "model", header, cells, vdd, vref, args.common_mode) if with_model else None
     if sample and not args.no_model:
         print(f"* mismatch sample {os.environ['SIGNOFF_SEED']}: the model's decks and codes are left out")
 
@@ -269,13 +269,13 @@ def main():
         raise SystemExit(str(error)) from None
 
     # top plates' common mode when the charge is held, and at every strobe
-    sampled = waveform.common_mode_at(time, data["top_p"], data["top_n"], held[:frames])
+    sampled = waveform.common_mode_at(time, data["top_p"], data["top_n"], held)
     strobes = waveform.crossings(time, data["comp_clk"], vdd / 2)
     strobes = strobes[strobes > held[0]]
     if len(strobes) < 26 * frames:
         raise SystemExit(f"{len(strobes)} strobes after the first sample, expected {26 * frames}")
     decided = waveform.common_mode_at(time, data["top_p"], data["top_n"], strobes)
-    converting = [(start, start + 26.5 * PERIOD) for start in held[:frames]]
+    converting = [(start, start + 26.5 * PERIOD) for start in held]
     lowest = min(waveform.extremes(time, data[name], converting)[0] for name in ("top_p", "top_n"))
     highest = max(waveform.extremes(time, data[name], converting)[1] for name in ("top_p", "top_n"))
 
