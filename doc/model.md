@@ -30,7 +30,7 @@ The first deck samples one input a frame and reads the top plates half a clock a
 | offset | A second deck forces the top plates to vref/2 plus and minus half of a staircase from -6 to +6 mV (0.5 mV steps within ±2 mV, 1 mV steps beyond) and strobes the comparator once a step. The threshold is midway between the highest step read 0 and the lowest read 1 |
 | noise | benches/comp_noise.sp on the same models and netlist, worst of the three common modes, estimate from .noise |
 
-The model bench runs both decks at the nominal input common mode of 0.5 V, and the first deck again at 0.45 and 0.55 V, all four at once. The edges take the comparator's threshold in volts from the nominal deck: that deck forces the top plates about vref/2 while the drivers hold the bottom plates, so the input's common mode never reaches the comparator, and when each edge had a comparator deck of its own its offset equalled the nominal one to 0.001 LSB at every corner (the .ci/run of commit 7a63dfa). Each edge's parameters get their own normal calibration and frozen records on the same three seeds, which give the rows sndr_cm_low and sndr_cm_high. The figures did not move with the change (`signoff sim signoff/adc.toml model --corner tt`: sndr_cm_low 60.38 dB, sndr_cm_high 60.42 dB, offsets -0.134 LSB at all three common modes, as in that run).
+The model bench runs both decks at the nominal input common mode of 0.5 V, and the first deck again at 0.45 and 0.55 V, all four at once. The edges take the comparator's threshold in volts from the nominal deck: that deck forces the top plates about vref/2 while the drivers hold the bottom plates, so the input's common mode never reaches the comparator, and when each edge had a comparator deck of its own its offset equalled the nominal one to 0.001 LSB at every corner (the .ci/run of commit 7a63dfa). Each edge's parameters get their own normal calibration and frozen records on the same three seeds, which give the rows sndr_cm_low and sndr_cm_high. The figures did not move with the change (model, `signoff sim signoff/adc.toml model --corner tt` on the schematic blocks and extracted array: sndr_cm_low 60.38 dB, sndr_cm_high 60.42 dB, offsets -0.134 LSB at all three common modes, as in that run).
 
 The weights are read near balance because that is where the comparator decides. A capacitor raised alone swings the top plates by up to 0.43 V each, and the top plates' nonlinear parasitics then added about 0.25 LSB to c13 (doc/failures/model_weights_large_swing.md).
 
@@ -49,7 +49,7 @@ The controller's reset weights are the extracted array's weights at tt (rtl/sar_
 | periodic, small slow | 4096 + 300,000 | From reset with selfcal and cal_en high: the start-up burst, then the same tone, or a −20 dBFS sine of 0.0047 cycle a conversion (470 Hz), then frozen | periodic and small_slow figures |
 | self-calibration checkpoints | 500 to 8000 | From reset with selfcal high and cal_en low, the frozen figures after 500, 1000, 2000, 4000 and 8000 conversions | selfcal_conversions, the first checkpoint at which SNDR, INL, DNL and missing codes all meet the specification |
 
-The sine's phase is carried from one part to the next, so it never repeats within the calibration. The frozen figures of the later records take the specification's sine and ramp with cal_en and selfcal low, so they measure the weights that the input left. The levels, tones and checkpoints are kept with their reasons in tests/cases/sensor_inputs.toml. A short bench, model_hold, runs the normal start and the DC hold alone for one seed with 50,000 conversions a level, for the planted faults of the dither's every-frame step (row dc_hold_short_drift at tt) and of the small bootstrap capacitor (row sndr_low_overdrive at ss_cold; the sndr row holds all three seeds at ss_cold in the model bench). `signoff sim signoff/adc.toml model_hold --corner ss_cold` gave 60.48 dB, and the fault's earlier run of the whole model at ss_cold gave 39.57, 39.60 and 39.57 dB on seeds 1 to 3 (.ci/run of commit 7a63dfa), so one seed shows it. measure/converter.py computes SNDR, INL, DNL and missing codes and has its own tests (tests/test_converter.py).
+The sine's phase is carried from one part to the next, so it never repeats within the calibration. The frozen figures of the later records take the specification's sine and ramp with cal_en and selfcal low, so they measure the weights that the input left. The levels, tones and checkpoints are kept with their reasons in tests/cases/sensor_inputs.toml. A short bench, model_hold, runs the normal start and the DC hold alone for one seed with 50,000 conversions a level, for the planted faults of the dither's every-frame step (row dc_hold_short_drift at tt) and of the small bootstrap capacitor (row sndr_low_overdrive at ss_cold; the sndr row holds all three seeds at ss_cold in the model bench). `signoff sim signoff/adc.toml model_hold --corner ss_cold` gave 60.48 dB (model), and the fault's earlier run of the whole model at ss_cold gave 39.57, 39.60 and 39.57 dB on seeds 1 to 3 (.ci/run of commit 7a63dfa), so one seed shows it. measure/converter.py computes SNDR, INL, DNL and missing codes and has its own tests (tests/test_converter.py).
 
 ## Agreement with the transistors
 
