@@ -43,20 +43,20 @@ TOP_CM_TOLERANCE = 0.025
 FIRST_EDGE = 4
 
 
-def edge(frame, number):
-    return (FIRST_EDGE + number + FRAME * frame) * PERIOD
+def edge(frame, number, first=FIRST_EDGE):
+    return (first + number + FRAME * frame) * PERIOD
 
 
-def sample_time(frame):
-    return edge(frame, 5)
+def sample_time(frame, first=FIRST_EDGE):
+    return edge(frame, 5, first)
 
 
 def step_time(frame):
     return edge(frame, 0.25)
 
 
-def code_time(frame):
-    return edge(frame + 1, 15)
+def code_time(frame, first=FIRST_EDGE):
+    return edge(frame + 1, 15, first)
 
 
 def input_pwl(levels, sign, common_mode):
@@ -112,13 +112,20 @@ def power_up(level, rise=100, piece=5):
     return " ".join(f"{time}n {{{level}*{time / rise:g}}}" for time in range(0, rise + 1, piece))
 
 
+CLOCK_FROM_LOW = "pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})"
+# the same clock half a period later, which falls in its first ns
+CLOCK_FROM_HIGH = "pulse({vdd} 0 0 1n 1n {period/2-1n} {period})"
+
+
 def deck(header, cells, input_p, input_n, controller, analysis, title="conv_dc: whole converter with the controller in the loop",
-         clock=True, modes=None):
+         clock=CLOCK_FROM_LOW, modes=None, ramp=(100, 5), release=RESET_RELEASE):
     """The converter's deck. Decks that must draw the same mismatch as conv_dc are built here too,
     because ngspice draws it in the order of the netlist. A deck without the controller holds
-    the clock low, because its edges cost the solver some sixty time points a clock. modes gives
-    the sources of cal_en and selfcal, which are held low unless named."""
+    the clock low (clock False), because its edges cost the solver some sixty time points a clock.
+    modes gives the sources of cal_en and selfcal, which are held low unless named. ramp is the
+    supplies' rise and its pieces in ns, and release the instant at which rst_n rises."""
     modes = {"cal_en": "0", "selfcal": "0", **(modes or {})}
+    rise, piece = ramp
     lines = [
         f"* {title}",
         f'.include "{header}"',
@@ -129,21 +136,21 @@ def deck(header, cells, input_p, input_n, controller, analysis, title="conv_dc: 
         ".options rshunt=1e12",
         f".param period={PERIOD}",
         "* supplies and reference from the bench",
-        "* Both ramp up from zero in 100 ns, as at power-up. With them up at the start the operating point",
+        f"* Both ramp up from zero in {rise} ns, as at power-up. With them up at the start the operating point",
         "* of one mismatch sample failed in gmin and source stepping, while a zero start always solves.",
-        "* The ramp is written in 5 ns pieces, so the solver keeps short steps through it. In one piece the",
+        f"* The ramp is written in {piece} ns pieces, so the solver keeps short steps through it. In one piece the",
         "* model's comparator deck stopped at ss_cold with 'Timestep too small' 35 ns in.",
-        f"vsup vdd_source 0 pwl({power_up('vdd')})",
+        f"vsup vdd_source 0 pwl({power_up('vdd', rise, piece)})",
         "rsup vdd_source vdd 1",
-        f"vref vref_source 0 pwl({power_up('vref')})",
+        f"vref vref_source 0 pwl({power_up('vref', rise, piece)})",
         "rref vref_source vref 10",
         "* a 0 V meter for every supply pin of the analog top",
         *[f"vmeter_{pin} {pin} {rail} 0" for pin, rail in SUPPLY_PINS.items()],
         "* clock, reset and the two mode inputs through 50 ohm with 1 ns edges",
-        "vclk clk_source 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})" if clock else "vclk clk_source 0 0",
+        f"vclk clk_source 0 {clock}" if clock else "vclk clk_source 0 0",
         "rclk clk_source clk 50",
         "cclk clk 0 5f",
-        f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})",
+        f"vrst rst_source 0 pwl(0 0 {release:.4e} 0 {release + 1e-9:.4e} {{vdd}})",
         "rrst rst_source rst_n 50",
         "crst rst_n 0 5f",
         f"vcal cal_source 0 {modes['cal_en']}",
@@ -201,16 +208,17 @@ def static_power(time, pairs, strobes, start, stop):
     return sum(waveform.average_power(time, pairs, strobe - before, strobe - after) for strobe in chosen) / len(chosen)
 
 
-def read_codes(time, data, frames, vdd):
+def read_codes(time, data, frames, vdd, first=FIRST_EDGE):
     """Codes of every frame, and the instants at which the top plates were held; the frames must sit
-    where the input steps expect them, and no code may be a held one."""
+    where the input steps expect them, with rising edge 0 of frame 0 first periods into the run,
+    and no code may be a held one."""
     held = waveform.crossings(time, data["samp_top"], vdd / 2, rising=False)
-    expected = [sample_time(frame) for frame in range(frames)]
+    expected = [sample_time(frame, first) for frame in range(frames)]
     if len(held) < frames or any(abs(a - b) > PERIOD / 4 for a, b in zip(held, expected)):
         raise ValueError(f"samp_top fell at {held[:frames]} s, expected near {expected} s")
 
     ready = waveform.crossings(time, data["valid"], vdd / 2)
-    wanted = [code_time(frame) for frame in range(frames)]
+    wanted = [code_time(frame, first) for frame in range(frames)]
     found = [next((t for t in ready if abs(t - w) < PERIOD / 2), None) for w in wanted]
     if None in found:
         raise ValueError(f"valid rose at {ready} s, expected near {wanted} s")
