@@ -24,7 +24,7 @@ The weights learn in two ways. In background calibration (cal_en) the input itse
 
 ## Frame
 
-Rising edges are numbered 0 to 31 within the frame. After rst_n rises, rising edge 0 of the first frame is the third rising clock edge.
+Rising edges are numbered 0 to 31 within the frame. After rst_n rises, rising edge 0 of the first frame is the second rising clock edge, the one that releases the reset.
 
 | Edge | Event |
 |---|---|

@@ -69,7 +69,7 @@ A self-calibration frame leaves the input switches open. The drivers hold a code
 
 ## Start-up after reset
 
-rst_n loads the reset weights (the extracted array's input-referred weights at tt), the step size 2^-4 and zero informative counts. The first frame starts tracking on the falling edge of the third rising clock edge after rst_n rises. With selfcal high at reset, the first frame converts the input and the next 4096 frames, 41 ms at 100 kS/s, are the start-up self-calibration, during which every code is flagged with code_held. The model meets every limit of the specification after 2000 conversions of it (selfcal_conversions below), so the burst has a margin of two. The top plates sample within 25 mV of vref/2 from the first conversion, with supplies that ramp up in 100 ns and rst_n released 0.86 us after the ramp starts: frame 0 sampled within 4.9 mV at tt, ss_cold and ff_hot and input common modes of 0.45, 0.5 and 0.55 V (conv_dc's deck, extracted array), and sampler_frames, whose first tracking phase is 0.7 us shorter, gives 23.6 mV at ss_cold (schematic). Holding rst_n low for longer only adds margin, because the top plates track VCM throughout reset. The first code is valid about 48 clocks (15 us) after rst_n rises. In background calibration the weights learn over the following conversions, and the learning curve below shows that the largest weights settle within the 300,000 conversions of the calibration record on a -1 dBFS sine. An input that crosses few capacitor thresholds, such as a DC level, trains no weight and leaves them at their reset values, so such a channel should start with self-calibration.
+rst_n loads the reset weights (the extracted array's input-referred weights at tt), the step size 2^-4 and zero informative counts. Rising edge 0 of the first frame is the second rising clock edge after rst_n rises, so frame 0 samples on the seventh. With selfcal high at reset, the first frame converts the input and the next 4096 frames, 41 ms at 100 kS/s, are the start-up self-calibration, during which every code is flagged with code_held. The model meets every limit of the specification after 2000 conversions of it (selfcal_conversions below), so the burst has a margin of two. The top plates sample within 25 mV of vref/2 from the first conversion, with supplies that ramp up in 100 ns and rst_n released 0.86 us after the ramp starts: frame 0 sampled within 4.9 mV at tt, ss_cold and ff_hot and input common modes of 0.45, 0.5 and 0.55 V (conv_dc's deck, extracted array), and sampler_frames, whose first tracking phase is 0.7 us shorter, gives 23.6 mV at ss_cold (schematic). Holding rst_n low for longer only adds margin, because the top plates track VCM throughout reset. The first code is valid about 48 clocks (15 us) after rst_n rises. In background calibration the weights learn over the following conversions, and the learning curve below shows that the largest weights settle within the 300,000 conversions of the calibration record on a -1 dBFS sine. An input that crosses few capacitor thresholds, such as a DC level, trains no weight and leaves them at their reset values, so such a channel should start with self-calibration.
 
 ## Results
 
