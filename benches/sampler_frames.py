@@ -133,15 +133,16 @@ def group(device):
     return "buffer"
 
 
-# Frame timing, in ns. Rising edge n of frame k comes at (2 + n + 32 k) periods, as in the
-# controller after reset. Frame 0 starts tracking when reset lifts samp on the first falling edge.
+# Frame timing, in ns. Rising edge n of frame k comes at (2 + n + 32 k) periods. As in the
+# controller after reset, frame 0 starts tracking on the falling edge before its rising edge 0,
+# like every later frame.
 
 def edge(frame, number):
     return (2 + number + FRAME * frame) * PERIOD
 
 
 def track_start(frame):
-    return PERIOD / 2 if frame == 0 else edge(frame - 1, 31.5)
+    return edge(frame - 1, 31.5)
 
 
 def stop_time():

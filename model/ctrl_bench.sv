@@ -178,24 +178,24 @@ module ctrl_bench;
   always @(posedge comp_clk) strobes++;
   always @(posedge clk) frame_clocks++;
 
+  // Frame 0's tracking phase is checked too. A fall of samp_top with rst_n low is the reset's
+  // and belongs to no frame.
   always @(posedge samp_top) begin
     top_rise_time = $realtime;
     #1;
     tracking_held = !samp;
     tracking_code = dac;
-    if (frame_seen) begin
-      if (clk !== 1'b0) structure_miss("samp_top rose off a falling edge");
-      if (samp ? drv_en !== 1'b0 : drv_en !== 1'b1) structure_miss("drv_en against samp as tracking starts");
-    end
+    if (clk !== 1'b0) structure_miss("samp_top rose off a falling edge");
+    if (samp ? drv_en !== 1'b0 : drv_en !== 1'b1) structure_miss("drv_en against samp as tracking starts");
   end
 
-  always @(negedge samp_top) begin
+  always @(negedge samp_top) if (rst_n) begin
+    if (clk !== 1'b1) structure_miss("samp_top fell off a rising edge");
+    if ($realtime - top_rise_time != 5.5 * PERIOD) structure_miss("samp_top high for other than 5.5 clocks");
+    if (samp !== !tracking_held) structure_miss("samp changed while samp_top was high");
+    if (tracking_held && (drv_en !== 1'b1 || dac !== tracking_code)) structure_miss("the held code moved");
+    if (!tracking_held && (drv_en !== 1'b0 || dac !== 14'd0)) structure_miss("drivers on while tracking the input");
     if (frame_seen) begin
-      if (clk !== 1'b1) structure_miss("samp_top fell off a rising edge");
-      if ($realtime - top_rise_time != 5.5 * PERIOD) structure_miss("samp_top high for other than 5.5 clocks");
-      if (samp !== !tracking_held) structure_miss("samp changed while samp_top was high");
-      if (tracking_held && (drv_en !== 1'b1 || dac !== tracking_code)) structure_miss("the held code moved");
-      if (!tracking_held && (drv_en !== 1'b0 || dac !== 14'd0)) structure_miss("drivers on while tracking the input");
       structure_frames++;
       if ($realtime - top_fall_time != 32.0 * PERIOD || frame_clocks != 32) structure_miss("frame of other than 32 clocks");
       if (strobes - strobes_at_fall != 26) structure_miss($sformatf("%0d strobes in a frame", strobes - strobes_at_fall));
@@ -586,8 +586,8 @@ module ctrl_bench;
   end
 
   // Sequences
-  // The frame monitor sleeps from reset to the first fall of samp_top, since reset sets samp and
-  // samp_top at any time.
+  // The frame monitor counts frames from the first fall of samp_top after reset, since reset
+  // clears samp and samp_top at any time.
   task automatic reset_controller();
     frame_seen = 1'b0;
     tracking_held = 1'b0;

@@ -67,8 +67,8 @@ async def clock_by_clock(dut):
     await Timer(10, "ns")
     dut.start.value = 0
 
-    # A falling rst_n resets the controller. Verilator starts every flop at zero, so without this
-    # edge the first frame would start with samp low and hold nothing.
+    # A falling rst_n resets the controller. Until then it runs from the zeros that Verilator
+    # starts every flop with, weights included.
     dut.rst_n.value = 0
     dut.cal_en.value = job["cal_en"]
     dut.selfcal.value = job["selfcal"]

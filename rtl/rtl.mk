@@ -27,7 +27,7 @@ rtl-test: rtl-lint cosim
 	mkdir -p $(RTL_BUILD)
 	cd tests/rtl && ngspice -b cosim_frames.cir > ../../$(RTL_BUILD)/cosim_frames.log 2>&1 \
 		|| { cat ../../$(RTL_BUILD)/cosim_frames.log; exit 1; }
-	grep -E '^(samp.* s expected|valid rises|strobes in|dither d0|code msb|code_held at|cosim_frames:)' $(RTL_BUILD)/cosim_frames.log
+	grep -E '^(samp.* expected|valid rises|strobes in|dither d0|code msb|code_held at|cosim_frames:)' $(RTL_BUILD)/cosim_frames.log
 	iverilog -g2012 -Wall -I$(RTL_DIR) -o $(RTL_BUILD)/sar_ctrl_tb.vvp \
 		tests/rtl/sar_ctrl_tb.sv $(RTL_DIR)/sar_ctrl.sv
 	vvp -n $(RTL_BUILD)/sar_ctrl_tb.vvp > $(RTL_BUILD)/sar_ctrl_tb.log; cat $(RTL_BUILD)/sar_ctrl_tb.log

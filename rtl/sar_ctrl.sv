@@ -52,15 +52,22 @@ module sar_ctrl #(
   localparam logic [9:0] SPAN_MIN = 10'd16;
 
   // Reset and mode synchronizers
-  // rst_n clears everything at once and is released on a rising edge after two flops.
+  // rst_n clears everything at once and is released on a rising edge after two flops. samp's
+  // reset is released one clock earlier, so that frame 0 starts tracking on the falling edge
+  // before its rising edge 0, as every frame does. That flop reads reset_n as data there, half a
+  // clock after the rising edge that moves it.
   logic [1:0] reset_pipe;
+  /* verilator lint_off SYNCASYNCNET */
   logic       reset_n;
+  /* verilator lint_on SYNCASYNCNET */
+  logic       track_reset_n;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) reset_pipe <= '0;
     else        reset_pipe <= {reset_pipe[0], 1'b1};
 
-  assign reset_n = reset_pipe[1];
+  assign reset_n       = reset_pipe[1];
+  assign track_reset_n = reset_pipe[0];
 
   logic [1:0] cal_pipe, selfcal_pipe;
   logic       cal_on, selfcal_on;
@@ -164,9 +171,17 @@ module sar_ctrl #(
   // In step 2 the search skips c1, which carries the dither, and ends on c0.
   assign next_trial = (frame_step2 && trial[2]) ? 14'd1 : trial >> 1;
 
+  // Bottom-plate switches
+  // Reset holds samp, and with it samp_top, low. Every sampling switch is then open and the
+  // bootstraps charge, however long the reset lasts, so frame 0 samples with boosted gates.
+  always_ff @(negedge clk or negedge track_reset_n)
+    if (!track_reset_n)                       samp <= 1'b0;
+    else if (!reset_n)                        samp <= 1'b1;
+    else if (cycle == 5'd5)                   samp <= 1'b0;
+    else if (cycle == 5'd31 && !next_selfcal) samp <= 1'b1;
+
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
-      samp          <= 1'b1;
       hold_track    <= 1'b0;
       drv_en        <= 1'b0;
       strobe_en     <= 1'b0;
@@ -183,7 +198,6 @@ module sar_ctrl #(
       done_invert   <= 1'b0;
       done_target   <= '0;
     end else if (cycle == 5'd5) begin
-      samp        <= 1'b0;
       hold_track  <= 1'b0;
       drv_en      <= 1'b1;
       strobe_en   <= 1'b1;
@@ -213,7 +227,6 @@ module sar_ctrl #(
       end else begin
         dac_bits     <= '0;
         frame_invert <= 1'b0;
-        samp         <= 1'b1;
         drv_en       <= 1'b0;
       end
     end else if (cycle > 5'd5) begin

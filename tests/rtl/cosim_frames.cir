@@ -2,9 +2,10 @@
 
 * rst_n rises between rising edges, and the reset synchronizer releases the controller on the
 * second rising edge after it, so rising edge n of the frame is at 156.25 ns + (n + 3) * 312.5 ns.
-* Reset spans both clock edges so that the falling-edge flops are reset. samp rises once as
-* reset is applied, so its frame edges are the second and third rises. selfcal is low, so no
-* frame holds a code and code_held stays low.
+* Reset spans both clock edges so that the falling-edge flops are reset. samp stays low through
+* reset and first rises as frame 0 starts tracking, on the falling edge before its rising edge 0,
+* so the next frames start on the second and third rises. selfcal is low, so no frame holds a
+* code and code_held stays low.
 .param period=312.5n
 vclk clk_a 0 pulse(0 1.2 {period/2} 1p 1p {period/2} {period})
 vrst rst_a 0 pwl(0 1.2 20n 1.2 21n 0 650n 0 651n 1.2)
@@ -31,6 +32,9 @@ set noaskquit
 tran 5n 21.5u
 
 * Measures that fail keep these values and so fail the checks below
+let samp_reset_max = -1
+let samp_rise_0 = -1
+let top_rise_0 = -1
 let top_fall_1 = -1
 let samp_fall_1 = -1
 let samp_rise_1 = -1
@@ -46,6 +50,9 @@ let code_msb = -1
 let code_lsb = -1
 let held_max = -1
 
+meas tran samp_reset_max max v(samp_a) from=30n to=900n
+meas tran samp_rise_0 when v(samp_a)=0.6 rise=1
+meas tran top_rise_0 when v(samp_top_a)=0.6 rise=1
 meas tran top_fall_1 when v(samp_top_a)=0.6 fall=1
 meas tran samp_fall_1 when v(samp_a)=0.6 fall=1
 meas tran samp_rise_1 when v(samp_a)=0.6 rise=2
@@ -63,6 +70,8 @@ meas tran held_max max v(code_held_a) from=1u to=21.5u
 
 let failures = 0
 let strobe_count = strobes_1 / (1.2 * 156.25e-9)
+echo samp at most $&samp_reset_max V in reset, expected 0
+echo samp and samp_top first rise at $&samp_rise_0 and $&top_rise_0 s, expected 9.375e-07 for both
 echo samp_top falls at $&top_fall_1 and $&top_fall_2 s, expected 2.65625e-06 and 1.265625e-05
 echo samp falls at $&samp_fall_1 and $&samp_fall_2 s, expected 2.8125e-06 and 1.28125e-05
 echo samp rises at $&samp_rise_1 and $&samp_rise_2 s, expected 1.09375e-05 and 2.09375e-05
@@ -71,6 +80,12 @@ echo strobes in the first frame $&strobe_count, expected 26
 echo dither d0 $&dither_a V in pass A and $&dither_b V in pass B, d13 $&trial_b V in pass B
 echo code msb $&code_msb V and lsb $&code_lsb V, expected 1.2 and 1.2 for code 1023
 echo code_held at most $&held_max V, expected 0
+if samp_reset_max < -0.1 | samp_reset_max > 0.1
+  let failures = failures + 1
+end
+if abs(samp_rise_0 - 0.9375e-6) > 2e-9 | abs(top_rise_0 - 0.9375e-6) > 2e-9
+  let failures = failures + 1
+end
 if abs(top_fall_1 - 2.65625e-6) > 2e-9
   let failures = failures + 1
 end

@@ -108,7 +108,7 @@ module sar_ctrl_tb;
   always @(posedge comp_clk) strobes++;
 
   task automatic check_frame_timing();
-    realtime top_fall, samp_fall, samp_rise, top_fall_next, samp_fall_next, rst_rise;
+    realtime top_fall, samp_fall, samp_rise, top_fall_next, samp_fall_next, rst_rise, first_rise;
     int      strobes_at_fall;
     bit      ok = 1'b1;
     logic [13:0] first_trial;
@@ -117,6 +117,12 @@ module sar_ctrl_tb;
     selfcal = 1'b0;
     reset_dut();
     rst_rise = $realtime;
+    // Reset holds every sampling switch open, and frame 0 tracks for 5.5 clocks like any frame.
+    if (samp !== 1'b0 || samp_top !== 1'b0) ok = 1'b0;
+    @(posedge samp);
+    first_rise = $realtime;
+    #1;
+    if (samp_top !== 1'b1 || clk !== 1'b0) ok = 1'b0;
     @(negedge samp_top);
     top_fall = $realtime;
     if (clk !== 1'b1) ok = 1'b0;
@@ -136,10 +142,11 @@ module sar_ctrl_tb;
     // rst_n rises 20 ns after a falling edge. The synchronizer releases on the second rising
     // edge after it, and samp_top falls on rising edge 5 of the first frame, seven rising
     // edges after rst_n.
-    $display("timing: samp_top falls %.2f clocks after rst_n rises, samp falls %.2f clocks after samp_top, samp_top high %.2f clocks, samp high %.2f clocks, %0d strobes, frame %.2f clocks, first trial %b",
-             (top_fall - rst_rise) / PERIOD, (samp_fall - top_fall) / PERIOD, (top_fall_next - samp_rise) / PERIOD,
+    $display("timing: frame 0 tracks %.2f clocks, samp_top falls %.2f clocks after rst_n rises, samp falls %.2f clocks after samp_top, samp_top high %.2f clocks, samp high %.2f clocks, %0d strobes, frame %.2f clocks, first trial %b",
+             (top_fall - first_rise) / PERIOD, (top_fall - rst_rise) / PERIOD, (samp_fall - top_fall) / PERIOD, (top_fall_next - samp_rise) / PERIOD,
              (samp_fall_next - samp_rise) / PERIOD, strobes - strobes_at_fall,
              (samp_fall_next - samp_fall) / PERIOD, first_trial);
+    if (top_fall - first_rise != 5.5 * PERIOD) ok = 1'b0;
     if (top_fall - rst_rise != 7.0 * PERIOD - PERIOD / 2 - 20.0) ok = 1'b0;
     if (samp_fall - top_fall != PERIOD / 2) ok = 1'b0;
     if (top_fall_next - samp_rise != 5.5 * PERIOD) ok = 1'b0;
