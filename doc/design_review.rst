@@ -270,3 +270,9 @@ the model, and other DC inputs and over-range on transistors.
        65 to about 94 kohm a half at ss_cold (doc/failures/first_frame_common_mode.md).
      - conv_dc and conv_fs print frame 0's sampled common mode at every corner, and
        sampler_frames its top_cm_error_mv
+   * - T10
+     - Reset held samp and samp_top high, so no bootstrap charged before frame 0 sampled (513
+       against 665 at ss_cold).
+     - A wrong first code
+     - Reset holds samp low, and frame 0 tracks 5.5 clocks.
+     - conv_start, row first_code_after_power_up

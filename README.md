@@ -45,15 +45,19 @@ the curves. The table below agrees with it. Transistor rows come from the conver
 transistors with the array extracted from its layout, model rows from the real-number model
 with parameters from block simulations at the same corner, worst of three weight-mismatch seeds.
 signoff/pending lists every open item with its figure and reason. The figures come from
-the .ci/run of commit 3d35d20 on a clean clone (1601 s of wall time, 188 core-minutes, exit 0: SIGNOFF PASS for signoff/adc.toml with 52 of 52 rows and 5 of 5 planted faults, and for signoff/cdac.toml; every row's figure equal to that of the earlier .ci/run of commit 7a63dfa but for top_switch_off_vgs, within 0.06 uV, once sampler_track took the 1 Tohm shunt).
+the .ci/run of commit 3d35d20 on a clean clone (1601 s of wall time, 188 core-minutes, exit 0,
+SIGNOFF PASS), except those of the benches that run the controller from reset on transistors and
+of the controller's flow, which come from `signoff sim` runs of commit a3e560b, whose controller
+holds samp low through reset (doc/datasheet.md, Results).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | dc_code_error (eight DC inputs, endpoint fit) | 3 LSB | 0.798 | 0.713 | 0.713 | extracted array |
 | full_scale_code_error, +-0.97 V at 0.45 to 0.55 V common mode (own row) | 1 LSB | 0.36 | 0.64 | 0.64 | extracted array |
+| first_code_after_power_up, frame 0 against frame 1 after a 20 us supply ramp (own row) | 3 LSB | 0 | 0 | 0 | extracted array |
 | comp_decision_time at 1 mV | 20 ns | 0.6798 | 1.1507 | 0.4722 | schematic |
 | comp_noise, estimate from .noise | 300 uV | 116.19 | 91.81 | 166.27 | schematic |
-| power, analog blocks and reference (own budget 12 uW) | 50 uW | 8.638 |  |  | extracted array |
+| power, analog blocks and reference (own budget 12 uW) | 50 uW | 8.639 |  |  | extracted array |
 | sndr after 300,000 conversions | 57 dB | 60.37 | 60.48 | 60.35 | model |
 | sndr_cm_low, sndr_cm_high (own rows) | 57 dB | 60.38, 60.42 | 60.51, 60.52 | 60.31, 60.36 | model |
 | inl after calibration | 0.5 LSB | 0.307 | 0.272 | 0.348 | model |
@@ -63,7 +67,7 @@ the .ci/run of commit 3d35d20 on a clean clone (1601 s of wall time, 188 core-mi
 | periodic_inl, after start-up self-calibration (own row) | 0.5 LSB | 0.34 | 0.333 | 0.301 | model |
 | selfcal_conversions (own row) | 50,000 | 1000 | 1000 | 1000 | model |
 | inl_stretch (stretch row) | 0.3 LSB | 0.307 | 0.272 | 0.348 | model |
-| ctrl_setup_slack, ctrl_hold_slack | 0 ns, 0 ns | 102.812, 0.1869 |  |  | stock OpenROAD flow |
+| ctrl_setup_slack, ctrl_hold_slack | 0 ns, 0 ns | 103.305, 0.1893 |  |  | stock OpenROAD flow |
 
 ## Using it
 

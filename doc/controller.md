@@ -25,6 +25,7 @@ The weights learn in two ways. In background calibration (cal_en) the input itse
 ## Frame
 
 Rising edges are numbered 0 to 31 within the frame. After rst_n rises, rising edge 0 of the first frame is the second rising clock edge, the one that releases the reset.
+Reset holds samp and samp_top low, so every sampling switch is open and the bootstraps charge however long it lasts. samp's flop is released one clock before the rest, on the first rising edge after rst_n rises, so frame 0 starts tracking on the falling edge before its rising edge 0 and tracks for 5.5 clocks, as if a frame had ended there.
 
 | Edge | Event |
 |---|---|
@@ -108,7 +109,7 @@ rtl/sar_ctrl_cosim.sv wraps the controller with one input and one output vector 
 
 | Case | Pass condition |
 |---|---|
-| Frame timing | samp_top falls 6.44 clocks after rst_n rises, samp half a clock after samp_top, samp_top high for 5.5 clocks, samp for 6, 26 strobes, 32-clock frame, first trial c13 with c0 forward |
+| Frame timing | samp and samp_top low at the end of reset, frame 0 tracking for 5.5 clocks from the falling edge before its rising edge 0, samp_top falls 6.44 clocks after rst_n rises, samp half a clock after samp_top, samp_top high for 5.5 clocks, samp for 6, 26 strobes, 32-clock frame, first trial c13 with c0 forward |
 | Self-calibration frame | samp stays low and drv_en high through tracking, the held code does not move, samp_top high for 5.5 clocks, 26 strobes, step-2 first trial, and the result comes with code_held high and the previous code |
 | DC codes, cal_en low, exact weights | Eight inputs from −600 to +600 LSB give the exact expected code, and the weights stay at their reset values |
 | Calibration, cal_en high | Weights with ±5% errors, 60,000 frames of a −1 dBFS sine of 4007 cycles in 8192 frames. The summed absolute weight error must fall by a factor of 4 |
@@ -143,6 +144,6 @@ These are checked in particular sequences.
 | Periodic tone, listed | 200,000 frames of a −1 dBFS tone of 37 cycles in 100 frames after calibration: c6 to c13 within 0.01 LSB |
 | Eight more draws, listed | Self-calibration from reset on eight more weight draws, the tolerances of the first |
 
-`signoff sim signoff/adc.toml ctrl_bench --corner tt` and `make -s ctrl-bench` gave `failures = 0` and `listed_misses = 2` in 34 s of simulation on one core, plus about 20 s to build. The float loop stayed within 0.50 ulp over 1,265,423 frames, with 122,793 LMS steps and 2001 of 4736 dither blocks applied. The self-calibration burst left c12 0.044 LSB and c2 0.049 LSB from the true weights. The four DC levels moved no weight by more than 0.001 LSB, with one LMS step in 400,000 frames. The two listed misses are these. The periodic tone moved c13 by −0.015 LSB through the rescale, because its few positions still pulled c0 by +0.015 LSB within its window. One of the eight extra draws left c4 0.054 LSB off after the burst. All these figures come from the RTL with the real-number blocks, not from transistors.
+`signoff sim signoff/adc.toml ctrl_bench` on commit a3e560b gave `failures = 0` and `listed_misses = 2` in 37 s of simulation on one core, plus about 20 s to build. The float loop stayed within 0.50 ulp over 1,265,423 frames, with 122,792 LMS steps and 2001 of 4736 dither blocks applied. The controller before samp's reset changed gave 122,793 steps. The bench moves its input on at each rise of samp_top, which that controller raised as reset began, so frame 0 took one more sample of the stimulus before the reset, where it now takes the first sample of the new sequence's own. The self-calibration burst left c12 0.044 LSB and c2 0.049 LSB from the true weights. The four DC levels moved no weight by more than 0.001 LSB, with one LMS step in 400,000 frames. The two listed misses are these. The periodic tone moved c13 by −0.015 LSB through the rescale, because its few positions still pulled c0 by +0.015 LSB within its window. One of the eight extra draws left c4 0.054 LSB off after the burst. All these figures come from the RTL with the real-number blocks, not from transistors.
 
 The planted fault tests/faults/lms_sign_inverted.patch inverts the sign of the LMS step, and ctrl_bench then fails its float-loop check (tests/test_ctrl_bench.py checks this on a copy). The planted fault tests/faults/dither_every_frame.patch restores the dither's step in every calibrating frame and is caught by the model's row dc_hold_short_drift, where one seed at tt moved a weight by 0.2353 LSB over its DC levels against a limit of 0.05 LSB (the fault run of the .ci/run of commit 1556840), and 0.0000 LSB without the patch. Its INL stayed at 0.38 LSB in `signoff sim signoff/adc.toml model_hold --corner tt` on a patched copy, so the drift, not the linearity, is what shows it.

@@ -22,7 +22,7 @@ one row reads the code error alone.
 | Reset | rst_n released 2.75 clocks after start, in the clock's low phase |
 | Input | 0.5 V common mode (`--common-mode` sets another), each side through 1 kohm, stepped with 10 ns edges 0.25 clocks after the frame starts |
 | Frames | one settling frame at 0 V, then -0.9, -0.6, -0.35, -0.1, 0.15, 0.4, 0.65 and 0.88 V differential, and with `--full-scale` -1.0 and +1.0 V after them |
-| Controller | cal_en and selfcal low, so the reset weights (the extracted array's at tt) and step-1 frames only. The frame after reset starts on the fourth rising clock edge, because rst_n is released through two flops |
+| Controller | cal_en and selfcal low, so the reset weights (the extracted array's at tt) and step-1 frames only. rst_n is released through two flops, so rising edge 0 of frame 0 is the clock's rising edge at 4 periods, and frame 0 tracks from the falling edge at 3.5 periods |
 | Bridges | adc_bridge thresholds at 0.45 and 0.55 vdd, dac_bridge to vdd with 0.3 ns edges, 500 ohm of estimated cell output resistance on every controller output |
 | Saved | valid, code[9:0], samp_top, comp_clk, the two top plates and the two supply currents |
 
@@ -60,6 +60,22 @@ The stress figure is 1.498, 1.344 and 1.617 V at tt, ss_cold and ff_hot, over th
 The crossing runs (`make crossings`) use the same script with `--common-mode 0.45` or `0.55` and
 `--full-scale`, and report top_min_v there, where the first trial of a full-scale input takes a
 top plate furthest below vss.
+
+## conv_start
+
+benches/conv_start.py converts a constant 0.3 V at 0.5 V common mode for two frames after a slow power-up, and compares frame 0's code with frame 1's (row first_code_after_power_up, at most 3 LSB at every corner). It uses conv_dc's deck and controller with three changes. vdd and vref ramp from 0 V in 20 us, 64 clocks, in 50 ns pieces. The clock starts high and falls in its first ns, so the controller's falling-edge flops, which hold samp and drv_en, take the reset at once and the rising-edge flops half a clock later. rst_n rises one clock after the ramp, in the clock's low phase, so rising edge 0 of frame 0 comes at 66.5 periods.
+
+Besides the two codes it prints, for each frame at the instant samp_top falls, the lowest gate voltage of the input switches above their input, the top-plate switches' gate above VCM and the top plates' common mode against vref/2. A frame sampled with uncharged bootstraps shows there first, as a gate near or below its source.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| first_frame_diff_lsb | 0 | 0 | 0 |
+| code_frame0, code_frame1 | 666, 666 | 665, 665 | 666, 666 |
+| input_gate_drive_frame0_v, frame1 | 1.115, 1.112 | 1.010, 1.007 | 1.188, 1.184 |
+| top_gate_drive_frame0_v, frame1 | 1.019, 0.999 | 0.933, 0.905 | 1.044, 1.034 |
+| top_cm_error_frame0_mv, frame1 | −6.09, −2.95 | −7.23, −3.48 | −3.82, −1.92 |
+
+These come from `signoff sim signoff/adc.toml conv_start --corner C` on commit a3e560b, with the extracted array and schematic blocks, at 3.3 to 3.8 minutes of one core a corner. Before the controller held samp low through reset, the same bench gave frame 0 codes 654, 513 and 666 (doc/failures/bootstraps_uncharged_in_reset.md).
 
 ## conv_fs
 

@@ -69,11 +69,15 @@ A self-calibration frame leaves the input switches open. The drivers hold a code
 
 ## Start-up after reset
 
-rst_n loads the reset weights (the extracted array's input-referred weights at tt), the step size 2^-4 and zero informative counts. Rising edge 0 of the first frame is the second rising clock edge after rst_n rises, so frame 0 samples on the seventh. With selfcal high at reset, the first frame converts the input and the next 4096 frames, 41 ms at 100 kS/s, are the start-up self-calibration, during which every code is flagged with code_held. The model meets every limit of the specification after 2000 conversions of it (selfcal_conversions below), so the burst has a margin of two. The top plates sample within 25 mV of vref/2 from the first conversion, with supplies that ramp up in 100 ns and rst_n released 0.86 us after the ramp starts: frame 0 sampled within 4.9 mV at tt, ss_cold and ff_hot and input common modes of 0.45, 0.5 and 0.55 V (conv_dc's deck, extracted array), and sampler_frames, whose first tracking phase is 0.7 us shorter, gives 23.6 mV at ss_cold (schematic). Holding rst_n low for longer only adds margin, because the top plates track VCM throughout reset. The first code is valid about 48 clocks (15 us) after rst_n rises. In background calibration the weights learn over the following conversions, and the learning curve below shows that the largest weights settle within the 300,000 conversions of the calibration record on a -1 dBFS sine. An input that crosses few capacitor thresholds, such as a DC level, trains no weight and leaves them at their reset values, so such a channel should start with self-calibration.
+rst_n loads the reset weights (the extracted array's input-referred weights at tt), the step size 2^-4 and zero informative counts. While rst_n is low, samp and samp_top are low, so every sampling switch is open and the bootstrap capacitors charge. Rising edge 0 of the first frame is the second rising clock edge after rst_n rises, so frame 0 samples on the seventh. Frame 0 starts tracking on the falling edge before its rising edge 0 and tracks for 5.5 clocks, as every frame does, so its code is as accurate as any later one, whatever the supply ramp and however long rst_n was held. The first code is valid about 48 clocks (15 us) after rst_n rises.
+
+The row first_code_after_power_up checks this at every corner. With vdd and vref ramped from 0 V in 20 us, the controller in reset from the first instant, rst_n released one clock after the ramp and 0.3 V at the input, frame 0 gave the same code as frame 1 at tt, ss_cold and ff_hot (conv_start, extracted array, in the runs named under Results). Runs of a copy of the same bench, not kept, gave the same with a 70 ns ramp and rst_n released one clock after it (ss_cold), with rst_n held 60 us after a 70 ns ramp (ss_cold and ff_hot), at input common modes of 0.45 and 0.55 V (ss_cold), and started from the operating point with every control low, as after a long reset (ss_cold at 0.45, 0.5 and 0.55 V, tt and ff_hot at 0.5 V). The VCM divider is off during reset, so frame 0 brings VCM and the top plates from wherever reset left them in its one tracking phase. After a supply ramp the bottom plates rise from near 0 V to the input as frame 0 starts tracking and kick the top plates most of the way, and frame 0 sampled them at most 11.6 mV below vref/2 in these runs (ss_cold at 0.45 V). From the operating point, where the bench's 1 Tohm shunts leave VCM and the top plates near 0 V as a long reset might, frame 0 sampled them 5.4 mV low at tt, 4.2 mV at ff_hot and 33.9 to 42.6 mV at ss_cold, over the plan's 25 mV, though its code was right. Frame 1 was within 6.9 mV in every one of these runs.
+
+With selfcal high at reset, the first frame converts the input and the next 4096 frames, 41 ms at 100 kS/s, are the start-up self-calibration, during which every code is flagged with code_held. The model meets every limit of the specification after 2000 conversions of it (selfcal_conversions below), so the burst has a margin of two. In background calibration the weights learn over the following conversions, and the learning curve below shows that the largest weights settle within the 300,000 conversions of the calibration record on a -1 dBFS sine. An input that crosses few capacitor thresholds, such as a DC level, trains no weight and leaves them at their reset values, so such a channel should start with self-calibration.
 
 ## Results
 
-Every row at every corner, from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` (the .ci/run of commit 3d35d20 on a clean clone (1601 s of wall time, 188 core-minutes, exit 0: SIGNOFF PASS for signoff/adc.toml with 52 of 52 rows and 5 of 5 planted faults, and for signoff/cdac.toml; every row's figure equal to that of the earlier .ci/run of commit 7a63dfa but for top_switch_off_vgs, within 0.06 uV, once sampler_track took the 1 Tohm shunt)). Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
+Every row at every corner comes from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` in the .ci/run of commit 3d35d20 on a clean clone (1601 s of wall time, 188 core-minutes, exit 0, SIGNOFF PASS for both), except the rows of the benches that run the controller from reset on transistors (conv_dc with its mismatch samples, conv_dc_low_supply, conv_cal, conv_fs and conv_start) and of the controller's own benches (ctrl_flow, ctrl_bench and ctrl_reset). Those come from `signoff sim signoff/adc.toml BENCH --corner C` runs of commit a3e560b, whose controller holds samp low through reset. Runs of the model and model_hold on the same commit gave every model figure of the CI run again. Corners are tt (1.2 V, 25 °C), ss_cold (1.08 V, -40 °C, slow passives) and ff_hot (1.32 V, 105 °C, fast passives). The array is simulated from its extracted layout, the sampler, drivers and comparator from their schematics with estimated wire loads. Model rows take every parameter from block simulations at the same corner, on the worst of three weight-mismatch seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -82,9 +86,10 @@ Every row at every corner, from `signoff run signoff/adc.toml` and `signoff run 
 | full_scale_code_error, +-0.97 V at 0.45, 0.5 and 0.55 V common mode (own row) | 1 LSB | 0.36 | 0.64 | 0.64 | transistors, extracted array |
 | comp_decision_time at 1 mV | 20 ns | 0.6798 | 1.1507 | 0.4722 | schematic with wire loads |
 | comp_noise, worst of 0.40 to 0.58 V common mode | 300 uV | 116.19 | 91.81 | 166.27 | estimate from .noise, schematic |
-| power, analog blocks and reference | 50 uW | 8.638 |  |  | transistors, extracted array |
-| power_target (own row) | 12 uW | 8.638 |  |  | transistors, extracted array |
-| top_plate_common_mode, worst sampled frame (plan limit) | 25 mV | 2.73 | 3.04 | 1.85 | transistors, extracted array |
+| power, analog blocks and reference | 50 uW | 8.639 |  |  | transistors, extracted array |
+| power_target (own row) | 12 uW | 8.639 |  |  | transistors, extracted array |
+| top_plate_common_mode, worst sampled frame (plan limit) | 25 mV | 2.92 | 3.29 | 1.91 | transistors, extracted array |
+| first_code_after_power_up, frame 0 against frame 1 after a 20 us supply ramp (own row) | 3 LSB | 0 | 0 | 0 | transistors, extracted array |
 | top_switch_off_vgs, off top-plate switches with a plate below vss (own row) | 5 mV | -4.7 uV | -2.9 uV | -5.9 uV | schematic |
 | sndr, -1 dBFS at 48.9 kHz after 300,000 conversions | at least 57 dB | 60.37 | 60.48 | 60.35 | model |
 | sndr_cm_low, sndr_cm_high, parameters at 0.45 and 0.55 V common mode (own rows) | at least 57 dB | 60.38, 60.42 | 60.51, 60.52 | 60.31, 60.36 | model |
@@ -99,14 +104,14 @@ Every row at every corner, from `signoff run signoff/adc.toml` and `signoff run 
 | periodic_sndr, _inl, _dnl: from reset, the start-up self-calibration, then the same tone with cal_en and selfcal high | 57 dB, 0.5 LSB, 0.5 LSB | 60.33, 0.34, 0.392 | 60.38, 0.333, 0.392 | 60.26, 0.301, 0.392 | model |
 | small_slow_sndr, _inl, _dnl: as periodic, with a -20 dBFS 470 Hz sine | 57 dB, 0.5 LSB, 0.5 LSB | 60.32, 0.34, 0.408 | 60.41, 0.333, 0.408 | 60.26, 0.302, 0.415 | model |
 | selfcal_conversions, from reset until the frozen figures meet every limit | 50,000 | 1000 | 1000 | 1000 | model |
-| selfcal_top_plate_common_mode, first self-calibration frame (plan limit) | 25 mV | 2.51 | 2.48 | 1.75 | transistors, extracted array |
+| selfcal_top_plate_common_mode, first self-calibration frame (plan limit) | 25 mV | 2.69 | 2.84 | 1.82 | transistors, extracted array |
 | cal_model_agreement, (D_A + D_B)/2 of a step-2 and a self-calibration frame | 1 LSB | 0 | 0 | 0 | model against transistors |
 | sndr_stretch, inl_stretch (stretch rows) | 60 dB, 0.3 LSB | 60.37, 0.307 | 60.48, 0.272 | 60.35, 0.348 | model |
 | ctrl_bench failures (listed misses: 2) | 0 | 0 |  |  | RTL with real-number blocks |
 | ctrl_reset unknown outputs | 0 | 0 |  |  | RTL in Icarus |
 | ctrl_route, routing violations | 0 | 0 |  |  | stock OpenROAD flow |
-| ctrl_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 102.812 |  |  | stock OpenROAD flow |
-| ctrl_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.1869 |  |  | stock OpenROAD flow |
+| ctrl_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 103.305 |  |  | stock OpenROAD flow |
+| ctrl_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.1893 |  |  | stock OpenROAD flow |
 
 The power rows hold at tt only, and the other corners' figures come from the same runs for reference. The model's figures are the worst of weight-mismatch seeds 1, 2 and 3. dc_hold, tone_hold and the start of periodic and small_slow are the channel's own inputs, listed with their reasons in tests/cases/sensor_inputs.toml. The selfcal_conversions row checks at 500, 1000, 2000, 4000 and 8000 conversions. Eight seeds at tt (`make model-seeds`, doc/records/model_seeds_tt.txt) were recorded with the previous preamplifier, sampler and drivers and were not run again, and gave SNDR 60.40 to 60.85 dB and INL 0.23 to 0.33 LSB from a normal start. full_scale_code_error, top_switch_off_vgs, power_target and the two common-mode edges of the model are new in this revision.
 
@@ -124,21 +129,21 @@ The first three come from the model run at tt of the sign-off above (.ci/run of 
 
 ## Power
 
-The analog blocks and the reference draw 8.638 uW at tt while converting (conv_dc, mean over the eight measured frames), within the project's own budget of 12 uW (row power_target) and the specification's 50 uW. Every block has its own supply pin, and the converter's testbench feeds each through a 0 V meter from the one supply and the one reference, so the same run splits the total by block.
+The analog blocks and the reference draw 8.639 uW at tt while converting (conv_dc, mean over the eight measured frames), within the project's own budget of 12 uW (row power_target) and the specification's 50 uW. Every block has its own supply pin, and the converter's testbench feeds each through a 0 V meter from the one supply and the one reference, so the same run splits the total by block.
 
 | Block | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Sampler (bootstraps, switch control) | 0.056 | 0.040 | 0.298 | |
-| VCM divider, from vref | 1.323 | 1.214 | 1.450 | |
+| VCM divider, from vref | 1.324 | 1.214 | 1.450 | |
 | DAC drivers and their shared enable, vdd and vref | 3.816 | 3.915 | 4.807 | |
 | Preamplifier | 3.117 | 1.447 | 6.790 | |
 | Latch | 0.326 | 0.250 | 0.527 | |
-| Analog total | 8.638 | 6.865 | 13.872 | |
+| Analog total | 8.639 | 6.865 | 13.872 | |
 | Static part, 30 to 5 ns before each strobe | 4.720 | 2.162 | 11.719 | |
 
-All figures are in uW, from conv_dc on the extracted array with the other blocks' schematics, in the .ci/run named under Results. Most of what is left is the charge that the drivers move on the array, which the conversion needs. The preamplifier's tail conducts only while the latch is in reset or undecided (the latch's active output), so it draws about 3.9 uA for about half of each decision clock and its 0.45 uA bias branch the rest of the time (doc/comparator.md). The VCM divider conducts only while the top plates track, 17% of the frame. Before both changes the total was 22.3 uW at tt, 82% of it static. The static part at ff_hot is mostly the preamplifier's bias and the leakage of the hot corner.
+All figures are in uW, from conv_dc on the extracted array with the other blocks' schematics, in the runs named under Results. Most of what is left is the charge that the drivers move on the array, which the conversion needs. The preamplifier's tail conducts only while the latch is in reset or undecided (the latch's active output), so it draws about 3.9 uA for about half of each decision clock and its 0.45 uA bias branch the rest of the time (doc/comparator.md). The VCM divider conducts only while the top plates track, 17% of the frame. Before both changes the total was 22.3 uW at tt, 82% of it static. The static part at ff_hot is mostly the preamplifier's bias and the leakage of the hot corner.
 
-The controller is logic and is not part of the analog figure. The stock flow reports 533.614 uW for it at the typical library and 3.2 MHz (ctrl_flow, the same run), about sixty times the analog blocks. It clocks all of its 1240 flip-flops in every cycle, including the 364 that hold the weights and change in only 14 clocks of a calibrating frame and the 432 that remember the levels of recent background steps, so clock gating would remove most of its power.
+The controller is logic and is not part of the analog figure. The stock flow reports 439.749 uW for it at the typical library and 3.2 MHz (ctrl_flow, in the runs named under Results), about fifty times the analog blocks. The same flow gave 533.614 uW for the controller before samp's reset changed, because it grouped the clock sinks differently (255 clusters against 160) and placed twice the hold buffers, not because the logic toggles less. It clocks all of its 1240 flip-flops in every cycle, including the 364 that hold the weights and change in only 14 clocks of a calibrating frame and the 432 that remember the levels of recent background steps, so clock gating would remove most of its power.
 
 ## Area
 
@@ -167,6 +172,7 @@ signoff/pending lists every item that is not met, with its figure and reason. Fo
 
 | Item | Figure | Limit |
 |---|---|---|
+| Top plates' common mode in frame 0 after a long reset, at ss_cold (plan limit, a copy of conv_start started from the operating point, extracted array; sampler_frames gives 34.8 mV) | 42.6 mV below vref/2, with the right code | 25 mV |
 | Thin-oxide stress in the sampler with the input 50 mV below vss (plan limit, sampler_frames, schematic) | 1.344 V at ff_hot (conv_fs: 1.374 V in a bootstrap's xmpg_start) | 1.32 V |
 | Comparator noise budget of the plan at the hot corners (estimate from .noise, schematic) | 166.27 uV at ff_hot | 150 uV (the specification's 300 uV is met) |
 | Thin-oxide stress in a DAC driver's output NMOS while a plate floats through the drivers' handover (conv_fs, extracted array) | 1.4445 V at tt, 1.5824 V at ff_hot, in every frame | 1.32 V |

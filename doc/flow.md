@@ -56,16 +56,16 @@ For power, flow/ctrl_activity_tb.sv runs the controller with cal_en high for 64 
 
 ## Results
 
-The figures below come from the ctrl_flow run of the .ci/run of commit 1556840 (`signoff sim signoff/adc.toml ctrl_flow --corner tt` runs the same), on the routed layout with the flow's own extraction, for the controller with self-calibration and the evidence rules of background calibration. The bench has no analog corner, so the corner named is only the one signoff files the figures under.
+The figures below come from `signoff sim signoff/adc.toml ctrl_flow` on commit a3e560b, on the routed layout with the flow's own extraction, for the controller with self-calibration, the evidence rules of background calibration and samp held low through reset. The bench has no analog corner, so the corner named is only the one signoff files the figures under.
 
 | Figure | Value | Worst path |
 |---|---|---|
 | route_violations | 0 | |
-| setup_slack_ns | 103.22 | frame_invert to the output dac[6], whose inversion follows it through an XOR |
-| hold_slack_ns | 0.1877 | fast corner, path not read |
-| power_uw | 527.0 | 224 uW in the flops, 258 uW in the clock tree, 46 uW in the logic |
+| setup_slack_ns | 103.31 | slow corner, frame_invert to the output dac[7], whose inversion follows it through an XOR |
+| hold_slack_ns | 0.1893 | fast corner, bits_a[9] back to itself |
+| power_uw | 439.7 | 224 uW in the flops, 161 uW in the clock tree, 55 uW in the logic |
 
-Synthesis gives 13,145 cells and 0.173 mm2, with 1240 flops, against 9,250 cells, 0.118 mm2 and 623 flops before self-calibration and the evidence rules. Of the new flops, 432 hold the levels of the last background steps of c2 to c10, and the rest the self-calibration state, the dither blocks, the epochs and the synchronizers. The flow inserted 802 buffers at placement, 528 hold buffers and 366 clock buffers. The activity annotates all 46,969 pins. The activity stimulus (flow/ctrl_activity_tb.sv) starts with 16 self-calibration frames and then calibrates in the background. Every flop is still clocked on every edge, so the controller draws about 24 times the 22 uW of the analog blocks at tt, and clock gating of the weights and of the level memories would remove most of it (signoff/pending, controller_power). The figures of the earlier controller, 0 violations, 91.25 ns of setup slack, 0.1905 ns of hold slack and 305.4 uW, came from the .ci/run of commit ae5e191.
+Synthesis gives 13,303 cells and 0.183 mm2, with 1240 flops, against 9,250 cells, 0.118 mm2 and 623 flops before self-calibration and the evidence rules. Of the new flops, 432 hold the levels of the last background steps of c2 to c10, and the rest the self-calibration state, the dither blocks, the epochs and the synchronizers. The flow inserted 812 buffers at placement, 348 hold buffers and 224 clock buffers. The activity annotates all 46,505 pins. The activity stimulus (flow/ctrl_activity_tb.sv) starts with 16 self-calibration frames and then calibrates in the background. Every flop is still clocked on every edge, so the controller draws about 50 times the 8.6 uW of the analog blocks at tt, and clock gating of the weights and of the level memories would remove most of it (signoff/pending, controller_power). The controller before samp's reset changed gave 533.6 uW, 102.81 ns and 0.1869 ns in the same flow (`signoff sim` on commit 36fa887), with 262 uW in its clock tree: the flow grouped the same 1240 clock sinks into 255 clusters where it now makes 160, and placed 690 delay cells for hold where it now places 362. The figures of the earlier controller, 0 violations, 91.25 ns of setup slack, 0.1905 ns of hold slack and 305.4 uW, came from the .ci/run of commit ae5e191.
 
 ## Run time
 

@@ -140,8 +140,9 @@ previous frame's pass B, so every start of tracking finds the plates where pass 
 at vss, the other at vref) and the input already on the other side. Side n steps by 1.1 V down and
 then up, side p by 0.9 V up and then down, so both directions of a full-scale step are covered with
 the common mode swinging across its whole range. At the falling edge of 31 every dac bit drops with
-en, as in the controller. The run starts from the operating point with every control low, so frame 0
-sees the top plates wherever power-up left them. With the divider off, VCM and top_gate then have no DC
+en, as in the controller. The run starts from the operating point with every control low, as the
+controller holds them in reset, and frame 0 tracks for 5.5 clocks from 1.5 periods, so it sees the top
+plates and VCM wherever the operating point left them. With the divider off, VCM and top_gate then have no DC
 path, and the operating point failed at ss_cold, so the deck puts 1e12 ohm from every node to ground
 (`.option rshunt`, at most 1.3 pA a node). The last frame only tracks and samples.
 
@@ -165,33 +166,41 @@ dropped, because every step size, input level and pass-B plate state they gave i
 exceeded on one side by the three frames, and the two sides are the same circuit. The step limit
 went from 5 ns to 20 ns. On a two-frame deck at tt the figures moved by less than 1 mV with it.
 
-`signoff sim signoff/adc.toml sampler_frames --corner C --samples 0 --schematic` gave the following
-with the present sampler (thick-oxide shorting switch, top_gate following a plate below vss, switched
-rppd divider) and the clocked-inverter drivers.
+`signoff sim signoff/adc.toml sampler_frames --corner C` on commit a3e560b (schematic sampler, drivers
+and comparator on the extracted array) gave the following with the present sampler (thick-oxide shorting
+switch, top_gate following a plate below vss, switched rppd divider) and the clocked-inverter drivers.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| max_terminal_v (V) | 1.441 | 1.373 | 1.431 | 1.32 (plan) |
-| device of max_terminal_v | xtop_off_hv | xtop_off_hv | xtop_off_hv | |
-| moment (us) | 2.188, end of tracking, frame 0 | 2.188, end of tracking, frame 0 | 22.188, end of tracking, frame 2 | |
-| max_switch_v, plate switches (V) | 1.210 | 1.203 | 1.315 | |
-| max_boot_v, their bootstraps (V) | 1.218 | 1.129 | 1.343 | |
+| max_terminal_v, thin oxide (V) | 1.230 | 1.170 | 1.344 | 1.32 (plan) |
+| device of max_terminal_v | xboot_top.xmpg_hold | xboot_top.xmpg_hold | xside_n.xboot.xmbottom | |
+| moment (us) | 10.470, start of tracking, frame 1 | 10.470, start of tracking, frame 1 | 12.192, end of tracking, frame 1 | |
+| max_switch_v, plate switches (V) | 1.168 | 1.145 | 1.314 | |
+| max_boot_v, their bootstraps (V) | 1.217 | 1.130 | 1.344 | |
 | max_top_boot_v (V) | 1.230 | 1.170 | 1.326 | |
-| max_top_switch_v (V) | 1.166 | 1.193 | 1.242 | |
-| max_top_off_v, devices that drive top_gate while converting (V) | 1.441 | 1.373 | 1.431 | |
+| max_top_switch_v (V) | 1.162 | 1.089 | 1.238 | |
+| max_top_off_v, devices that drive top_gate while converting (V) | 1.204 | 1.089 | 1.322 | |
 | max_vcm_switch_v, divider switches (V) | 1.209 | 1.112 | 1.324 | |
-| max_buffer_v, control logic (V) | 1.215 | 1.112 | 1.329 | |
+| max_buffer_v, control logic (V) | 1.214 | 1.112 | 1.329 | |
+| max_thick_oxide_v (V) | 1.441 | 1.374 | 1.439 | |
 | max_input_logic_v, vdd logic against the input (V) | 1.273 | 1.170 | 1.386 | |
-| input_min_v (V) | −0.063 | −0.070 | −0.058 | |
+| input_min_v (V) | −0.063 | −0.069 | −0.057 | |
 | max_bulk_v, gate to bulk (V) | 2.19 | 2.08 | 2.28 | |
-| bottom_open_ns, bottom after top switches | 7.57 | 12.53 | 4.58 | |
-| top_cm_f0, top_cm_f1, top_cm_f2 (V) | 0.4975, 0.4937, 0.5020 | 0.4783, 0.4891, 0.5053 | 0.4972, 0.4954, 0.5001 | |
-| top_cm_error_mv | 6.3 | 21.7 | 4.6 | 25 |
-| sampler_vref_ua, average over a frame | 1.40 | 1.31 | 1.52 | |
+| bottom_open_ns, bottom after top switches | 7.57 | 12.54 | 4.58 | |
+| top_cm_f0, top_cm_f1, top_cm_f2 (V) | 0.4967, 0.4920, 0.5020 | 0.4652, 0.4862, 0.5056 | 0.4961, 0.4942, 0.5000 | |
+| top_cm_error_mv | 8.0 | 34.8 | 5.8 | 25 (plan) |
+| sampler_vref_ua, average over a frame | 1.40 | 1.32 | 1.52 | |
 
-Without the off stack (xtop_off_hv, see the open points), the largest pair is 1.230 V at tt
-(xboot_top.xmpg_hold), 1.203 V at ss_cold (a plate switch) and 1.343 V at ff_hot (xmbottom of side n),
-as before. The previous sampler gave max_terminal_v of 1.228, 1.174 and 1.342 V.
+The thin-oxide figures are those of the same bench with frame 0 starting at half a period, as the
+controller's old reset gave it, to within 0.7 mV, and the thick-oxide one is 7.6 mV higher at ff_hot.
+The top plates' common mode in frame 0 is not: frame 0 now tracks 1.72 us
+instead of 2.03 us, and at ss_cold it samples 34.8 mV below vref/2 against 23.6 mV before, over the plan's
+25 mV (signoff/pending, first_frame_top_common_mode). The operating point leaves VCM and the top plates
+near 0 V with the divider off, so this is frame 0 after a long reset. Frames 1 and 2 are within 14 mV.
+
+The thick-oxide off stack (xtop_off_hv, see the open points) is printed apart as max_thick_oxide_v,
+because its rating is far above 1.32 V. The previous sampler gave max_terminal_v of 1.228, 1.174 and
+1.342 V.
 
 The three attempts at this figure are recorded in the failure note on plate switches overstressed
 at the start of tracking. With the five frames and no gate resistors, max_terminal_v was 1.351 V at
@@ -202,14 +211,16 @@ PMOS on about 0.1 ns before their NMOS and the c13 plates followed the top plate
 The pre-driver drivers then enabled their NMOS first and their PMOS one gate later, from one
 enable shared by all fourteen (see the failure note on DAC drivers pulling the wrong way at the
 first trial), which brought the top-plate switches to 1.225 V or less at every corner. With the
-clocked-inverter drivers they are at 1.141, 1.056 and 1.225 V (max_top_switch_v above). At
+clocked-inverter drivers they are at 1.162, 1.089 and 1.238 V (max_top_switch_v above). At
 ff_hot, vdd is itself 1.32 V, and every device that holds the full supply reads 1.320 V plus 1 to
 10 mV at its switching edges.
 
-The top plates sample within 5 mV of vref/2 in every frame at ff_hot and within 7 mV at tt. At
-ss_cold the first frame after power-up samples 21.7 mV low and the later ones within 11 mV. With
-rhigh halves, which rise to about 94 kohm at ss_cold, frame 0 was 36 mV low (see the failure note on
-the first frame's common mode). conv_dc's frame 0 tracks longer and is within 4.9 mV at every corner.
+In the table the top plates sample within 6 mV of vref/2 in every frame at ff_hot and within 8 mV at
+tt. At ss_cold frame 0 samples 34.8 mV low and the later ones within 14 mV. With rhigh halves, which
+rise to about 94 kohm at ss_cold, frame 0 was 36 mV low with 2.03 us of tracking (see the failure note
+on the first frame's common mode). The converter's decks ramp the supplies from 0 V, and there the
+bottom plates rise from near 0 V to the input as frame 0 starts tracking and kick the top plates
+towards VCM. conv_dc's settling frame sampled them 6.1, 7.2 and 3.8 mV low at tt, ss_cold and ff_hot.
 
 The whole converter (`make cosim`, then `signoff sim signoff/adc.toml conv_dc --corner ff_hot
 --at vdd=1.08`, schematic, before the gate resistors) converts −0.9 V to code 51 (ideal 51.2), and all eight inputs within
@@ -232,7 +243,7 @@ The codes below come from conv_dc's deck with its eight DC inputs replaced by +0
 
 The sampler with the thin-oxide switch and its gate at vss gave 1004, 16, 1018 and 1 at 0.55 V and ff_hot in the same deck. `signoff sim crossings/adc.toml conv_cm_high --corner ff_hot --samples 0` (codes read from the converter's deck, the model's decks not run) converts all eight DC inputs within one code of ideal, +0.88 V to 962 (ideal 962.6), −1.0 V to 0 and +1.0 V to 1023, with code_error_lsb 0.713 and top_cm_error_mv 1.82. conv_cm_low at ff_hot (0.45 V) gives the same full-scale codes, code_error_lsb 0.713, top_cm_error_mv 1.84 and model_diff_lsb 1. conv_cm_high at tt gives 1023 and 0 at ±1.0 V, code_error_lsb 0.798 and top_cm_error_mv 2.69. At ss_cold conv_cm_high stopped at 25.9 µs with ngspice's timestep too small (see the open points).
 
-The top plates' common mode at the sampling instant of frame 0, the frame that starts at power-up (reset released at 2.75 clock periods after a 100 ns supply ramp), was within 4.9 mV of vref/2 in all of these runs (0.4951 V at ss_cold and 0.45 V, the worst), and within 3.1 mV in every later frame (top_cm_error_mv). The divider draws 1.32 µW at tt, 1.21 µW at ss_cold and 1.45 µW at ff_hot (power_vcm_uw).
+With the controller of these runs, whose frame 0 tracked for 8.5 clocks from the first falling edge, the top plates' common mode at the sampling instant of frame 0, the frame that starts at power-up (reset released at 2.75 clock periods after a 100 ns supply ramp), was within 4.9 mV of vref/2 in all of these runs (0.4951 V at ss_cold and 0.45 V, the worst), and within 3.1 mV in every later frame (top_cm_error_mv). The divider draws 1.32 µW at tt, 1.21 µW at ss_cold and 1.45 µW at ff_hot (power_vcm_uw).
 
 ## Open points
 

@@ -8,6 +8,8 @@ The VCM divider was two rhigh halves of 65 kΩ at tt. rhigh has a temperature co
 
 ## Fix
 
-The halves are now rppd of the same 65 kΩ at tt. rppd moves by about 10% over the corners (slow corner 10% up, +170 ppm/K), so the time constant is about 0.7 µs at ss_cold, against 0.9 µs with rhigh. The divider now runs only while samp_top is high (see the sampler notes), which does not change frame 0 because the controller holds samp_top high during reset.
+The halves are now rppd of the same 65 kΩ at tt. rppd moves by about 10% over the corners (slow corner 10% up, +170 ppm/K), so the time constant is about 0.7 µs at ss_cold, against 0.9 µs with rhigh. The divider now runs only while samp_top is high (see the sampler notes).
 
-Frame 0 now samples within 4.9 mV of vref/2 with conv_dc's power-up timing at tt, ss_cold and ff_hot and input common modes of 0.45, 0.5 and 0.55 V (conv_dc's deck, extracted array). sampler_frames, whose frame 0 tracks for 2.0 µs instead of about 2.7 µs, gives top_cm_error_mv = 23.6 at ss_cold (schematic, worst of its frames), within the 25 mV but with little to spare. No longer reset is needed.
+Frame 0 then sampled within 4.9 mV of vref/2 with conv_dc's power-up timing at tt, ss_cold and ff_hot and input common modes of 0.45, 0.5 and 0.55 V (conv_dc's deck, extracted array), with the controller of that time, which let frame 0 track for about 2.7 µs. sampler_frames, whose frame 0 tracked for 2.0 µs, gave top_cm_error_mv = 23.6 at ss_cold (schematic, worst of its frames), within the 25 mV but with little to spare.
+
+The controller now holds samp_top low through reset, so that the bootstraps charge, and frame 0 tracks for 1.72 µs like every frame (see the failure note on the first code taken with uncharged bootstraps). With VCM and the top plates starting near 0 V, as the operating point leaves them after a long reset, frame 0 samples about 35 to 43 mV low at ss_cold, and this stands open in signoff/pending (first_frame_top_common_mode).
